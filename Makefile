@@ -1,0 +1,49 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/tinshade.toml
+VIN ?= 0.013
+
+.PHONY: all setup rtl cells run test signoff interstage clean
+
+all: rtl cells
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# LOGIC
+rtl: build/rtl/ctrl.vvp build/rtl/replay.vvp
+
+build/rtl/ctrl.vvp: rtl/ctrl_cosim.sv rtl/ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/ctrl_cosim.sv rtl/ctrl.sv
+
+build/rtl/replay.vvp: benches/replay_cosim.sv benches/replay.sv rtl/ctrl_cosim.sv rtl/ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s replay_cosim -o $@ $^
+
+# GENERATED NETLISTS
+cells: cells/fe_core.spice rtl/ctrl_cosim.spice
+
+cells/fe_core.spice: scripts/gen_fe_core.py
+	$(PYTHON) scripts/gen_fe_core.py $@
+
+rtl/ctrl_cosim.spice rtl/ctrl_cosim.sv benches/replay_cosim.sv: scripts/gen_cosim.py rtl/ctrl.sv
+	$(PYTHON) scripts/gen_cosim.py
+
+# MAIN JOB
+run: setup all
+	$(SIGNOFF) sim $(CONFIG) dc --corner tt --at vin=$(VIN)
+	@grep -h "^codes\|^mean_v\|^err_pct" build/signoff/tinshade.sim.dc/spec/dc/*/post.log
+
+test: setup all
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup all
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

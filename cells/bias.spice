@@ -1,0 +1,124 @@
+.subckt bias VDD VSS CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS
+
+* NON-OVERLAPPING PHASES
+XMCN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAN1 PH1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAN2 PH1 PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAP1 NORA CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAP2 PH1 PH2 NORA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBN1 PH2 CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBN2 PH2 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBP1 NORB CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBP2 PH2 PH1 NORB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SWITCHED-CAPACITOR RESISTOR
+* The switches are three times minimum width. Minimum switches left C_sc short of its final
+* charge at ss and 125 C, which raised the effective resistance by several percent when hot.
+XMS1 SRC PH1 TOP VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMS2 TOP PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* C_sc units
+* Same 1.365 x 1.365 um unit as the BE array, so the interstage ratio follows the cap corner.
+XCB0 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB1 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB2 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB3 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB4 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB5 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB6 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB7 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB8 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB9 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB10 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB11 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB12 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB13 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB14 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB15 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB16 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB17 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB18 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB19 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB20 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB21 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB22 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB23 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB24 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB25 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB26 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB27 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB28 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB29 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB30 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB31 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB32 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB33 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB34 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB35 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB36 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB37 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB38 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB39 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB40 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB41 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB42 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB43 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB44 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB45 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB46 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XCB47 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+
+* trim groups
+* Grouped with m because the code is chosen from a measurement, and one unit's mismatch (0.3%)
+* moves even the largest group by far less than one trim step.
+XC4 TOP BIT4 sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365 m=16
+XC3 TOP BIT3 sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365 m=8
+XC2 TOP BIT2 sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365 m=4
+XC1 TOP BIT1 sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365 m=2
+XC0 TOP BIT0 sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365
+XMT4 BIT4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT3 BIT3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2 BIT2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT1 BIT1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT0 BIT0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCH SRC VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 4 C_sc, ripple on SRC near 20%
+
+* CONSTANT-GM CORE
+* Every device that sets the gm ratio (M1, M2, M5, the tail and the pair) is a 0.5/0.5 um unit
+* repeated with m, never nf. The kit derives its corner shift of threshold from the instance
+* width, so wide nf devices and single units moved apart by about 15 mV at ss and ff. mult gives
+* each device the mismatch of all its units.
+XM1 D1 NCORE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XM2 D2 NCORE SRC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 m=12 mult=12  $ K = 4 at twice the current of M1
+XM3 DRN DRN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6 mult=6
+XM4 NCORE DRN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
+
+* cascodes
+* M1 and M2 sit at the same drain voltage, set from VSS. Without them M2 followed VDD through
+* the diode M3, and gm rose 5% from 1.62 to 1.98 V and drifted with temperature.
+XMC1 NCORE VCG D1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+XMC2 DRN VCG D2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6
+XM7 VCG DRN VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD VCG VCG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds D1, D2 near 0.25 V at ss_cold
+
+* OUTPUT LEG
+* The tail gate line is kept off the core and loaded with 3 pF, because the tail's own gate
+* charge kicks it at every window.
+XM6 NBIAS DRN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
+XMC5 NBIAS VCG D5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+XM5 D5 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+XCNB NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+
+* START-UP
+XMU1 KICK NCORE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMU2 KICK NCORE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 m=2 mult=2
+XMU3 DRN KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* OUTPUT LEG PRECHARGE
+* MU5 and the long MU6 compare at a quarter of the leg current. FILL stays high, and MU4
+* charges NBIAS, until M5 carries about 0.7 of its final current.
+XMU5 FILL DRN VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=4 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMU6 FILL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMU4 VDD FILL NBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends

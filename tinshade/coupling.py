@@ -1,0 +1,276 @@
+"""Interstage ratio, trim search and coupling gains from pairs of whole-converter runs.
+
+Run A converts with its own comparators and records every decision that the logic samples. Run B
+replays that record with chosen decisions inverted, so both runs make the same codes everywhere
+else and every difference on the top plates comes from the inverted decisions.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from . import measure
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FIRST_EDGE = 25e-9  # conversion 0 starts here, after two periods of reset
+PERIOD = 10e-9
+CYCLES = 20
+UNIT = 1.2 / 64  # one FE unit at the input
+LSB = 2.4 / 1024
+FE_WEIGHTS = (32, 16, 8, 4, 2, 2, 1)
+BE_WEIGHTS = (8, 4, 2, 1, 0.5)  # LSB_10
+VIN = 0.213
+FIRST_CHOICE = 8  # the bias and VCM start within 8 conversions
+RECORDED = 15
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or a record that cannot serve the measurement."""
+
+
+def edge(index):
+    return FIRST_EDGE + index * PERIOD
+
+
+def fe_edge(conversion, step):
+    """The rising edge at which the logic samples FE decision `step` (1 to 7)."""
+    return CYCLES * conversion + 3 + step
+
+
+def be_edge(conversion, step):
+    return CYCLES * conversion + 13 + step
+
+
+# DECISIONS
+
+def read_trace(path):
+    """{edge: (fcmp, bcmp)} as the logic sampled them in a recorded run."""
+    trace = []
+    for number, line in enumerate(pathlib.Path(path).read_text().split("\n"), 1):
+        if not line.strip():
+            continue
+        if not re.fullmatch(r"[01]{2}", line.strip()):
+            raise BenchError(f"{path}:{number}: '{line.strip()}' is not two decision bits")
+        trace.append((int(line[0]), int(line[1])))
+    return trace
+
+
+def decisions(trace, conversion):
+    """FE and BE decisions of a conversion as +1 (input above the estimate) or -1."""
+    needed = be_edge(conversion, 5)
+    if len(trace) <= needed:
+        raise BenchError(f"the record ends before conversion {conversion} is complete")
+    fe = [-1 if trace[fe_edge(conversion, step)][0] else 1 for step in range(1, 8)]
+    be = [-1 if trace[be_edge(conversion, step)][1] else 1 for step in range(1, 6)]
+    return fe, be
+
+
+def residue(fe, be):
+    """Input-referred residue after the FE search, estimated from the BE decisions (volts)."""
+    del fe
+    return sum(weight * decision for weight, decision in zip(BE_WEIGHTS, be)) * LSB
+
+
+def choose_ratio_conversion(trace, first, last):
+    """A conversion whose residue stays inside the integrator's range when D7 is inverted."""
+    for conversion in range(first, last + 1):
+        fe, be = decisions(trace, conversion)
+        inverted = residue(fe, be) + fe[6] * 2 * UNIT
+        if abs(inverted) <= 30e-3:
+            return conversion
+    raise BenchError(f"no conversion from {first} to {last} keeps the residue in range with D7 inverted")
+
+
+def choose_gain_conversion(trace, first, last):
+    """A conversion n whose inverted D7 can be cancelled in n+1 by a 2-unit group.
+
+    Returns (n, edge of the cancelling decision in n+1)."""
+    for conversion in range(first, last + 1):
+        fe, be = decisions(trace, conversion)
+        if abs(residue(fe, be) + fe[6] * 2 * UNIT) > 30e-3:
+            continue
+        following, _ = decisions(trace, conversion + 1)
+        # the injection moves the input by twice the residue step, so a 2-unit group of the
+        # opposite sign to D7 in n+1, inverted, brings the residue of n+1 back
+        for step in (5, 6):
+            if following[step - 1] == -fe[6]:
+                return conversion, fe_edge(conversion + 1, step)
+    raise BenchError(f"no conversion from {first} to {last} allows the cancelling step")
+
+
+# RUNS
+
+def header(conditions):
+    """signoff's header, with the supply and temperature moved where the conditions ask."""
+    text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if "vdd" in conditions:
+        text, count = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={conditions['vdd']}", text)
+        if count != 1:
+            raise BenchError("the header sets vdd other than once")
+    if "temp" in conditions:
+        text, count = re.subn(r"(?m)^\.temp .*$", f".temp {conditions['temp']}", text)
+        if count != 1:
+            raise BenchError("the header sets the temperature other than once")
+    return text
+
+
+def deck(folder, conditions, code, stop):
+    """The whole converter behind the replaying logic, untrimmed inputs as in the dc bench."""
+    logic = (ROOT / "rtl" / "ctrl_cosim.spice").read_text()
+    # ngspice lowers the case of sim_args, so the compiled logic is linked in under a plain name
+    if "$ROOT/build/rtl/ctrl.vvp" not in logic:
+        raise BenchError("rtl/ctrl_cosim.spice does not load build/rtl/ctrl.vvp")
+    (folder / "ctrl_cosim.spice").write_text(logic.replace("$ROOT/build/rtl/ctrl.vvp", "./replay.vvp"))
+    link = folder / "replay.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build" / "rtl" / "replay.vvp")
+    bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
+    trims = "\n".join(f"vtrim{4 - index} TRIM{4 - index} 0 {{{bit}*vdd}}" for index, bit in enumerate(bits))
+    return f"""* coupling bench run
+{header(conditions)}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT / 'top' / 'tinshade.spice'}
+.include ctrl_cosim.spice
+.param vref=1.2
+vdd VDD 0 {{vdd}}
+vrefs vref_src 0 {{vref}}
+rref vref_src VREF 10
+cref VREF 0 10n
+vinp inp_src 0 {0.6 + VIN / 2}
+vinn inn_src 0 {0.6 - VIN / 2}
+rinp inp_src VINP 100
+rinn inn_src VINN 100
+vclk clk_src 0 pulse(0 {{vdd}} 5n 150p 150p 4.85n 10n)
+rclk clk_src CLK 50
+vrst RST_N 0 pwl(0 0 22n 0 22.15n {{vdd}})
+{trims}
+xdut VDD 0 VREF VINP VINN CLK RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ DOUT10 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID tinshade
+.save v(xdut.xanalog.TP) v(xdut.xanalog.TN) v(xdut.xanalog.BP) v(xdut.xanalog.BN)
+.control
+set num_threads=1
+tran 0.5n {stop * 1e9:.3f}n
+wrdata plates.txt v(xdut.xanalog.TP) v(xdut.xanalog.TN) v(xdut.xanalog.BP) v(xdut.xanalog.BN)
+.endc
+.end
+"""
+
+
+def simulate(folder, conditions, code, stop, plan, trace=None):
+    """One run in its own folder. Returns (time, fe difference, be difference) and the trace."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cosim_plan.txt").write_text(plan)
+    if trace is not None:
+        (folder / "cosim_trace.txt").write_text(trace.read_text())
+    (folder / "run.sp").write_text(deck(folder, conditions, code, stop))
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    trouble = re.findall(r"(?im)^.*(error|time reversal|behind vtime|timestep too small|fatal).*$", text)
+    if done.returncode != 0 or trouble:
+        raise BenchError(f"ngspice failed in {folder}: {(trouble or ['exit ' + str(done.returncode)])[0][:160]}")
+    time, (tp, tn, bp, bn) = measure.read_wrdata(folder / "plates.txt", 4)
+    return time, tp - tn, bp - bn
+
+
+def at(wave, when):
+    time, value = wave
+    if not time[0] <= when <= time[-1]:
+        raise BenchError(f"{when * 1e9:.1f} ns lies outside the run")
+    return measure.value_at(time, value, when)
+
+
+def difference(first, second, when):
+    return at(second, when) - at(first, when)
+
+
+# MEASUREMENTS
+
+def interstage(folder, conditions, code):
+    """Interstage ratio at a trim code: a recorded run and its replay with D7 and B5 of n inverted."""
+    last = FIRST_CHOICE + 4
+    recorded = simulate(folder / f"ratio{code}a", conditions, code, edge(CYCLES * (last + 2)), "record\n")
+    trace = read_trace(folder / f"ratio{code}a" / "cosim_trace.txt")
+    conversion = choose_ratio_conversion(trace, FIRST_CHOICE, last)
+    plan = f"replay\nf {fe_edge(conversion, 7)}\nb {be_edge(conversion, 5)}\n"
+    replayed = simulate(folder / f"ratio{code}b", conditions, code, edge(CYCLES * (conversion + 1)) + 2e-9,
+                        plan, folder / f"ratio{code}a" / "cosim_trace.txt")
+    first, second = (recorded[0], recorded[2]), (replayed[0], replayed[2])
+    integrated = difference(first, second, edge(CYCLES * conversion + 13) + 4.5e-9)
+    stored = difference(first, second, edge(CYCLES * (conversion + 1)) + 0.5e-9)
+    fe, be = decisions(trace, conversion)
+    # Inverting D7 moves the residue by 2 units and the BE top plates by -4 times that. Inverting
+    # B5 moves the BE top plates by one BE LSB. The signs follow A's own decisions.
+    fe_step = integrated / (-fe[6])
+    be_step = (stored - integrated) / (-be[4])
+    return measure.interstage_ratio(fe_step, be_step), conversion
+
+
+def trim_search(folder, conditions):
+    """Ratios at the codes tried, and the chosen code, at the corner's process, 1.8 V and 27 C."""
+    ratios = {}
+    ratios[16], _ = interstage(folder, conditions, 16)
+    guess = min(31, max(0, round(64 / ratios[16] - 48)))
+    if guess not in ratios:
+        ratios[guess], _ = interstage(folder, conditions, guess)
+    if guess != 16:
+        slope = (ratios[guess] - ratios[16]) / (guess - 16)
+        refined = min(31, max(0, round(guess + (1 - ratios[guess]) / slope))) if slope else guess
+        if refined not in ratios:
+            ratios[refined], _ = interstage(folder, conditions, refined)
+    return ratios, measure.trim_choice(ratios)
+
+
+def gains(folder, conditions, code):
+    """G2 and G1 from a recorded run and its replay with D7 of n inverted and cancelled in n+1."""
+    last = FIRST_CHOICE + 4
+    recorded = simulate(folder / "gain_a", conditions, code, edge(CYCLES * (last + 3)), "record\n")
+    trace = read_trace(folder / "gain_a" / "cosim_trace.txt")
+    conversion, cancel = choose_gain_conversion(trace, FIRST_CHOICE, last)
+    plan = f"replay\nf {fe_edge(conversion, 7)}\nf {cancel}\n"
+    replayed = simulate(folder / "gain_b", conditions, code, edge(CYCLES * (conversion + 2) + 4),
+                        plan, folder / "gain_a" / "cosim_trace.txt")
+    first, second = (recorded[0], recorded[1]), (replayed[0], replayed[1])
+
+    def residue_step(n):
+        return difference(first, second, edge(CYCLES * n + 11) - 1e-9)
+
+    def injection_step(n):
+        return difference(first, second, edge(CYCLES * n + 3) + 4.5e-9)
+
+    steps = residue_step(conversion), injection_step(conversion + 1), residue_step(conversion + 1), injection_step(conversion + 2)
+    return measure.coupling_gains(*steps), conversion, steps
+
+
+def corner_conditions():
+    return {"vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
+
+
+def main(task):
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    ratios, code = trim_search(folder / "trim", {"vdd": 1.8, "temp": 27})
+    for tried, ratio in sorted(ratios.items()):
+        print(f"trim_ratio_code{tried} = {ratio:.5f}")
+    print(f"trim_code = {code}")
+    if task == "interstage":
+        before, _ = interstage(folder / "corner", corner_conditions(), 16)
+        after, _ = interstage(folder / "corner", corner_conditions(), code) if code != 16 else (before, None)
+        print(f"ratio_untrimmed = {before:.5f}")
+        print(f"ratio_trimmed = {after:.5f}")
+        return
+    (gain2, gain1), conversion, steps = gains(folder / "corner", corner_conditions(), code)
+    print("steps_mv: " + " ".join(f"{1000 * step:.4f}" for step in steps) + f" (conversion {conversion})")
+    print(f"g2 = {gain2:.5f}")
+    print(f"g1 = {gain1:.5f}")
+    print(f"gain_err_pct = {measure.coupling_error_pct(gain2, gain1):.4f}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("gains", "interstage"):
+        sys.exit("usage: python3 -m tinshade.coupling gains|interstage")
+    try:
+        main(sys.argv[1])
+    except (BenchError, measure.MeasureError, OSError, KeyError) as error:
+        sys.exit(f"error: {error}")

@@ -1,0 +1,62 @@
+"""Post-processing of the whole-circuit benches: reads what a run wrote in $SIGNOFF_DIR, prints figures."""
+
+import os
+import pathlib
+import sys
+
+from . import measure
+
+BE_LSB = 9.375e-3  # volts on the BE top plates
+WINDOW = (1625e-9, 4825e-9)  # the last 16 of 24 conversions, conversion 0 starting at 25 ns
+
+
+def environment(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise measure.MeasureError(f"SIGNOFF_{name.upper()} is not set")
+    return value
+
+
+def folder():
+    return pathlib.Path(environment("dir"))
+
+
+def dc():
+    vdd, vin = float(environment("vdd")), float(environment("vin"))
+    time, (valid, *bits) = measure.read_wrdata(folder() / "dc_codes.txt", 12)
+    codes = measure.codes_at_valid(time, valid, bits, vdd)
+    error, mean = measure.dc_error_pct(codes, vin)
+    print("codes: " + " ".join(map(str, codes)))
+    print(f"mean_v = {mean:.6f}")
+    print(f"conversions = {len(codes)}")
+    print(f"err_pct = {error:.4f}")
+
+
+def settle():
+    vdd = float(environment("vdd"))
+    time, (plus, minus, applied, stored) = measure.read_wrdata(folder() / "settle_be.txt", 4)
+    starts = [edge for edge in measure.rising_edges(time, -applied, -vdd / 2) if edge > WINDOW[0]]
+    stores = measure.rising_edges(time, -stored, -vdd / 2)
+    windows = [(start, min(store for store in stores if store > start)) for start in starts
+               if any(store > start for store in stores)]
+    print(f"windows = {len(windows)}")
+    print(f"margin_ns = {measure.settle_margin_ns(time, plus - minus, windows, BE_LSB / 2):.3f}")
+
+
+def power():
+    time, (vdd, ivdd, vref, ivref) = measure.read_wrdata(folder() / "power_supplies.txt", 4)
+    drawn = measure.average_power_uw(time, [(vdd, -ivdd), (vref, -ivref)], *WINDOW)
+    reference = measure.average_power_uw(time, [(vref, -ivref)], *WINDOW)
+    print(f"vref_uw = {reference:.3f}")
+    print(f"analog_uw = {drawn:.3f}")
+
+
+BENCHES = {"dc": dc, "settle": settle, "power": power}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m tinshade.post {'|'.join(BENCHES)}")
+    try:
+        BENCHES[sys.argv[1]]()
+    except (measure.MeasureError, OSError) as error:
+        sys.exit(f"error: {error}")
