@@ -4,7 +4,8 @@ startup: bias start-up on a 1 us supply ramp, with the integrator and its loads
 * loop near its operating point, which gives the reference current without the start-up.
 .param up = 0
 .param tramp = 1u
-.ic v(xbias.ncore)={up*0.7} v(nbias)={up*0.7} v(xbias.src)={up*0.06} v(xbias.drn)={up*(vdd - 1.15)}
+.ic v(xbias.ncore)={up*0.7} v(nbias)={up*0.7} v(xbias.src)={up*0.06} v(xbias.drn)={up*(vdd - 1.05)}
++ v(xbias.vcg)={up*0.9} v(xbias.d1)={up*0.27} v(xbias.d2)={up*0.27} v(xbias.d5)={up*0.27}
 
 * SUPPLIES AND REFERENCES
 VDD vdd 0 PWL(0 {up*vdd} {tramp} {vdd})
@@ -35,16 +36,16 @@ XTBN topb topin 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 XTBP topb topin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FRONT-END PLATES
-XCMP inp vcm sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-XCMN inn vcm sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCMP inp vcm sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=64
+XCMN inn vcm sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=64
 XTSP inp topb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTSN inn topb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BACK-END LOADS
-XKP outp vref sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58 m=64
-XKN outn vref sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58 m=64
-XBEP outp vcm sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58 m=10
-XBEN outn vcm sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58 m=10
+XKP outp vref sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=48
+XKN outn vref sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=48
+XBEP outp vcm sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365 m=31
+XBEN outn vcm sky130_fd_pr__cap_mim_m3_1 w=1.365 l=1.365 m=31
 XCIP vdd outp vdd 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCIN vdd outn vdd 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 CWP outp 0 30f

@@ -90,13 +90,13 @@ XCH SRC VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 4 C_sc, ripple on SRC near 2
 * width, so wide nf devices and single units moved apart by about 15 mV at ss and ff. mult gives
 * each device the mismatch of all its units.
 XM1 D1 NCORE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-XM2 D2 NCORE SRC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 m=12 mult=12  $ K = 4 at twice the current of M1
+XM2 D2 NCORE SRC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 m=12 mult=12  $ K = 4 at three times the current of M1
 XM3 DRN DRN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6 mult=6
 XM4 NCORE DRN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 
 * cascodes
 * M1 and M2 sit at the same drain voltage, set from VSS. Without them M2 followed VDD through
-* the diode M3, and gm rose 5% from 1.62 to 1.98 V and drifted with temperature.
+* the diode M3, and the tail current rose 7% from 1.62 to 1.98 V.
 XMC1 NCORE VCG D1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 XMC2 DRN VCG D2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6
 XM7 VCG DRN VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -111,14 +111,17 @@ XM5 D5 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd=
 XCNB NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
 * START-UP
-XMU1 KICK NCORE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMU2 KICK NCORE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 m=2 mult=2
+* KICK stays high, and MU3 pulls DRN down, until VCG carries current. MU2 is two copies of MD,
+* so it can only sink KICK's pull-up when M7 feeds MD. NCORE is no guide, because it floats
+* high behind MC1 while no current flows.
+XMU1 KICK VCG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMU2 KICK VCG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 XMU3 DRN KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT LEG PRECHARGE
-* MU5 and the long MU6 compare at a quarter of the leg current. FILL stays high, and MU4
-* charges NBIAS, until M5 carries about 0.7 of its final current.
-XMU5 FILL DRN VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=4 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XMU6 FILL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* MU5 copies 0.7 of the leg current and MU6 is a unit like M5, so FILL stays high, and MU4
+* charges NBIAS, until M5 carries 0.7 of its final current.
+XMU5 FILL DRN VDD VDD sky130_fd_pr__pfet_01v8 w=11.2 l=4 ad=3.248 as=3.248 pd=22.98 ps=22.98
+XMU6 FILL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
 XMU4 VDD FILL NBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

@@ -9,11 +9,12 @@ drains are crossed, so the device on ``INP`` discharges ``OUTN`` and
 ``A_int = gm T / C_L``.
 
 The bias is a constant-gm (beta-multiplier) loop whose degeneration resistor is a switched MIM
-capacitor, ``R = 1/(f C_sc)``, clocked from ``CLK``. The reference device then has
-``gm = c f C_sc`` with ``c`` near 1 for ``K = 4``, and the pair runs at the same current density as
-that device, so ``A_int`` becomes ``c N C_sc / C_L``, a capacitor ratio times a device count.
-``TRIM[4:0]`` sets ``C_sc`` to ``(48 + code)`` units of 2.645 fF (1 x 1 um MIM). Code 16 is the
-untrimmed value and one step is 1.6%.
+capacitor, ``R = 1/(f C_sc)``, clocked from ``CLK``. The reference device then has ``gm`` in
+proportion to ``f C_sc``, and the pair runs at the same current density as that device, so
+``A_int`` follows ``C_sc / C_L``. ``C_sc`` is built of the BE array's own unit (1.365 x 1.365 um,
+4.59 fF), ``(48 + code)`` units for ``TRIM[4:0] = code``. The interstage ratio that the converter
+trims is ``A_int`` times the BE top-plate capacitance over the BE LSB capacitor, so ``C_L`` drops
+out and the ratio follows ``C_sc`` over the BE unit. Code 16 is the untrimmed value.
 
 All figures below are from the schematic (``cells/bias.spice``, ``cells/integ.spice``) with the
 benches' estimated loads. Each names the command that made it.
@@ -32,10 +33,15 @@ Ports
      - ``VDD VSS INP INN OUTP OUTN PREB INTG NBIAS``
 
 ``TRIM`` pins are static levels (0 or ``VDD``). ``NBIAS`` is the gate line of the tail and carries
-3 pF of MIM inside ``bias``.
+3 pF of MIM inside ``bias``. ``PREB`` also sources the integrator's common-source hold device.
 
 Bias
 ----
+
+Every device that sets the gm ratio (M1, M2, M5, the tail and the pair) is a 0.5/0.5 um unit
+repeated with ``m``. The kit scales its corner shift of threshold with the instance width, so a
+device drawn with ``nf`` does not track a single unit at ss and ff. ``mult`` is passed with ``m``
+so that a mismatch run gives each device the spread of all its units.
 
 .. list-table::
    :header-rows: 1
@@ -48,27 +54,33 @@ Bias
      - minimum devices. The cross-coupled NORs give ``PH1`` (``CLK`` low) and ``PH2`` (``CLK``
        high) with a gate delay of non-overlap
    * - Resistor
-     - ``MS1``, ``MS2``, ``CB`` (48 units), ``C4`` to ``C0`` (16, 8, 4, 2, 1 units), ``MT4`` to
-       ``MT0``, ``CH`` (0.48 pF)
-     - minimum switches settle 0.2 pF in well under a half period and inject little charge. The
-       trim switches ground the bottom plates of their units. ``CH`` holds ``SRC`` to a ripple of
-       about a quarter of its 60 mV
+     - ``MS1``, ``MS2`` (1.26/0.15 um), ``XCB0`` to ``XCB47`` (one unit each), ``XC4`` to ``XC0``
+       (16, 8, 4, 2, 1 units), ``MT4`` to ``MT0``, ``CH`` (1.17 pF)
+     - the switches settle 370 fF within a half period at ss and 125 C. The 48 fixed units are
+       separate instances. The trim groups use ``m`` because the code is chosen from a
+       measurement and a unit's mismatch moves a group by far less than a step
    * - Core
-     - ``M1`` (1 finger), ``M2`` (4 fingers), ``M3``, ``M4`` (PMOS 2/2)
-     - every NMOS finger is 0.5/0.5 um, the pair's finger, so ``M1`` sits at the pair's current
-       density. ``K = 4``
+     - ``M1`` (1 unit), ``M2`` (12 units), ``M3`` (6 PMOS units of 8/4 um), ``M4`` (2 units)
+     - ``M2`` carries three times the current of ``M1``, so the density ratio ``K`` is 4 while
+       ``M1`` runs at the pair's density
+   * - Cascodes
+     - ``MC1``, ``MC2`` (2/0.5 um, 2 and 6 copies), ``M7`` (PMOS 10/4 um), ``MD`` (0.42/16 um)
+     - ``M1`` and ``M2`` sit at equal drain voltages set from ``VSS`` (0.25 V at ss_cold, 0.46 V
+       at ss_hot). ``VCG`` is the diode voltage of ``MD`` fed by ``M7``
    * - Output leg
-     - ``M6`` (PMOS 2/2), ``M5`` (1 finger), ``CNB`` (3 pF)
-     - keeps the tail's gate-charge kick (about 4 mV during the window) off the core
+     - ``M6`` (2 PMOS units), ``MC5``, ``M5`` (1 unit), ``CNB`` (3 pF)
+     - copies the ``M1`` current. ``M5`` sits at the tail's drain voltage, and the line is kept
+       off the core because the tail's gate charge kicks it at every window
    * - Start-up
-     - ``MU1`` (PMOS 0.42/20), ``MU2`` (2 fingers), ``MU3``
-     - ``MU1`` pulls ``KICK`` up while ``NCORE`` is low and ``MU3`` pulls ``DRN`` down, which turns
-       the mirror on. ``MU2`` releases it once ``M1`` carries a few hundred nA
+     - ``MU1`` (PMOS 0.42/20 um), ``MU2`` (two copies of ``MD``), ``MU3``
+     - ``KICK`` stays high, and ``MU3`` pulls ``DRN`` down, until ``MD`` carries current.
+       ``NCORE`` cannot be watched, because it floats high behind ``MC1`` while nothing flows
    * - Output precharge
-     - ``MU5`` (0.9 of ``M6``), ``MU6`` (1 finger), ``MU4``
-     - ``MU4`` charges ``NBIAS`` from ``VDD`` until ``M5`` carries 0.9 of the core current
+     - ``MU5`` (0.7 of ``M6``), ``MU6`` (1 unit), ``MU4``
+     - ``MU4`` charges ``NBIAS`` from ``VDD`` until ``M5`` carries 0.7 of the leg current
 
-The cell has 29 MOSFETs. The core carries 1.05 uA a branch at tt.
+The cell has 34 MOSFETs and 55 MIM instances. At tt the core carries 1.7 uA in ``M2`` and
+0.57 uA in ``M1`` and in the leg.
 
 Integrator
 ----------
@@ -80,55 +92,87 @@ Integrator
      - Size
      - Reason
    * - ``MA``, ``MB`` (pair)
-     - 53 fingers of 0.5/0.5 um each
-     - gm of 0.87 mS at about 59 uA, gm/Id near 15. Small fingers keep the gate area (13 um2 a
-       side) small against the 1.4 pF plates
+     - 81 units of 0.5/0.5 um each
+     - gm of 0.96 mS at 54 uA a side at tt, gm/Id near 18
    * - ``MT`` (tail)
-     - 106 fingers of 0.5/0.5 um
+     - 162 units
      - twice the pair, so the pair runs at the density of ``M1`` and ``M5``
    * - ``MS`` (tail switch)
      - 4/0.15 um
-     - a few tens of mV in series with the tail at 120 uA
+     - about 40 mV in series with the tail at 110 uA
+   * - ``MH`` (common-source hold)
+     - PMOS 1/0.15 um, gate ``INTG``, source ``PREB``
+     - ties the common source to ``VDD`` from the window's end to the next precharge, so no
+       pair current flows while the BE searches. During the precharge it lets the node fall to
+       about one PMOS threshold (0.67 V at ff_hot, 0.92 V at ss_cold), and each window starts
+       from there whatever ``VDD``
    * - ``MPP``, ``MPN`` (precharge)
-     - PMOS 10/0.15 um
-     - 0.52 kohm at ss, -40 C, 1.62 V, so the coupling pairs that join at the fall of ``k11`` are
-       reset to 1e-4 before ``k12``
+     - PMOS 20/0.3 um
+     - the on-resistance of the first cut's 10/0.15 um at a fraction of its off current, which
+       moved the held residue at ff_hot
 
-The cell has 6 MOSFETs. The gate-drain capacitance of the pair feeds the output drop back onto
-the floating plates. A neutralising pair (26-finger dummies, drain and source on the other output)
-raised the gain by 0.4% at tt and 0.6% at ss, and by nothing measurable at ff, so it was left out.
+The cell has 7 MOSFETs. The whole bias and integrator came from 35 to 41 MOSFETs.
 
 Gain and trim
 -------------
 
-``A_int`` is the small-signal gain from two conversions at about +-8 mV on ``INP - INN``, with the
-plates' common mode at ``0.72 V + 0.4 (VDD - 0.45 V)``. Untrimmed at 1.8 V and 27 C
-(``signoff sim signoff/tinshade.toml integ_gain --corner tt,ss_cold,ff_hot --at vdd=1.8 --at temp=27``):
+``benches/integ_gain.sp`` runs four conversions from 3 us, when ``NBIAS`` has settled. The FE
+plates are reset to ``VREF`` and their bottom plates step about ``VCM``, so the pair sees
+``VREF`` in common mode, as in the converter. The loads are K2 and one K1 pair of FE units, the
+31-unit BE array, the comparator input and 30 fF of wire on each plate. The bench turns device
+bypass off for itself (see the note on the gain bench read before the bias settled).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``a_int``
+     - output step over input step for +-4 mV on ``INP - INN``, inputs 1 ns before the window,
+       outputs at the first BE strobe
+   * - ``lin_pct``
+     - chord gain from 0 to about +24.4 mV on ``INP - INN`` (45 mV at the input) against
+       ``a_int``
+   * - ``drop_v``
+     - output common-mode drop at zero input
+   * - ``hold_pct``
+     - change of the held difference of the large step from the first BE strobe to 2 ns before
+       the store edge
+   * - ``lsb_mv``, ``ratio``
+     - step of one plate when the BE LSB (two units) moves from ``VCM`` to ``VREF``, and the
+       interstage ratio that these loads give with the nominal alpha of 64/120
+
+Untrimmed at 1.8 V and 27 C (``signoff sim signoff/tinshade.toml integ_gain --corner NAME --at
+vdd=1.8 --at temp=27 --at trim=CODE`` with ``NAME`` tt, ss_cold and ff_hot):
 
 .. list-table::
    :header-rows: 1
 
    * - Process (res, cap)
      - A_int, code 16
+     - ratio, code 16
      - Code nearest 7.4
      - A_int at that code
    * - tt (nominal)
-     - 7.344
-     - 17
-     - 7.414
+     - 7.367
+     - 0.969
+     - 16
+     - 7.367
    * - ss (high)
-     - 8.828
-     - 0, the end of the range
-     - 7.537
+     - 7.275
+     - 0.900
+     - 18
+     - 7.433
    * - ff (low)
-     - 5.275
-     - 31, the end of the range
-     - 6.228
+     - 7.469
+     - 1.052
+     - 15
+     - 7.369
 
-Codes were stepped with ``--at trim=N``. At tt one code moves the gain by 1.0%.
+One code moves the gain by about 1.1% near code 16. At tt, code 0 reads 5.952 (-19%) and code 31
+reads 8.562 (+16%). The ratio at ss and ff sits -7.2% and +8.5% from tt, well inside that range.
 
-After trim, at the sign-off corners (``signoff sim signoff/tinshade.toml integ_gain --corner NAME
---at trim=CODE``):
+After trim, at the sign-off corners (``--corner NAME --at trim=CODE``):
 
 .. list-table::
    :header-rows: 1
@@ -138,59 +182,91 @@ After trim, at the sign-off corners (``signoff sim signoff/tinshade.toml integ_g
      - A_int
      - lin_pct
      - drop_v
+     - hold_pct
    * - tt
-     - 17
-     - 7.414
-     - +0.18
-     - 0.500
+     - 16
+     - 7.367
+     - -1.23
+     - 0.433
+     - -0.003
    * - ss_cold
-     - 0
-     - 7.651
-     - -1.77
-     - 0.465
+     - 18
+     - 7.429
+     - -1.79
+     - 0.399
+     - -0.002
    * - ss_hot
-     - 0
-     - 6.851
-     - +0.16
-     - 0.646
+     - 18
+     - 7.277
+     - -0.68
+     - 0.587
+     - -0.031
    * - ff_hot
-     - 31
-     - 7.026
-     - -0.01
-     - 0.527
+     - 15
+     - 7.465
+     - -0.87
+     - 0.497
+     - -0.004
 
-Over 1.62 to 1.98 V and -40 to 125 C at the tt process and code 17
-(``--corner tt --at trim=17 --at vdd=1.62,1.8,1.98 --at temp=-40,27,125``) the gain runs from
-7.090 (1.62 V, 27 C) to 7.896 (1.98 V, -40 C), that is -4.4% to +6.5% about 7.414. Supply is the
-larger part: at 27 C the gain is 7.090, 7.414 and 7.689 at 1.62, 1.8 and 1.98 V. Temperature
-alone moves it by +2.1% (-40 C) and +0.5% (125 C) at 1.8 V.
+Over supply and temperature at tt and code 16 (``--corner tt --at vdd=1.62,1.98 --at
+temp=-40,27,125``, and ``--at temp=-40,125`` at 1.8 V), against 7.367:
 
-Linearity and drop
-------------------
+.. list-table::
+   :header-rows: 1
 
-``lin_pct`` compares the chord gain from 0 to +24 mV on ``INP - INN`` with ``A_int``. It stays
-within 0.2% at 27 C and 125 C, and reads -2.1% at -40 C (tt) and -1.8% at ss_cold, where the pair
-runs at a higher gm/Id.
+   * - VDD
+     - -40 C
+     - 27 C
+     - 125 C
+   * - 1.62 V
+     - 7.313 (-0.7%)
+     - 7.280 (-1.2%)
+     - 7.327 (-0.5%)
+   * - 1.8 V
+     - 7.406 (+0.5%)
+     - 7.367
+     - 7.431 (+0.9%)
+   * - 1.98 V
+     - 7.476 (+1.5%)
+     - 7.417 (+0.7%)
+     - 7.497 (+1.8%)
 
-``drop_v`` is the output common-mode drop at zero input. It is 0.50 V at tt and runs from 0.39 V
-(tt, -40 C, 1.62 V) to 0.67 V (tt, 125 C, 1.98 V). The constant-gm loop raises the current with
-temperature, and the drop follows it.
+The spread is -1.2% to +1.8%, inside the 2% budget. The first cut spanned -4.4% to +6.5%. Three
+changes removed most of it: the cascodes that hold ``M2`` at the drain voltage of ``M1``, wider
+switches in the switched-capacitor resistor, and a common source that starts each window from a
+level that does not follow ``VDD``. The notes on the degenerated device following the supply, on
+switched-capacitor settling when hot and on the common source held at ``VDD`` give the figures
+before each change.
 
-The differential output keeps moving after the window. The tail switch leaves the pair's common
-source floating, and the pair charges it from the outputs. From 4 ns after the window to the end
-of the conversion the output grows by 1.1% of its value (tt, hand run of the ``integ_gain`` deck).
+Linearity, drop and hold
+------------------------
+
+``lin_pct`` is -1.23% at tt and 27 C, -1.84% at -40 C and -1.97% at 1.98 V and -40 C. It is
+within 1% only when hot. The pair runs at gm/Id near 18 at 27 C and above 20 when cold, and its
+transconductance is already compressed by 1% to 2% at 24 mV. A lower density would help the
+linearity but raise the drop. At the density chosen the drop stays below 0.6 V at every corner
+after trim (0.587 V at ss_hot, 0.541 V at tt and 125 C), where the first cut reached 0.65 V.
+
+The held difference now moves by about 0.03% at most (ss_hot) between the first BE strobe and the store
+edge, against 1.1% in the first cut.
+
+The pair's gate-drain capacitance couples the precharge step of each plate into the FE plates
+at ``k11``, while they hold the next residue. In the bench a held difference of 180 mV leaves
+1.2 mV on ``INP - INN`` of the next conversion, so about 5% of the previous residue is added to
+the next one. The gain figures above are read after that step and do not include it.
 
 Noise and power
 ---------------
 
 We did not run ``.noise``. A hand estimate from the pair's thermal noise integrated over the
-window, ``4 k T gamma / (gm T)`` with gamma = 0.7 and gm = 0.87 mS, plus ``2 k T / C_L`` of the
-precharge divided by ``A_int^2``, gives 38 uV rms on ``INP - INN`` at 27 C (44 uV at 125 C), that
-is 70 uV (81 uV) referred to the input.
+window, ``4 k T gamma / (gm T)`` with gamma = 0.7 and gm = 0.96 mS, plus ``2 k T / C_L`` of the
+precharge divided by ``A_int^2``, gives 37 uV rms on ``INP - INN`` at 27 C (43 uV at 125 C), that
+is 69 uV (81 uV) referred to the input.
 
-The integrator draws ``2 C_L drop_v`` from ``VDD`` once a conversion: 10.6 uW at tt (1.18 pF,
-0.50 V, 1.8 V, 5 MS/s). The bias draws 5.69 uA at tt (``final_ua`` of the start-up bench), 10.2 uW.
-Of this, about 1.5 uA is the phase generator switching at 100 MHz and 0.95 uA is ``MU5``.
+The integrator draws ``2 C_L drop_v`` from ``VDD`` once a conversion: 9.0 uW at tt (1.16 pF,
+0.433 V, 1.8 V, 5 MS/s). The bias draws 5.45 uA at tt (``final_ua`` of the start-up bench),
+9.8 uW. Of this, 1.84 uA is the phase generator, 1.7 uA the ``M2`` branch, 0.57 uA each the
+``M1`` branch and the leg, 0.35 uA ``M7`` and 0.4 uA ``MU5``.
 
 Start-up
 --------
@@ -203,7 +279,7 @@ core near its operating point with ``.ic``. Its final current is the reference, 
 reads ``time_ns = nan`` unless it ends within 3% of it. The measurement is in
 ``tinshade/startup.py``.
 
-From ``signoff sim signoff/tinshade.toml startup --corner tt,ss_cold,ss_hot,ff_hot``:
+From ``signoff sim signoff/tinshade.toml startup --corner NAME``:
 
 .. list-table::
    :header-rows: 1
@@ -214,49 +290,56 @@ From ``signoff sim signoff/tinshade.toml startup --corner tt,ss_cold,ss_hot,ff_h
      - reference_ua
      - nbias_time_ns
    * - tt
-     - 50
-     - 5.686
-     - 5.687
-     - 0
+     - 160
+     - 5.451
+     - 5.449
+     - 1200
    * - ss_cold
-     - 500
-     - 6.597
-     - 6.599
-     - 800
+     - 410
+     - 5.494
+     - 5.496
+     - 200
    * - ss_hot
-     - 20
-     - 9.364
-     - 9.366
-     - 600
+     - 180
+     - 7.778
+     - 7.762
+     - 1000
    * - ff_hot
-     - 130
-     - 5.455
-     - 5.456
-     - 0
+     - 240
+     - 5.808
+     - 5.819
+     - 1200
 
 ``nbias_time_ns`` is the time after the ramp until ``NBIAS``, averaged over each conversion, stays
-within 1.5 mV of its final value. With the start-up devices (``MU1`` to ``MU6``) removed from a copy
-of the cell, the ramp run stays at 1.49 uA (tt) and 1.34 uA (ss_cold), the phase generator alone,
-against references of 4.65 and 5.33 uA, and the bench prints ``time_ns = nan``.
+within 1.5 mV of its final value. ``NBIAS`` overshoots while the start-up pulls ``DRN`` down (at
+tt its conversion mean reaches 84 mV above the final value), and the 3 pF then settle through ``M5`` with a time constant near 0.3 us. With the
+start-up and output precharge devices (``MU1`` to ``MU6``) removed from a copy of the cell, the
+ramp run stays at 1.84 uA (tt) and 1.64 uA (ss_cold), the phase generator alone, against
+references of 5.06 and 5.08 uA, and the bench prints ``time_ns = nan``.
 
 With the supply up at t = 0 and a plain operating point (a copy of the deck without ``.ic``),
-``NBIAS`` settles within 1.5 mV in 600, 1000, 800 and 600 ns at tt, ss_cold, ss_hot and ff_hot, so
-a whole-circuit run is biased within five conversions.
+``NBIAS`` settles within 1.5 mV in 1000, 1800, 1000 and 1400 ns at tt, ss_cold, ss_hot and
+ff_hot.
 
-One start-up run takes 22 s of CPU and one ``integ_gain`` run 7 to 9 s.
+One start-up run takes 19 s of CPU and one ``integ_gain`` run 14 s.
 
 What misses
 -----------
 
-- The process spread exceeds the trim range. Untrimmed, ss reads +20% and ff -28% at 1.8 V and
-  27 C. The cap corner gives about 9% of each, because 1 x 1 um units move more than the larger
-  load units. The rest is the core itself: ``gm R`` of ``M1`` is 0.98 at tt, 1.07 at ss and 0.88
-  at ff (cap nominal, hand runs). A cascode on ``M2`` made no difference, so drain-induced
-  barrier lowering in ``M2`` is not the cause. After the best code, ss_cold reads 7.651 (+3.4%),
-  ss_hot 6.851 (-7.4%) and ff_hot 7.026 (-5.1%) against 7.4.
-- The 2% budget over supply and temperature is missed at tt, where the gain spans -4.4% to +6.5%.
-  Most of it is supply: 1.62 V reads 4.4% low at 27 C.
-- Linearity misses 1% at -40 C: -2.1% at tt and -1.8% at ss_cold.
-- The drop exceeds 0.6 V at 125 C: 0.65 V at ss_hot after trim, 0.61 to 0.67 V at tt.
-- The bias draws 10.2 uW against about 6 uW.
+- Linearity misses 1% except when hot: -1.23% at tt and 27 C, -1.84% at -40 C, -1.97% at
+  1.98 V and -40 C, -1.79% at ss_cold. No change that keeps the drop below 0.6 V at ss_hot was
+  found in this pass.
+- The bias draws 9.8 uW against about 6 uW. The switched-capacitor branch alone needs
+  ``V_SRC f C_sc``, 1.7 uA with the larger BE-unit ``C_sc``, and the phase generator 1.84 uA.
+- The ratio does not follow the cap corner exactly. It reads -7.2% at ss and +8.5% at ff at
+  code 16, because the tail's gate charge lifts ``NBIAS`` by about 6 mV during the window. The
+  tail then carries 18% more than its unit ratio at tt and less at higher current, so ``A_int``
+  grows only as about the 0.7th power of ``C_sc``. The trim still covers it, but its range is
+  -19% to +16% rather than +-25%.
+- The precharge step adds about 5% of the previous residue to the next one through the pair's
+  gate-drain capacitance.
+- ``NBIAS`` needs up to 1.8 us (ss_cold) after a plain operating point, and up to 1.2 us after the
+  supply ramp, to come within 1.5 mV.
 - Noise is a hand estimate, not a ``.noise`` result.
+- Supply and temperature were swept at tt only. ss and ff were run at their sign-off corners and
+  at 1.8 V and 27 C, and no mismatch run was made on these cells.

@@ -49,10 +49,10 @@ def netlist():
         "cw_tp TP VSS 30f  $ top-plate bus over the array",
         "cw_tn TN VSS 30f",
     ]
+    lines.append("* outer plates: bottom-plate area of the bank and the run to fe_switch")
     for name, units in PAIRS:
         for side in "PN":
-            load = 0.5 * units + 4
-            lines.append(f"cw_{name}{side.lower()}o {name.upper()}{side}O VSS {load:g}f  $ bottom plates and the run to fe_switch")
+            lines.append(f"cw_{name}{side.lower()}o {name.upper()}{side}O VSS {0.5 * units + 4:g}f")
     lines += [".ends fe_core", ""]
     return "\n".join(lines)
 

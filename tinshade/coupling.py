@@ -22,8 +22,7 @@ LSB = 2.4 / 1024
 FE_WEIGHTS = (32, 16, 8, 4, 2, 2, 1)
 BE_WEIGHTS = (8, 4, 2, 1, 0.5)  # LSB_10
 VIN = 0.213
-FIRST_CHOICE = 8  # the bias and VCM start within 8 conversions
-RECORDED = 15
+FIRST_CHOICE = 6  # the bias and VCM settle within 5 conversions
 
 
 class BenchError(RuntimeError):

@@ -12,3 +12,6 @@ Fix: the pair, tail and reference devices were cut to 0.5/0.5 um fingers, which 
 gate area by four, and the tail line was moved to its own output leg (M6, M5) with 3 pF of MIM.
 The kick is now about 4 mV (measured on NBIAS during the window at tt), and the core loop no
 longer sees it.
+
+With the 162-unit tail of the second design the kick is about 6 mV at tt, 4.6 mV at ss_cold and
+7.7 mV at ff_hot.

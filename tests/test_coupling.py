@@ -1,0 +1,66 @@
+import pytest
+
+from tinshade import coupling
+
+
+def trace_with(conversions, fe_bits, be_bits):
+    """A record where every conversion makes the same FE and BE comparator outputs (1 means d = -1)."""
+    trace = [(0, 0)] * (coupling.CYCLES * conversions)
+    for conversion in range(conversions):
+        for step, bit in enumerate(fe_bits, 1):
+            index = coupling.fe_edge(conversion, step)
+            trace[index] = (bit, trace[index][1])
+        for step, bit in enumerate(be_bits, 1):
+            index = coupling.be_edge(conversion, step)
+            trace[index] = (trace[index][0], bit)
+    return trace
+
+
+def test_edges_of_the_frame():
+    assert coupling.fe_edge(0, 1) == 4 and coupling.fe_edge(0, 7) == 10
+    assert coupling.be_edge(0, 1) == 14 and coupling.be_edge(2, 5) == 58
+    assert coupling.edge(0) == pytest.approx(25e-9) and coupling.edge(20) == pytest.approx(225e-9)
+
+
+def test_decisions_read_comparator_ones_as_minus_one():
+    trace = trace_with(3, [1, 0, 0, 0, 0, 0, 1], [0, 1, 1, 1, 1])
+    fe, be = coupling.decisions(trace, 1)
+    assert fe == [-1, 1, 1, 1, 1, 1, -1]
+    assert be == [1, -1, -1, -1, -1]
+    assert coupling.residue(fe, be) == pytest.approx((8 - 4 - 2 - 1 - 0.5) * 2.4 / 1024)
+
+
+def test_decisions_refuse_a_short_record():
+    with pytest.raises(coupling.BenchError):
+        coupling.decisions(trace_with(2, [0] * 7, [0] * 5), 2)
+
+
+def test_ratio_conversion_keeps_the_inverted_residue_in_range():
+    # D7 = +1 and a residue of -15.2 mV: inverting D7 moves it to +22.3 mV
+    near = trace_with(12, [0] * 7, [1, 0, 1, 1, 0])
+    assert coupling.choose_ratio_conversion(near, 6, 9) == 6
+    # D7 = +1 and a residue of +15.2 mV would land at +52.7 mV
+    far = trace_with(12, [0] * 7, [0, 1, 0, 0, 1])
+    with pytest.raises(coupling.BenchError):
+        coupling.choose_ratio_conversion(far, 6, 9)
+
+
+def test_gain_conversion_cancels_with_a_group_of_opposite_sign():
+    trace = trace_with(12, [0, 0, 0, 0, 1, 0, 0], [1, 0, 1, 1, 0])
+    conversion, edge = coupling.choose_gain_conversion(trace, 6, 9)
+    assert conversion == 6 and edge == coupling.fe_edge(7, 5)
+    same_sign = trace_with(12, [0] * 7, [1, 0, 1, 1, 0])
+    with pytest.raises(coupling.BenchError):
+        coupling.choose_gain_conversion(same_sign, 6, 9)
+
+
+def test_trace_reading(tmp_path):
+    good = tmp_path / "trace.txt"
+    good.write_text("00\n10\n01\n")
+    assert coupling.read_trace(good) == [(0, 0), (1, 0), (0, 1)]
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("00\n1x\n")
+    with pytest.raises(coupling.BenchError):
+        coupling.read_trace(garbled)
+    with pytest.raises(OSError):
+        coupling.read_trace(tmp_path / "missing.txt")
