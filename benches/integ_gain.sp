@@ -5,10 +5,6 @@ integ_gain: residue integrator gain, linearity, output drop and hold with the sw
 .param vlarge = 26.5m
 .param tstart = 3u
 
-* The gain is read from 8 mV steps to 0.1%. Device bypass, which the converter runs use, moved it
-* by 1%, so this bench turns it off.
-.option bypass=0
-
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}
 VREFS vrefs 0 {vref}
