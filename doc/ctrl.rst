@@ -103,7 +103,7 @@ change. The decks need ``build/rtl/ctrl.vvp``, compiled from the wrapper and ``r
    * - input bridges
      - ``adc_bridge``, threshold ``{vdd/2}``, 1 ps delays
    * - ``d_cosim``
-     - ``simulation="ivlng"``, ``delay=1e-9``, the 1.0 ns output budget
+     - ``simulation="ivlng"``, ``delay=1.5e-9``, the 1.5 ns output budget
    * - output bridges
      - ``dac_bridge`` from 0 to ``{vdd}``, 150 ps edges
 
@@ -117,12 +117,12 @@ The output delay must sit in the ``d_cosim`` model and not in the Verilog. With 
 the wrapper, Icarus makes its outputs inside a SPICE time step, ``d_cosim`` truncates that step, and
 in the whole converter a later, shorter step then asked Icarus to run backwards ("time reversal in
 Icarus Shim VPI"). With the delay in the model, Icarus answers at the time of the clock edge and
-``d_cosim`` schedules the outputs 1.0 ns later on the XSPICE side.
+``d_cosim`` schedules the outputs 1.5 ns later on the XSPICE side.
 
 Each deck must hold ``RST_N`` low at ``t = 0`` and for at least two clock periods after it, so that
 the pairs are precharged before conversion 0. The flip-flops start unknown, and a deck that starts
 with ``RST_N`` high leaves every output unknown for the whole run. The reset state reaches the
-switches 1.0 ns after ``RST_N`` falls, and until then (including the operating point) every output
+switches 1.5 ns after ``RST_N`` falls, and until then (including the operating point) every output
 bridge is at 0 V.
 
 Timing constraints for the flow
@@ -131,16 +131,19 @@ Timing constraints for the flow
 The frame's budget of each half period becomes the I/O constraints of the OpenROAD flow, with the
 clock at 10 ns:
 
-- ``fcmp`` and ``bcmp`` arrive at most 1.5 ns before a rising edge, so their input delay is 8.5 ns.
-- Every output must reach its switch within 1.0 ns of the rising edge, so the output delay is
-  9.0 ns on all 117 outputs.
+- ``fcmp`` and ``bcmp`` arrive at most 2.5 ns after a falling edge, so their input delay is 7.5 ns
+  against the rising edge.
+- Every output must reach its switch within 1.5 ns of the rising edge, so the output delay is
+  8.5 ns on all 117 outputs.
 - ``rst_n`` is asynchronous and needs only recovery and removal checks.
 
-The output budget is tight for the standard cells. At ``ss_n40C_1v60`` the Liberty gives a
-clock-to-Q of 0.60 to 0.76 ns for ``sky130_fd_sc_hd__dfrtp_1`` and 1.17 to 1.33 ns (rising) for
-``sky130_fd_sc_hd__dfstp_1`` over loads of 0.5 to 12 fF, before the clock tree and the 5% derate.
-The 58 outputs that reset high map to set flip-flops, so we expect negative slack on them at the
-slow corner until the budget or the cell choice changes.
+The output budget was 1.0 ns in the first frame and was raised to 1.5 ns because of the standard
+cells. At ``ss_n40C_1v60`` the Liberty gives a clock-to-Q of 0.60 to 0.76 ns for
+``sky130_fd_sc_hd__dfrtp_1`` and 1.17 to 1.33 ns (rising) for ``sky130_fd_sc_hd__dfstp_1`` over
+loads of 0.5 to 12 fF, before the clock tree and the 5% derate. The 58 outputs that reset high map
+to set flip-flops, which is the tightest path. The comparators latch their decision within 1.3 ns
+of the falling edge at ss_cold, so the comparator's share was cut from 3.5 to 2.5 ns and the DAC
+step keeps 3.5 ns.
 
 Verification
 ------------
@@ -151,7 +154,7 @@ top plates and of each coupling pair, and it works only from the switch outputs:
 and the bottom-plate states set the FE residue, the integrator adds ``A_int = 4/alpha`` times it to
 the BE top plates during ``intg``, the BE groups move them, and each pair carries its charge
 between the two sides as its ``kfe``, ``ksh`` and ``kbe`` outputs say. A decision reaches ctrl
-3.5 ns after its strobe and is unknown from 0.5 ns after the next rising edge, so a sample taken at
+2.5 ns after its strobe and is unknown from 0.5 ns after the next rising edge, so a sample taken at
 a wrong edge shows up as an unknown output. The bench checks:
 
 - after both clock edges, no unknown output, ``fupb``, ``fdnb``, ``bupb`` and ``bdnb`` exactly

@@ -3,7 +3,7 @@ Conversion frame and block interfaces
 
 Tinshade converts once every 20 cycles of the 100 MHz clock. The control logic (``rtl/ctrl.sv``)
 changes its outputs only after rising edges. Each output reaches the analog blocks through an
-XSPICE bridge with 150 ps edges, 1.0 ns after the edge, which is the budget that the logic is
+XSPICE bridge with 150 ps edges, 1.5 ns after the edge, which is the budget that the logic is
 given for clock-to-output, decode and routing. Actions on a falling edge are formed inside the
 blocks from ``CLK`` and two enables, so that the logic never needs the falling edge.
 
@@ -187,13 +187,13 @@ Timing budget of each half period
    * - Path
      - Budget
    * - comparator, from the falling edge to a latched output
-     - 3.5 ns
+     - 2.5 ns
    * - logic input, from the latched comparator output to the rising edge (setup, routing)
-     - 1.5 ns
+     - 2.5 ns
    * - logic output, from the rising edge to the switch gate (clock-to-output, decode, routing)
-     - 1.0 ns
+     - 1.5 ns
    * - DAC step, from the switch gate to the next falling edge
-     - 4.0 ns
+     - 3.5 ns
 
-The whole-circuit runs apply the 1.0 ns output delay. The redundant front-end step absorbs an MSB
+The whole-circuit runs apply the 1.5 ns output delay. The redundant front-end step absorbs an MSB
 step that is not fully settled at the next strobe, up to 2 units (37.5 mV at the input).

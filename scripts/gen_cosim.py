@@ -205,14 +205,14 @@ def netlist_text():
         ".model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
         "",
         "* LOGIC",
-        "* The d_cosim delay is the 1.0 ns output budget of the logic. It must stay in the model, not in",
+        "* The d_cosim delay is the 1.5 ns output budget of the logic. It must stay in the model, not in",
         "* the Verilog: an output that Icarus makes inside a SPICE time step truncates that step, and",
         "* a later shorter step then runs Icarus backwards in time.",
     ]
     lines += spice_lines("a_ctrl", ["[", *digital_in, "]", "[", *digital_out, "]", "ctrl_model"])
     lines += [
         '.model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl.vvp"] '
-        "delay=1e-9",
+        "delay=1.5e-9",
         "",
         "* OUTPUT BRIDGES",
     ]

@@ -19,8 +19,8 @@ FIRST_EDGE_NS = 5.0
 CLOCK_NS = 10.0
 COSIM_STOP_NS = 2700.0
 ALIKE_BY_DESIGN = {"FEN", "FMID_G1"}            # both high in cycles 3 to 9
-DELAY_MIN_NS = 1.0
-DELAY_MAX_NS = 1.15
+DELAY_MIN_NS = 1.5
+DELAY_MAX_NS = 1.65
 SMOKE_INPUTS = [-1.05, 0.013, 0.77]
 
 
@@ -215,7 +215,7 @@ def test_netlist_bridges():
     assert header == ["VDD", "VSS", "CLK", "RST_N", "FCMP", "BCMP"] + [
         name.upper() for name in gen_cosim.output_names()]
     assert ('.model ctrl_model d_cosim simulation="ivlng" '
-            'sim_args=["$ROOT/build/rtl/ctrl.vvp"] delay=1e-9') in text
+            'sim_args=["$ROOT/build/rtl/ctrl.vvp"] delay=1.5e-9') in text
     assert "in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12" in text
     assert "out_low=0 out_high={vdd} t_rise=150p t_fall=150p" in text
     assert len(re.findall(r"^a_\w+ \[d_\w+\] \[\w+\] ctrl_out$", text, re.M)) == 117
@@ -390,7 +390,7 @@ def test_cosim_nodes_in_ngspice(tmp_path):
             before = rtl_bit(waveforms, node, round((edge_ns - 0.001) * 1000))
             after = rtl_bit(waveforms, node, round((edge_ns + 0.5) * 1000))
             assert before in "01" and after in "01", f"{node} unknown in RTL at {edge_ns} ns"
-            if spice_bit(index, edge_ns + 0.5) != before or spice_bit(index, edge_ns + 1.5) != after:
+            if spice_bit(index, edge_ns + 0.5) != before or spice_bit(index, edge_ns + 2.5) != after:
                 mismatches.append(f"{node} at {edge_ns} ns")
             sequence.append(after)
         sequences.setdefault("".join(sequence), []).append(node)

@@ -186,7 +186,7 @@ module analog_path (
   endtask
 
   // COMPARATORS
-  // A decision arrives 3.5 ns after its strobe and is unknown from 0.5 ns after the next rising
+  // A decision arrives 2.5 ns after its strobe and is unknown from 0.5 ns after the next rising
   // edge, so a sample taken at any other edge turns the logic outputs unknown.
   always @(negedge clk) begin : strobe
     logic fe_strobed, be_strobed, fe_decision, be_decision;
@@ -195,7 +195,7 @@ module analog_path (
     be_strobed = ben;
     fe_decision = vt > fe_offset;
     be_decision = vb > 0.0;
-    #3.5;
+    #2.5;
     if (fe_strobed) fcmp = fe_decision;
     if (be_strobed) bcmp = be_decision;
   end
