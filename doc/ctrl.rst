@@ -213,12 +213,11 @@ failure). The same file runs these checks as well:
 
 - ``test_cosim_nodes_in_ngspice`` runs ``rtl/ctrl_cosim.spice`` in ngspice for 13 conversions with
   fixed comparator waveforms (periods of 7 and 11 cycles) and compares every node, 0.5 ns and
-  1.5 ns after every rising edge, with the same ports of ctrl simulated alone in Icarus. Every node
+  2.5 ns after every rising edge, with the same ports of ctrl simulated alone in Icarus. Every node
   matches, and no two nodes carry the same waveform except ``fen`` and ``fmid_g1``, which are alike
-  by design. The mid-edges of ``PREB``, ``KBE_K2``, ``TOPB``, ``TRK``, ``FEN`` and ``DVALID`` fall
-  1.11 ns after the clock's mid-edge at the deck's 0.5 ns step. A hand run of the same deck with a
-  10 ps maximum step gives 1.08 ns, which is the 1.0 ns of ``d_cosim``, 2 ps of bridge delay and
-  half of the 150 ps output edge.
+  by design. The mid-edges of ``PREB``, ``KBE_K2``, ``TOPB``, ``TRK``, ``FEN`` and ``DVALID`` must
+  fall between 1.5 and 1.65 ns after the clock's mid-edge: 1.5 ns of ``d_cosim``, 2 ps of bridge
+  delay, half of the 150 ps output edge and the deck's 0.5 ns step.
 - ``test_outputs_registered_in_yosys`` synthesises ctrl with ``read_slang`` and checks that each of
   the 117 output bits is driven by a flip-flop's ``Q`` and that there is no latch. A hand run of
   ``synth -top ctrl`` maps the design to 125 flip-flops and 561 gates.
