@@ -45,5 +45,8 @@ test: setup all
 signoff: setup all
 	$(SIGNOFF) run $(CONFIG)
 
+interstage: setup all
+	$(PYTHON) scripts/interstage_report.py
+
 clean:
 	rm -rf build

@@ -8,7 +8,12 @@ vinn inn_src 0 {0.6 - vin/2}
 
 .save v(DVALID) v(DOUT10) v(DOUT9) v(DOUT8) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
 .save v(xdut.xanalog.K2PO) v(xdut.xanalog.K2NO) v(xdut.xanalog.K1APO) v(xdut.xanalog.K1ANO)
-.save v(xdut.xanalog.K1BPO) v(xdut.xanalog.K1BNO)
+.save v(xdut.xanalog.K1BPO) v(xdut.xanalog.K1BNO) v(xdut.xanalog.BP) v(xdut.xanalog.BN)
+
+* BE TOP PLATES
+.meas tran bp_low min v(xdut.xanalog.BP) from=1625n to=4825n
+.meas tran bn_low min v(xdut.xanalog.BN) from=1625n to=4825n
+.meas tran be_low_v param='min(bp_low,bn_low)'
 
 * OUTER PLATES OF THE PAIRS
 .meas tran k2p_low min v(xdut.xanalog.K2PO) from=1625n to=4825n

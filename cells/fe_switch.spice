@@ -94,15 +94,15 @@ xk2_oai_pa2 KFEB_K2 CLKB k2_oai_m VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0
 xk2_oai_na1 KFEB_K2 KFEH_K2 k2_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk2_oai_na2 KFEB_K2 CLKB k2_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk2_oai_nb k2_oai_s KFE_K2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xk2_pin K2PI KFEB_K2 TP VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ inner plate to the top plate
-xk2_nin K2NI KFEB_K2 TN VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xk2_pin K2PI KFEB_K2 TP VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ inner plate to the top plate, 0.6 ns on 635 fF
+xk2_nin K2NI KFEB_K2 TN VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk2_pos_n KFEP_K2 KFEB_K2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xk2_pos_p KFEP_K2 KFEB_K2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xk2_pinn K2PI KFEP_K2 TP VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ TP swings down to 0.85 V on a full-scale input
-xk2_ninn K2NI KFEP_K2 TN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xk2_pinn K2PI KFEP_K2 TP VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ TP swings down to 0.85 V on a full-scale input
+xk2_ninn K2NI KFEP_K2 TN VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * k2: outer plates shorted from k3, so the pair injects its difference and no common mode
-xk2_shn K2PO KSH_K2 K2NO VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ outers float at 0.65 to 1.45 V, so a full gate
-xk2_shp K2PO KSHB_K2 K2NO VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xk2_shn K2PO KSH_K2 K2NO VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ outers float at 0.65 to 1.45 V, so a full gate; the injection settles in 1 ns
+xk2_shp K2PO KSHB_K2 K2NO VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * k1a: joins at the fall of k0 through kfe & (kfeh | ~CLK)
 xk1a_oai_pb KFEB_K1A KFE_K1A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk1a_oai_pa1 k1a_oai_m KFEH_K1A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -110,15 +110,15 @@ xk1a_oai_pa2 KFEB_K1A CLKB k1a_oai_m VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 a
 xk1a_oai_na1 KFEB_K1A KFEH_K1A k1a_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk1a_oai_na2 KFEB_K1A CLKB k1a_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk1a_oai_nb k1a_oai_s KFE_K1A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xk1a_pin K1API KFEB_K1A TN VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xk1a_nin K1ANI KFEB_K1A TP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xk1a_pin K1API KFEB_K1A TN VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xk1a_nin K1ANI KFEB_K1A TP VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xk1a_pos_n KFEP_K1A KFEB_K1A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xk1a_pos_p KFEP_K1A KFEB_K1A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xk1a_pinn K1API KFEP_K1A TN VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xk1a_ninn K1ANI KFEP_K1A TP VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xk1a_pinn K1API KFEP_K1A TN VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk1a_ninn K1ANI KFEP_K1A TP VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * k1a: outer plates shorted from k3, so the pair injects its difference and no common mode
-xk1a_shn K1APO KSH_K1A K1ANO VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xk1a_shp K1APO KSHB_K1A K1ANO VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk1a_shn K1APO KSH_K1A K1ANO VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xk1a_shp K1APO KSHB_K1A K1ANO VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * k1b: joins at the fall of k0 through kfe & (kfeh | ~CLK)
 xk1b_oai_pb KFEB_K1B KFE_K1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk1b_oai_pa1 k1b_oai_m KFEH_K1B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -126,13 +126,13 @@ xk1b_oai_pa2 KFEB_K1B CLKB k1b_oai_m VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 a
 xk1b_oai_na1 KFEB_K1B KFEH_K1B k1b_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk1b_oai_na2 KFEB_K1B CLKB k1b_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk1b_oai_nb k1b_oai_s KFE_K1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xk1b_pin K1BPI KFEB_K1B TN VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xk1b_nin K1BNI KFEB_K1B TP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xk1b_pin K1BPI KFEB_K1B TN VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xk1b_nin K1BNI KFEB_K1B TP VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xk1b_pos_n KFEP_K1B KFEB_K1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xk1b_pos_p KFEP_K1B KFEB_K1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xk1b_pinn K1BPI KFEP_K1B TN VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xk1b_ninn K1BNI KFEP_K1B TP VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xk1b_pinn K1BPI KFEP_K1B TN VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk1b_ninn K1BNI KFEP_K1B TP VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * k1b: outer plates shorted from k3, so the pair injects its difference and no common mode
-xk1b_shn K1BPO KSH_K1B K1BNO VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xk1b_shp K1BPO KSHB_K1B K1BNO VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk1b_shn K1BPO KSH_K1B K1BNO VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xk1b_shp K1BPO KSHB_K1B K1BNO VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends fe_switch

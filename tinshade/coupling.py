@@ -229,7 +229,7 @@ def gains(folder, conditions, code):
     trace = read_trace(folder / "gain_a" / "cosim_trace.txt")
     conversion, cancel = choose_gain_conversion(trace, FIRST_CHOICE, last)
     plan = f"replay\nf {fe_edge(conversion, 7)}\nf {cancel}\n"
-    replayed = simulate(folder / "gain_b", conditions, code, edge(CYCLES * (conversion + 2) + 4),
+    replayed = simulate(folder / "gain_b", conditions, code, edge(CYCLES * (conversion + 2) + 4) + 1.3e-9,
                         plan, folder / "gain_a" / "cosim_trace.txt")
     first, second = (recorded[0], recorded[1]), (replayed[0], replayed[1])
 
@@ -237,7 +237,8 @@ def gains(folder, conditions, code):
         return difference(first, second, edge(CYCLES * n + 11) - 1e-9)
 
     def injection_step(n):
-        return difference(first, second, edge(CYCLES * n + 3) + 4.5e-9)
+        # after the outer plates are shorted at k3 and before the first DAC step lands at k4 + 1.5 ns
+        return difference(first, second, edge(CYCLES * n + 4) + 1.0e-9)
 
     steps = residue_step(conversion), injection_step(conversion + 1), residue_step(conversion + 1), injection_step(conversion + 2)
     return measure.coupling_gains(*steps), conversion, steps

@@ -10,3 +10,11 @@ full-scale input takes a top plate down to about 0.85 V during the first steps.
 
 Fix: the inner switches of every pair, on both sides, are transmission gates. An inverter in each
 block makes the NMOS gate from the PMOS gate signal.
+
+With transmission gates the whole converter still dropped the BE top plates by 1.0 V at ss_hot
+against 0.57 V on the integrator bench. During the window half of the integration current, about
+60 uA, flows into ``K2`` through its inner switch and out through its outer switch. With 1.5 um
+and 2 um devices the inner plate lagged the top plate by 0.17 V, so the pair was partly out of the
+load, the top plates fell into the region where the input pair leaves saturation, and the charge
+shared back after the window. The inner switches of ``K2`` on the BE are now 6 um NMOS and 4 um
+PMOS, its outer switches 12 um PMOS, and the ``K1`` switches half of that.
