@@ -35,14 +35,25 @@ def test_decisions_refuse_a_short_record():
         coupling.decisions(trace_with(2, [0] * 7, [0] * 5), 2)
 
 
-def test_ratio_conversion_keeps_the_inverted_residue_in_range():
-    # D7 = +1 and a residue of -15.2 mV: inverting D7 moves it to +22.3 mV
+def test_ratio_conversion_swings_evenly_about_zero():
+    # D7 = +1 and a residue of -15.2 mV: inverting D7 moves it to +22.3 mV, midpoint +3.5 mV
     near = trace_with(12, [0] * 7, [1, 0, 1, 1, 0])
+    assert coupling.midpoint(near, 6) == pytest.approx(3.52e-3, abs=0.01e-3)
     assert coupling.choose_ratio_conversion(near, 6, 9) == 6
     # D7 = +1 and a residue of +15.2 mV would land at +52.7 mV
     far = trace_with(12, [0] * 7, [0, 1, 0, 0, 1])
     with pytest.raises(coupling.BenchError):
         coupling.choose_ratio_conversion(far, 6, 9)
+
+
+def test_ratio_conversion_takes_the_nearest_midpoint_in_either_order():
+    trace = trace_with(12, [0] * 7, [0, 1, 0, 0, 1])
+    better = trace_with(12, [0] * 7, [1, 0, 1, 1, 0])
+    trace[coupling.CYCLES * 8:coupling.CYCLES * 9] = better[coupling.CYCLES * 8:coupling.CYCLES * 9]
+    assert coupling.choose_ratio_conversion(trace, 6, 9) == 8
+    trace = trace_with(12, [0] * 7, [1, 0, 1, 1, 1])  # midpoint +1.2 mV
+    trace[coupling.CYCLES * 7:coupling.CYCLES * 8] = better[coupling.CYCLES * 7:coupling.CYCLES * 8]
+    assert coupling.choose_ratio_conversion(trace, 6, 9) == 6
 
 
 def test_gain_conversion_cancels_with_a_group_of_opposite_sign():

@@ -72,24 +72,30 @@ def residue(fe, be):
     return sum(weight * decision for weight, decision in zip(BE_WEIGHTS, be)) * LSB
 
 
+def midpoint(trace, conversion):
+    """Mean of the residues of the recorded and the replayed run when D7 is inverted."""
+    fe, be = decisions(trace, conversion)
+    return residue(fe, be) + fe[6] * UNIT
+
+
 def choose_ratio_conversion(trace, first, last):
-    """A conversion whose residue stays inside the integrator's range when D7 is inverted."""
-    for conversion in range(first, last + 1):
-        fe, be = decisions(trace, conversion)
-        inverted = residue(fe, be) + fe[6] * 2 * UNIT
-        if abs(inverted) <= 30e-3:
-            return conversion
-    raise BenchError(f"no conversion from {first} to {last} keeps the residue in range with D7 inverted")
+    """The conversion whose residue swings most evenly about zero when D7 is inverted.
+
+    The integrator compresses both ends of the swing alike then, so its curvature leaves the ratio."""
+    chosen = min(range(first, last + 1), key=lambda conversion: abs(midpoint(trace, conversion)))
+    if abs(midpoint(trace, chosen)) > 11.25e-3:
+        raise BenchError(f"no conversion from {first} to {last} keeps the residue in range with D7 inverted")
+    return chosen
 
 
 def choose_gain_conversion(trace, first, last):
     """A conversion n whose inverted D7 can be cancelled in n+1 by a 2-unit group.
 
     Returns (n, edge of the cancelling decision in n+1)."""
-    for conversion in range(first, last + 1):
-        fe, be = decisions(trace, conversion)
-        if abs(residue(fe, be) + fe[6] * 2 * UNIT) > 30e-3:
-            continue
+    for conversion in sorted(range(first, last + 1), key=lambda conversion: abs(midpoint(trace, conversion))):
+        fe, _ = decisions(trace, conversion)
+        if abs(midpoint(trace, conversion)) > 11.25e-3:
+            break
         following, _ = decisions(trace, conversion + 1)
         # the injection moves the input by twice the residue step, so a 2-unit group of the
         # opposite sign to D7 in n+1, inverted, brings the residue of n+1 back
@@ -189,7 +195,7 @@ def difference(first, second, when):
 
 def interstage(folder, conditions, code):
     """Interstage ratio at a trim code: a recorded run and its replay with D7 and B5 of n inverted."""
-    last = FIRST_CHOICE + 4
+    last = FIRST_CHOICE + 5
     recorded = simulate(folder / f"ratio{code}a", conditions, code, edge(CYCLES * (last + 2)), "record\n")
     trace = read_trace(folder / f"ratio{code}a" / "cosim_trace.txt")
     conversion = choose_ratio_conversion(trace, FIRST_CHOICE, last)
@@ -224,7 +230,7 @@ def trim_search(folder, conditions):
 
 def gains(folder, conditions, code):
     """G2 and G1 from a recorded run and its replay with D7 of n inverted and cancelled in n+1."""
-    last = FIRST_CHOICE + 4
+    last = FIRST_CHOICE + 5
     recorded = simulate(folder / "gain_a", conditions, code, edge(CYCLES * (last + 3)), "record\n")
     trace = read_trace(folder / "gain_a" / "cosim_trace.txt")
     conversion, cancel = choose_gain_conversion(trace, FIRST_CHOICE, last)
