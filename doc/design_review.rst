@@ -124,5 +124,5 @@ Second review
        bias stuck in its zero-current state settles at once and would pass.
      - The bench also runs the bias from its operating point and fails unless the final current is
        within 3% of that known current.
-     - Row ``startup``. A copy of the bias with its start-up devices removed read no time at tt and
-       ss_cold (Residue integrator and its bias, section Start-up).
+     - Row ``startup``. The planted fault ``startup_gate_tied`` ties the gate of the start-up
+       pull-down to VSS and makes the row fail at every corner.

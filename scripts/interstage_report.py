@@ -14,9 +14,10 @@ def figures(text):
     """{corner: {figure: value}} from the summary lines of signoff sim."""
     found = {}
     for corner, rest in re.findall(r"(?m)^interstage (\S+): (.*)$", text):
-        if "failed" in rest or "=" not in rest:
+        values = {name: float(value) for name, value in re.findall(r"(\w+)=(-?[\d.eE+-]+)(?:,|$)", rest)}
+        if "failed" in rest or not {"trim_code", "ratio_untrimmed", "ratio_trimmed"} <= set(values):
             raise ValueError(f"the run at {corner} gave no figures: {rest[:200]}")
-        found[corner] = {name: float(value) for name, value in re.findall(r"(\w+)=(-?[\d.eE+-]+)", rest)}
+        found[corner] = values
     missing = [corner for corner in CORNERS if corner not in found]
     if missing:
         raise ValueError(f"no figures for {', '.join(missing)}")

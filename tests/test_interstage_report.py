@@ -26,3 +26,6 @@ def test_a_missing_or_failed_corner_fails():
         report.figures(GOOD.replace("interstage ff_hot", "something ff_hot"))
     with pytest.raises(ValueError):
         report.figures(GOOD.replace("trim_ratio_code16=0.97, trim_code=18", "ngspice failed"))
+    timed_out = "interstage tt: the command had not finished after 30 minutes (patience = 3 triples)"
+    with pytest.raises(ValueError):
+        report.figures("\n".join([timed_out] + GOOD.split("\n")[1:]))

@@ -39,7 +39,29 @@ TRIM[4:0] -> bias (interstage gain trim, 10000 untrimmed)
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (every cell simulated from its SPICE netlist with estimated
+wire loads, no layout yet), from `signoff run signoff/tinshade.toml` unless the row names another
+run. The coupling row timed out in that run at three corners, so its figures come from
+`signoff sim signoff/tinshade.toml coupling --corner tt` and from the ff_hot corner of the sign-off run.
+
+| Row | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+| dc_typ: DC error, typical | at most 0.5% of FS | 0.147% | tt, -1.05 V | met |
+| dc_all: DC error, every corner | at most 0.5% of FS | 0.562% | ss_cold, -1.05 V | missed (pending) |
+| settle: stored residue settled before the store edge | at least 10 ns | 18.9 ns | ss_cold | met |
+| coupling: worse of the weight-2 and weight-1 gains off nominal | at most 15% | 25.8% (G2 0.864, G1 0.742) | ff_hot | missed (pending) |
+| coupling, typical run | at most 15% | 19.9% (G2 0.899, G1 0.802) | tt | missed (pending) |
+| fe_offset: FE comparator offset, sigma of 30 samples | at most 4 mV | 1.89 mV | ss_hot | met |
+| power: VDD and VREF at 5 MS/s | at most 150 uW | 50.9 uW | tt | met |
+| startup: bias current settled after a 1 us supply ramp | at most 1000 ns | 370 ns | ss_cold | met |
+| fe_unit (project): one FE unit against the sampled input | 18.75 mV +- 0.5% | 18.749 mV | tt | met |
+| k_outer_low (project): lowest outer-plate level | at least 0 V | 0.845 V | ff_hot | met |
+| k_outer_headroom (project): VDD less the highest outer-plate level | at least 0 V | 0.128 V | ss_hot | met |
+| sndr, sndr_typ, agree | | not built | | pending |
+| logic_bench, logic_reset, flow rows | | not built | | pending |
+
+The planted fault `startup_gate_tied` (the start-up pull-down's gate tied to VSS) makes the startup row
+fail at every corner, as it must.
 
 ## Commands
 
