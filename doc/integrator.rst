@@ -119,8 +119,8 @@ Gain and trim
 ``benches/integ_gain.sp`` runs four conversions from 3 us, when ``NBIAS`` has settled. The FE
 plates are reset to ``VREF`` and their bottom plates step about ``VCM``, so the pair sees
 ``VREF`` in common mode, as in the converter. The loads are K2 and one K1 pair of FE units, the
-31-unit BE array, the comparator input and 30 fF of wire on each plate. The bench turns device
-bypass off for itself (see the note on the gain bench read before the bias settled).
+31-unit BE array, the comparator input and 30 fF of wire on each plate. Device bypass is off, as
+in every run.
 
 .. list-table::
    :header-rows: 1
