@@ -27,7 +27,7 @@ def test_decisions_read_comparator_ones_as_minus_one():
     fe, be = coupling.decisions(trace, 1)
     assert fe == [-1, 1, 1, 1, 1, 1, -1]
     assert be == [1, -1, -1, -1, -1]
-    assert coupling.residue(fe, be) == pytest.approx((8 - 4 - 2 - 1 - 0.5) * 2.4 / 1024)
+    assert coupling.residue(be) == pytest.approx((8 - 4 - 2 - 1 - 0.5) * 2.4 / 1024)
 
 
 def test_decisions_refuse_a_short_record():

@@ -66,16 +66,15 @@ def decisions(trace, conversion):
     return fe, be
 
 
-def residue(fe, be):
+def residue(be):
     """Input-referred residue after the FE search, estimated from the BE decisions (volts)."""
-    del fe
     return sum(weight * decision for weight, decision in zip(BE_WEIGHTS, be)) * LSB
 
 
 def midpoint(trace, conversion):
     """Mean of the residues of the recorded and the replayed run when D7 is inverted."""
     fe, be = decisions(trace, conversion)
-    return residue(fe, be) + fe[6] * UNIT
+    return residue(be) + fe[6] * UNIT
 
 
 def choose_ratio_conversion(trace, first, last):
