@@ -60,8 +60,6 @@ XINTEG vdd 0 inp inn outp outn preb intg nbias integ
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 option numdgt=7
 
 * RAMP

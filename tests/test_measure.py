@@ -182,3 +182,9 @@ def test_wrdata_reading(tmp_path):
         measure.read_wrdata(good, 3)
     with pytest.raises(OSError):
         measure.read_wrdata(tmp_path / "missing.txt", 2)
+    for name, text in (("nan", "0 1 0 2\n1e-9 nan 1e-9 2.5\n"), ("back", "1e-9 1 1e-9 2\n0 1.5 0 2.5\n"),
+                       ("empty", ""), ("short", "0 1 0 2\n1e-9 1.5 1e-9\n")):
+        bad = tmp_path / f"{name}.txt"
+        bad.write_text(text)
+        with pytest.raises(measure.MeasureError):
+            measure.read_wrdata(bad, 2)

@@ -3,22 +3,18 @@ import math
 import numpy as np
 import pytest
 
-from tinshade.startup import (
-    WaveformError,
-    final_mean,
-    period_means,
-    read_wrdata,
-    settle_time,
-    startup,
-)
+from tinshade import post
+from tinshade.measure import MeasureError as WaveformError
+from tinshade.startup import final_mean, period_means, settle_time, startup
 
 PERIOD = 10e-9
 RAMP_END = 1e-6
 
 
-def write(path, time, value):
-    lines = [" time           i(vbias)"]
-    lines += [f" {t:.9e}  {v:.9e}" for t, v in zip(time, value)]
+def write(path, time, current, nbias=0.5):
+    """An ngspice wrdata file of i(vbias) and v(nbias), each with its own time column."""
+    nbias = np.broadcast_to(nbias, np.shape(time))
+    lines = [f" {t:.9e}  {i:.9e}  {t:.9e}  {v:.9e}" for t, i, v in zip(time, current, nbias)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -134,57 +130,32 @@ def test_tolerance_is_applied_both_ways():
     assert not math.isnan(startup(settling(50e-9, final=5.1e-6), reference)["time_ns"])
 
 
-# FILES
+# POST SCRIPT
 
-def test_read_wrdata_round_trip(tmp_path):
-    time, value = settling(100e-9, stop=1.2e-6)
-    path = write(tmp_path / "ramp.txt", time[::50], value[::50])
-    read_time, read_value = read_wrdata(path)
-    assert read_time == pytest.approx(time[::50])
-    assert read_value == pytest.approx(value[::50], rel=1e-8, abs=1e-18)
-
-
-def test_read_wrdata_second_column(tmp_path):
-    path = tmp_path / "two.txt"
-    path.write_text(" time i(vbias) v(nbias)\n 0 1e-6 0.1\n 1e-9 2e-6 0.2\n")
-    assert read_wrdata(path, column=2)[1] == pytest.approx([0.1, 0.2])
+def run_post(tmp_path, monkeypatch, ramp_final):
+    time, current = settling(100e-9, final=ramp_final)
+    write(tmp_path / "startup_ramp.txt", time[::20], current[::20])
+    held_time, held_current = settling(1e-9, start=0.0)
+    write(tmp_path / "startup_held.txt", held_time[::20], held_current[::20])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.startup()
 
 
-def test_missing_file_raises(tmp_path):
-    with pytest.raises(WaveformError):
-        read_wrdata(tmp_path / "absent.txt")
+def test_post_prints_the_settling_time(tmp_path, monkeypatch, capsys):
+    run_post(tmp_path, monkeypatch, 5e-6)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # half the final value at the ramp's end, 2% band: tau ln 25
+    assert float(printed["time_ns"]) == pytest.approx(100 * math.log(25), abs=10)
+    assert float(printed["reference_ua"]) == pytest.approx(5.0, rel=1e-3)
 
 
-def test_garbled_line_raises(tmp_path):
-    path = tmp_path / "bad.txt"
-    path.write_text(" time i(vbias)\n 0 1e-6\n 1e-9 abc\n")
-    with pytest.raises(WaveformError):
-        read_wrdata(path)
+def test_post_reads_nan_for_a_bias_stuck_elsewhere(tmp_path, monkeypatch, capsys):
+    run_post(tmp_path, monkeypatch, 0.1e-6)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["time_ns"] == "nan"
 
 
-def test_short_row_raises(tmp_path):
-    path = tmp_path / "short.txt"
-    path.write_text(" time i(vbias)\n 0 1e-6\n 1e-9\n")
-    with pytest.raises(WaveformError):
-        read_wrdata(path)
-
-
-def test_non_finite_sample_raises(tmp_path):
-    path = tmp_path / "nan.txt"
-    path.write_text(" time i(vbias)\n 0 1e-6\n 1e-9 nan\n")
-    with pytest.raises(WaveformError):
-        read_wrdata(path)
-
-
-def test_time_going_back_raises(tmp_path):
-    path = tmp_path / "back.txt"
-    path.write_text(" time i(vbias)\n 0 1e-6\n 2e-9 1e-6\n 1e-9 1e-6\n")
-    with pytest.raises(WaveformError):
-        read_wrdata(path)
-
-
-def test_empty_file_raises(tmp_path):
-    path = tmp_path / "empty.txt"
-    path.write_text("")
-    with pytest.raises(WaveformError):
-        read_wrdata(path)
+def test_post_fails_on_a_missing_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(OSError):
+        post.startup()

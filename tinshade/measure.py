@@ -30,6 +30,8 @@ def read_wrdata(path, columns):
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two time points")
     table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a sample is not finite")
     time = table[:, 0]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")

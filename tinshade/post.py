@@ -4,10 +4,13 @@ import os
 import pathlib
 import sys
 
-from . import measure
+from . import measure, startup as bias_startup
 
 BE_LSB = 9.375e-3  # volts on the BE top plates
 WINDOW = (1625e-9, 4825e-9)  # the last 16 of 24 conversions, conversion 0 starting at 25 ns
+CONVERSION = 200e-9
+STARTUP_TOLERANCE = 0.03  # final bias current against the held run's
+NBIAS_BAND = 1.5e-3
 
 
 def environment(name):
@@ -51,7 +54,27 @@ def power():
     print(f"analog_uw = {drawn:.3f}")
 
 
-BENCHES = {"dc": dc, "settle": settle, "power": power}
+def startup():
+    """Bias start-up after a supply ramp, against a run held at the operating point.
+
+    The held run starts near the operating point by .ic, without help from the start-up
+    circuit, so its final current is the one that the loop must reach. A ramp run that settles
+    anywhere else (the zero-current state) reads nan. NBIAS is judged on conversion means,
+    because the tail kicks it in one period of twenty."""
+    ramp_time, (ramp_current, ramp_nbias) = measure.read_wrdata(folder() / "startup_ramp.txt", 2)
+    held_time, (held_current, _) = measure.read_wrdata(folder() / "startup_held.txt", 2)
+    result = bias_startup.startup((ramp_time, ramp_current), (held_time, held_current), tolerance=STARTUP_TOLERANCE)
+    ends, means = bias_startup.period_means(ramp_time, ramp_nbias, CONVERSION)
+    nbias = bias_startup.final_mean(ends, means, 2 * CONVERSION)
+    nbias_time = bias_startup.settle_time(ends, means, 1e-6, nbias, NBIAS_BAND / nbias)
+    print(f"final_ua = {result['final'] * 1e6:.4f}")
+    print(f"reference_ua = {result['reference'] * 1e6:.4f}")
+    print(f"nbias_v = {nbias:.4f}")
+    print(f"nbias_time_ns = {nbias_time * 1e9:.0f}")
+    print(f"time_ns = {result['time_ns']:.1f}")
+
+
+BENCHES = {"dc": dc, "settle": settle, "power": power, "startup": startup}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

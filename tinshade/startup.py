@@ -1,51 +1,8 @@
 import math
-from pathlib import Path
 
 import numpy as np
 
-
-class WaveformError(ValueError):
-    """A waveform file that cannot be measured."""
-
-
-def read_wrdata(path, column=1):
-    """Return (time, value) from an ngspice wrdata file written with wr_singlescale."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveformError(f"{path}: no such file")
-
-    rows = []
-    with path.open() as stream:
-        for number, line in enumerate(stream, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if number == 1 and not _is_number(fields[0]):
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise WaveformError(f"{path}:{number}: cannot read {line.strip()!r}") from None
-            if len(values) <= column:
-                raise WaveformError(f"{path}:{number}: expected more than {column} columns")
-            rows.append((values[0], values[column]))
-
-    if len(rows) < 2:
-        raise WaveformError(f"{path}: fewer than two samples")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path}: a sample is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
-    return data[:, 0], data[:, 1]
-
-
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
+from .measure import MeasureError
 
 
 def period_means(time, value, period):
@@ -61,7 +18,7 @@ def period_means(time, value, period):
     first = math.ceil(time[0] / period - 1e-9)
     last = math.floor(time[-1] / period + 1e-9)
     if last - first < 1:
-        raise WaveformError("the waveform is shorter than one period")
+        raise MeasureError("the waveform is shorter than one period")
 
     edges = np.arange(first, last + 1) * period
     grid = np.union1d(time, edges)
@@ -84,7 +41,7 @@ def settle_time(ends, means, start, final, band=0.02):
     means = np.asarray(means, dtype=float)
     judged = ends > start
     if not np.any(judged):
-        raise WaveformError("no period ends after the start time")
+        raise MeasureError("no period ends after the start time")
     outside = judged & (np.abs(means / final - 1) > band)
     if not np.any(outside):
         return 0.0
@@ -97,7 +54,7 @@ def final_mean(ends, means, window):
     means = np.asarray(means, dtype=float)
     chosen = ends > ends[-1] - window
     if chosen.sum() < 2:
-        raise WaveformError("the final window holds fewer than two periods")
+        raise MeasureError("the final window holds fewer than two periods")
     return float(means[chosen].mean())
 
 
@@ -113,7 +70,7 @@ def startup(ramp, held, period=10e-9, ramp_end=1e-6, window=500e-9, band=0.02, t
     held_ends, held_means = period_means(*held, period)
     reference = final_mean(held_ends, held_means, window)
     if reference <= 0:
-        raise WaveformError("the reference current is not positive")
+        raise MeasureError("the reference current is not positive")
 
     matched = abs(final / reference - 1) <= tolerance
     time = settle_time(ends, means, ramp_end, final, band) if matched else math.nan
