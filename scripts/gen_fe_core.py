@@ -37,23 +37,19 @@ def netlist():
         for name, units, role in GROUPS:
             lines.append(f"* {name}: {units} units, {role}")
             lines += [f"xc{side.lower()}{name}_{index} {top} {side}{name.upper()} sky130_fd_pr__cap_mim_m3_1 {unit}" for index in range(units)]
-    lines += ["", "* COUPLING PAIRS", "* Top plate on the inner plate, which floats while a pair is held."]
+    lines += [
+        "",
+        "* COUPLING PAIRS",
+        "* Top plate on the outer plate. The outer plate floats while the pair sits on the FE top plates,",
+        "* and its capacitance to ground takes its share of the injected charge. The bottom plate's larger",
+        "* parasitic goes to the inner plate, which is driven by TP, TN or BP, BN whenever it moves.",
+    ]
     for name, units in PAIRS:
         for side in "PN":
             lines.append(f"* {name} {side.lower()} side: {units} units")
-            lines += [f"xc{name}{side.lower()}_{index} {name.upper()}{side}I {name.upper()}{side}O sky130_fd_pr__cap_mim_m3_1 {unit}"
+            lines += [f"xc{name}{side.lower()}_{index} {name.upper()}{side}O {name.upper()}{side}I sky130_fd_pr__cap_mim_m3_1 {unit}"
                       for index in range(units)]
-    lines += [
-        "",
-        "* WIRE LOADS",
-        "cw_tp TP VSS 30f  $ top-plate bus over the array",
-        "cw_tn TN VSS 30f",
-    ]
-    lines.append("* outer plates: bottom-plate area of the bank and the run to fe_switch")
-    for name, units in PAIRS:
-        for side in "PN":
-            lines.append(f"cw_{name}{side.lower()}o {name.upper()}{side}O VSS {0.5 * units + 4:g}f")
-    lines += [".ends fe_core", ""]
+    lines += ["", "* Wiring capacitance comes from the extracted layout.", ".ends fe_core", ""]
     return "\n".join(lines)
 
 
