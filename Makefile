@@ -50,3 +50,16 @@ interstage: setup all
 
 clean:
 	rm -rf build
+
+# DRAWN CORE
+.PHONY: layout layout-image
+all: layout
+
+layout: build/gds/fe_core.gds
+
+build/gds/fe_core.gds: layout/fe_core.py scripts/gen_fe_core.py
+	mkdir -p build/gds
+	klayout -zz -r layout/fe_core.py -rd output=$@
+
+layout-image: build/gds/fe_core.gds
+	klayout -zz -r layout/plot_fe_core.py -rd gds=build/gds/fe_core.gds -rd png=doc/fe_core_layout.png

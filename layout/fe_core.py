@@ -1,5 +1,3 @@
-"""Draws build/gds/fe_core.gds, the front-end capacitor array with its coupling banks."""
-
 import pathlib
 import sys
 
@@ -66,6 +64,8 @@ def sampling_table():
 
 def column_plan():
     """Kind of each column of one side from its outer edge inward: ('array', i), ('pair', name) or ('centre',)."""
+    # Pair columns alternate with array columns and nest about the centre, K2 innermost. Each pair's
+    # strips then reach its bus below the array without crossing another pair's bus.
     inward = []
     for name, units in PAIRS:
         assert units % (2 * ROWS) == 0, name
@@ -113,12 +113,12 @@ def square(cell, layer, x, y, size):
     box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def label(cell, layers, text, x, y):
-    cell.shapes(layers).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+def label(cell, layer, text, x, y):
+    cell.shapes(layer).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
 def slots():
-    right = CAPM_AT + UNIT_UM + PLATE_MARGIN + WING - 0.065 - 0.1
+    right = CAPM_AT + UNIT_UM + PLATE_MARGIN + WING - 0.065 - 0.1  # via2 enclosure and half width
     count = int((right - (DUMMY_SLOT + SLOT_PITCH)) / SLOT_PITCH) + 1
     return [DUMMY_SLOT + SLOT_PITCH * (index + 1) for index in range(count)]
 
@@ -210,8 +210,8 @@ def draw(target):
             reach.setdefault((side, net), []).append(x)
 
     # DUMMY RING
-    # The top and bottom rows of dummies are joined by their tabs and reach VSS through the end
-    # columns, so no dummy line runs beside an outer-plate line.
+    # The top and bottom rows of dummies are joined through their tabs and reach VSS through the end
+    # columns, which keeps a VSS line out of every pair column.
     for row in (0, ROWS + 1):
         for column in range(columns - 1):
             x = column * PITCH + CAPM_AT + UNIT_UM + PLATE_MARGIN + WING
@@ -258,4 +258,5 @@ def draw(target):
 
 
 if __name__ == "__main__":
-    draw(sys.argv[1] if len(sys.argv) > 1 else "build/gds/fe_core.gds")
+    # klayout -zz -r passes the target as -rd output=PATH, python as the first argument.
+    draw(globals().get("output") or (sys.argv[1] if len(sys.argv) > 1 else "build/gds/fe_core.gds"))
