@@ -1,8 +1,6 @@
 Coupling path of the front-end core alone
-* Each frame charges the pairs on back-end levels, joins K2 and one K1 pair to the top plates with
-* their outer plates floating, opens the top plates and shorts both outer plates at once, as in a
-* conversion. Only one pair holds vd in a frame. Its step on the top plates is then compared with
-* the step of 32 or 16 sampling units whose bottom plates move by the same vd.
+* The pair that holds vd in a frame must step the top plates as far as 32 or 16 sampling units
+* whose bottom plates move by vd.
 
 .param vref=1.2
 .param vd=0.2
@@ -71,17 +69,17 @@ rnd MID ND 20
 * CONTROLS
 * Frames start at 0, 100 and 200 ns: back-end charge until 40 ns, pairs joined at 41 ns, sampling
 * at 50 ns, outer plates shorted at 56 ns, reference step at 86.5 ns, reset at 99 ns. The small
-* outer-plate switches need the long charge and settling times.
+* outer-plate switches need the long charge and settling times at ss_cold.
 vtop TOP 0 pwl(0 {vdd} 50n {vdd} 50.15n 0 99n 0 99.15n {vdd} 150n {vdd} 150.15n 0 199n 0 199.15n {vdd} 250n {vdd} 250.15n 0)
 vbek2 BEK2 0 pwl(0 {vdd} 40n {vdd} 40.15n 0 100n 0 100.15n {vdd} 140n {vdd} 140.15n 0 200n 0 200.15n {vdd} 240n {vdd} 240.15n 0)
 vbek1a BEK1A 0 pwl(0 {vdd} 40n {vdd} 40.15n 0 100n 0 100.15n {vdd} 140n {vdd} 140.15n 0)
 vbek1b BEK1B 0 pwl(0 {vdd} 40n {vdd} 40.15n 0)
-vfek2 FEK2 0 pwl(0 0 41n 0 41.15n {vdd} 99n {vdd} 99.15n 0 141n 0 141.15n {vdd} 199n {vdd} 199.15n 0 241n 0 241.15n {vdd} 300n {vdd} 300.15n 0)
+vfek2 FEK2 0 pwl(0 0 41n 0 41.15n {vdd} 99n {vdd} 99.15n 0 141n 0 141.15n {vdd} 199n {vdd} 199.15n 0 241n 0 241.15n {vdd})
 vfek1a FEK1A 0 pwl(0 0 41n 0 41.15n {vdd} 99n {vdd} 99.15n 0 141n 0 141.15n {vdd} 199n {vdd} 199.15n 0)
-vfek1b FEK1B 0 pwl(0 0 241n 0 241.15n {vdd} 300n {vdd} 300.15n 0)
-vshk2 SHK2 0 pwl(0 0 56n 0 56.15n {vdd} 99n {vdd} 99.15n 0 156n 0 156.15n {vdd} 199n {vdd} 199.15n 0 256n 0 256.15n {vdd} 300n {vdd} 300.15n 0)
+vfek1b FEK1B 0 pwl(0 0 241n 0 241.15n {vdd})
+vshk2 SHK2 0 pwl(0 0 56n 0 56.15n {vdd} 99n {vdd} 99.15n 0 156n 0 156.15n {vdd} 199n {vdd} 199.15n 0 256n 0 256.15n {vdd})
 vshk1a SHK1A 0 pwl(0 0 56n 0 56.15n {vdd} 99n {vdd} 99.15n 0 156n 0 156.15n {vdd} 199n {vdd} 199.15n 0)
-vshk1b SHK1B 0 pwl(0 0 256n 0 256.15n {vdd} 300n {vdd} 300.15n 0)
+vshk1b SHK1B 0 pwl(0 0 256n 0 256.15n {vdd})
 einv_top TOPB 0 vdd TOP 1
 einv_bek2 BEK2B 0 vdd BEK2 1
 einv_bek1a BEK1AB 0 vdd BEK1A 1
@@ -94,22 +92,17 @@ einv_shk1a SHK1AB 0 vdd SHK1A 1
 einv_shk1b SHK1BB 0 vdd SHK1B 1
 
 * BENCH SWITCHES
-* The outer plates float while a pair sits on the top plates, so their switches are small: every
-* fF on an outer plate takes its share of the injection, and the bench should not add its own.
 .subckt bench_switch a b on off vdd
 xn a on b 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp a off b vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends bench_switch
 
-.subckt bench_switch_short a b on off vdd
+* The outer plates float while a pair sits on the top plates, so their switches are small. Every
+* fF on an outer plate takes its share of the injection, and the bench should add little of its own.
+.subckt bench_switch_outer a b on off vdd
 xn a on b 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp a off b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends bench_switch_short
-
-.subckt bench_switch_small a b on off vdd
-xn a on b 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp a off b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends bench_switch_small
+.ends bench_switch_outer
 
 * top plates held at VREF until the sampling instant
 xtopp TP VREF TOP TOPB vdd bench_switch
@@ -118,16 +111,16 @@ xtopn TN VREF TOP TOPB vdd bench_switch
 * pairs on the back-end levels, outer plates at VREF
 xbek2p K2PI BEK2P BEK2 BEK2B vdd bench_switch
 xbek2n K2NI BEK2N BEK2 BEK2B vdd bench_switch
-xbek2po K2PO VREF BEK2 BEK2B vdd bench_switch_short
-xbek2no K2NO VREF BEK2 BEK2B vdd bench_switch_short
+xbek2po K2PO VREF BEK2 BEK2B vdd bench_switch_outer
+xbek2no K2NO VREF BEK2 BEK2B vdd bench_switch_outer
 xbek1ap K1API BEK1AP BEK1A BEK1AB vdd bench_switch
 xbek1an K1ANI BEK1AN BEK1A BEK1AB vdd bench_switch
-xbek1apo K1APO VREF BEK1A BEK1AB vdd bench_switch_short
-xbek1ano K1ANO VREF BEK1A BEK1AB vdd bench_switch_short
+xbek1apo K1APO VREF BEK1A BEK1AB vdd bench_switch_outer
+xbek1ano K1ANO VREF BEK1A BEK1AB vdd bench_switch_outer
 xbek1bp K1BPI BEK1BP BEK1B BEK1BB vdd bench_switch
 xbek1bn K1BNI BEK1BN BEK1B BEK1BB vdd bench_switch
-xbek1bpo K1BPO VREF BEK1B BEK1BB vdd bench_switch_short
-xbek1bno K1BNO VREF BEK1B BEK1BB vdd bench_switch_short
+xbek1bpo K1BPO VREF BEK1B BEK1BB vdd bench_switch_outer
+xbek1bno K1BNO VREF BEK1B BEK1BB vdd bench_switch_outer
 
 * pairs on the front-end top plates, K2 straight and K1 crossed
 xfek2p K2PI TP FEK2 FEK2B vdd bench_switch
@@ -138,9 +131,9 @@ xfek1bp K1BPI TN FEK1B FEK1BB vdd bench_switch
 xfek1bn K1BNI TP FEK1B FEK1BB vdd bench_switch
 
 * outer-plate shorts
-xshk2 K2PO K2NO SHK2 SHK2B vdd bench_switch_short
-xshk1a K1APO K1ANO SHK1A SHK1AB vdd bench_switch_short
-xshk1b K1BPO K1BNO SHK1B SHK1BB vdd bench_switch_short
+xshk2 K2PO K2NO SHK2 SHK2B vdd bench_switch_outer
+xshk1a K1APO K1ANO SHK1A SHK1AB vdd bench_switch_outer
+xshk1b K1BPO K1BNO SHK1B SHK1BB vdd bench_switch_outer
 
 * CORE
 xcore TP TN PE0 PE1 PE2 PE3 PE4 PE5 PE6 PG4 PG2 PG1 PR2 PD NE0 NE1 NE2 NE3 NE4 NE5 NE6 NG4 NG2 NG1 NR2 ND

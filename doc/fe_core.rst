@@ -1,0 +1,203 @@
+Front-end core layout
+=====================
+
+The drawn core is the cell ``fe_core``: the 66 units of each side of the front-end array and the
+three coupling pairs ``K2``, ``K1a`` and ``K1b``. ``layout/fe_core.py`` draws it with ``klayout.db``
+on the kit's layers directly (met3 bottom plate, capm, via3, met4 top plate), because sky130A's
+KLayout PCell library is not installed. ``make layout`` writes ``build/gds/fe_core.gds``. The script
+imports ``GROUPS``, ``PAIRS`` and ``UNIT_UM`` from ``scripts/gen_fe_core.py``, so the unit size
+follows the schematic, and it stops with an error if its placement tables no longer hold the
+schematic's unit counts.
+
+.. image:: fe_core_layout.png
+
+The picture is made by ``make layout-image`` (``layout/plot_fe_core.py``).
+
+Unit cell
+---------
+
+Every unit, dummies included, is drawn the same way on a 5.0 um pitch.
+
+- The capacitor is 3.0 x 3.0 um of capm (``cap_mim_m3_1``, about 20 fF).
+- The met3 bottom plate extends 0.14 um beyond capm, and a tab below it carries the via2 of the
+  unit's bottom-plate line. The pitch keeps 1.2 um between bottom plates (capm.2b) and 1.34 um
+  from capm to unrelated met3, which Magic's full rules ask for.
+- Ten via3 join capm to a 1 um met4 strip that runs over the column.
+- A dummy has no strip. One via3 on its capm and one on its tab, joined by a small met4 piece,
+  short its plates, so LVS drops it.
+
+Floorplan
+---------
+
+The core is 36 x 10 sites. A ring of dummies surrounds the array. The p side fills the left 17
+columns and the n side is its mirror image. From its outer edge inward, each side has array
+columns and pair columns in turn, and a middle column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Columns of one side, outer edge first
+     - Content
+   * - 1, 3, 5, 7, 11, 13, 15, 17
+     - array units, eight rows each
+   * - 2, 16
+     - ``K1b``
+   * - 4, 14
+     - ``K1a``
+   * - 6, 8, 10, 12
+     - ``K2``
+   * - 9
+     - ``r2`` in the two middle rows, dummies above and below
+
+Each pair column holds eight units of one pair. The pairs nest about the middle column with ``K2``
+innermost, so every pair's strips reach its own bus below the array without crossing another bus.
+Each pair has its centroid on the middle column.
+
+The array columns follow a table in the script. Its upper four rows are written out, and the lower
+four are the upper ones turned through 180 degrees about the centre of the side. Every rotating
+element (``e0`` to ``e6``), ``g4``, ``g2`` and ``r2`` therefore has its centroid at the centre of
+the side, and each element is spread over all eight rows and four to eight columns. ``g1`` and the dummy
+unit ``d`` form one symmetric pair.
+
+Routing
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Use
+   * - met4
+     - strips over the columns. Array strips run up to the ``TP`` or ``TN`` bus above the ring.
+       Pair strips (the outer plates) run down to their buses below the array. Past the units a
+       strip narrows to 0.4 um.
+   * - met3
+     - bottom plates. A VSS shield covers the trunk region and lies between the pair strips and
+       every bottom-plate line.
+   * - met2
+     - one line per bottom net under each column, beneath the plates, down to its trunk
+   * - met1
+     - one trunk per bottom net and side, labelled at the outer edge of the core
+
+The top and bottom rows of the ring are joined through their tabs and reach VSS through the end
+columns, so no VSS line runs along a pair column. The trunks of the pairs' inner plates come first
+below the array, with a wider gap to their neighbours.
+
+Plate orientation of the pairs
+------------------------------
+
+The pairs have their MIM top plate on the outer plate (``K2PO``, ``K2NO`` and so on) and the bottom
+plate on the inner plate. The outer plate floats while a pair sits on the FE top plates, and its
+capacitance to ground takes its share of the injected charge, so it gets the plate with the least
+parasitic. The inner plate is always driven when it moves (by ``TP``, ``TN`` or ``BP``, ``BN``),
+so the bottom plate's capacitance to the substrate only loads those nodes.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Metal
+     - Place
+   * - ``TP``, ``TN``
+     - met4
+     - bus above the ring, over its own half
+   * - ``K2PO``, ``K2NO``, ``K1APO``, ``K1ANO``, ``K1BPO``, ``K1BNO``
+     - met4
+     - buses below the trunk region, middle of each half
+   * - ``PE0`` to ``PE6``, ``PG4``, ``PG2``, ``PG1``, ``PR2``, ``PD`` and the pair inner plates
+       ``K2PI``, ``K1API``, ``K1BPI``
+     - met1
+     - left edge
+   * - the same for the n side
+     - met1
+     - right edge
+   * - ``VSS``
+     - met1
+     - left edge, joined to the shield and the ring
+
+Coupling bench
+--------------
+
+``benches/core.sp`` drives the plates of the extracted core with kit transistors as switches. In
+each of three 100 ns frames the pairs are charged on back-end levels (inner plates at
+``VDD - 0.45 V +- vd/2``, outer plates at ``VREF``), floated, joined to ``TP`` and ``TN`` (``K2``
+straight, ``K1`` crossed) with their outer plates floating, and released by shorting both outer
+plates at once after the top plates open, as in a conversion. Only one pair holds
+``vd = 0.2 V`` in a frame. The step it makes on the top plates is divided by the step that
+follows when 32 (``e0`` to ``e3``) or 16 (``e4``, ``e5``) sampling units move their bottom plates
+by ``vd``. A crossed pair's ratio takes the sign off, so a pair that lands on the wrong side
+reads -1. ``K1b`` is charged in the first frame and held until the third.
+
+The switches on the outer plates are small (1 um NMOS and 2 um PMOS), because their junctions load
+the floating plate. Those on the inner and top plates are 4 um NMOS and 16 um PMOS, which settle
+the plates within the frame at ss_cold. On the schematic, with no wiring,
+the bench reads 1.4% at tt (``signoff sim signoff/fe_core.toml core --corner tt --schematic``),
+which is its own share.
+
+Results
+-------
+
+DRC, LVS and the row come from ``signoff run signoff/fe_core.toml`` on the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, KLayout deck (front end, back end, off-grid) and Magic full rules
+     - no violation
+   * - LVS
+     - 260 devices and 39 ports match
+   * - Area (``fe_core.area_um2``)
+     - 13,626 um2 (186.4 x 73.1 um)
+   * - Wiring capacitance (``fe_core.wiring_fF``)
+     - 1395 fF
+   * - Outer-plate wiring of ``K2``, ``K1a``, ``K1b`` (each side)
+     - 25.2, 16.1 and 18.3 fF
+   * - Inner-plate wiring of ``K2``, ``K1a``, ``K1b``
+     - 45, 30 and 32 fF
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``K2`` ratio
+     - ``K1a`` ratio
+     - ``K1b`` ratio
+     - ``core.coupling_err_pct`` (limit 15%)
+   * - tt
+     - 0.960
+     - 0.922
+     - 0.918
+     - 8.15
+   * - ss_cold
+     - 0.963
+     - 0.925
+     - 0.927
+     - 7.46
+   * - ss_hot
+     - 0.968
+     - 0.935
+     - 0.932
+     - 6.85
+   * - ff_hot
+     - 0.957
+     - 0.913
+     - 0.909
+     - 9.10
+
+The ``K1`` pairs read lower than ``K2`` because their outer wiring is a larger share of 16 units,
+and because their outer plates couple about 3 fF to the top plate of their own side, which a
+crossed pair works against.
+
+The converter's benches simulate the extracted core, because ``signoff/tinshade.toml`` gives
+``fe_core`` its layout. One front-end unit read at the input (``festep.unit_mv``,
+``signoff sim signoff/tinshade.toml festep --corner tt``) moved from 18.749 mV on the schematic
+with estimated wire loads to 18.767 mV with the extracted core, within the 18.656 to 18.844 mV of
+the project row ``fe_unit``.
+
+The planted fault ``strip_row`` (``tests/faults/fe_core_strip_row.patch``) starts the top-plate
+strips one row too high. LVS catches it with 16 floating top plates.
