@@ -75,6 +75,7 @@ def column_plan():
     for index, pair in enumerate(outward):
         side += [("array", index), ("pair", pair)]
     arrays = len(outward)
+    assert 2 * arrays == len(UPPER[0].split()), "one array column for each pair column"
     left = side
     right = [("array", 2 * arrays - 1 - kind[1]) if kind[0] == "array" else kind for kind in reversed(side)]
     return left + [("centre",)] + right
