@@ -90,7 +90,10 @@ The pairs have their MIM top plate on the outer plate (``K2PO``, ``K2NO`` and so
 plate on the inner plate. The outer plate floats while a pair sits on the FE top plates, and its
 capacitance to ground takes its share of the injected charge, so it gets the plate with the least
 parasitic. The inner plate is always driven when it moves (by ``TP``, ``TN`` or ``BP``, ``BN``),
-so the bottom plate's capacitance to the substrate only loads those nodes.
+so the bottom plate's capacitance to the substrate only loads those nodes. That load still counts
+on the BE top plates, whose LSB unit sets the stored error in volts. It is the same for ``K2`` and
+``K1``, so one gain covers both, while an outer-plate parasitic costs the smaller ``K1`` pairs a
+larger share.
 
 Ports
 -----
@@ -193,11 +196,38 @@ The ``K1`` pairs read lower than ``K2`` because their outer wiring is a larger s
 and because their outer plates couple about 3 fF to the top plate of their own side, which a
 crossed pair works against.
 
+In the converter
+----------------
+
 The converter's benches simulate the extracted core, because ``signoff/tinshade.toml`` gives
-``fe_core`` its layout. One front-end unit read at the input (``festep.unit_mv``,
-``signoff sim signoff/tinshade.toml festep --corner tt``) moved from 18.749 mV on the schematic
-with estimated wire loads to 18.767 mV with the extracted core, within the 18.656 to 18.844 mV of
-the project row ``fe_unit``.
+``fe_core`` its layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic core, estimated wire loads
+     - Extracted core, top plate on the inner plate
+     - Extracted core, top plate on the outer plate
+   * - ``festep.unit_mv``
+     - 18.749 mV
+     -
+     - 18.767 mV
+   * - ``coupling``: ``G2``, ``G1``, worse error
+     - 0.899, 0.802, 19.9%
+     - 0.806, 0.739, 26.1%
+     - 0.809, 0.690, 31.0%
+   * - trim code and its interstage ratio
+     - 19, 0.975
+     - 16, 0.993
+     - 16, 0.979
+
+The figures come from ``signoff sim signoff/tinshade.toml festep --corner tt`` and
+``signoff sim signoff/tinshade.toml coupling --corner tt``. The middle column was run on a copy with
+the pair orientation reversed. Both extracted cores lose about 10% of ``G2`` through the load they
+add to the BE top plates (see the note Back-end load of the drawn pairs). The difference in ``G1``
+between the two orientations is larger than the parasitics explain, and the two runs chose
+different conversions (6 and 7) for the measurement.
 
 The planted fault ``strip_row`` (``tests/faults/fe_core_strip_row.patch``) starts the top-plate
 strips one row too high. LVS catches it with 16 floating top plates.
