@@ -69,7 +69,7 @@ Routing
      - Use
    * - met4
      - strips over the columns. Array strips run up to the ``TP`` or ``TN`` bus above the ring.
-       Pair strips (the outer plates) run down to their buses below the array. Past the units a
+       Pair strips (the inner plates) run down to their buses below the array. Past the units a
        strip narrows to 0.4 um.
    * - met3
      - bottom plates. A VSS shield covers the trunk region and lies between the pair strips and
@@ -80,20 +80,40 @@ Routing
      - one trunk per bottom net and side, labelled at the outer edge of the core
 
 The top and bottom rows of the ring are joined through their tabs and reach VSS through the end
-columns, so no VSS line runs along a pair column. The trunks of the pairs' inner plates come first
+columns, so no VSS line runs along a pair column. The trunks of the pairs' outer plates come first
 below the array, with a wider gap to their neighbours.
 
 Plate orientation of the pairs
 ------------------------------
 
-The pairs have their MIM top plate on the outer plate (``K2PO``, ``K2NO`` and so on) and the bottom
-plate on the inner plate. The outer plate floats while a pair sits on the FE top plates, and its
-capacitance to ground takes its share of the injected charge, so it gets the plate with the least
-parasitic. The inner plate is always driven when it moves (by ``TP``, ``TN`` or ``BP``, ``BN``),
-so the bottom plate's capacitance to the substrate only loads those nodes. That load still counts
-on the BE top plates, whose LSB unit sets the stored error in volts. It is the same for ``K2`` and
-``K1``, so one gain covers both, while an outer-plate parasitic costs the smaller ``K1`` pairs a
-larger share.
+The pairs have their MIM top plate on the inner plate (``K2PI``, ``K2NI`` and so on), as the
+schematic has it, and the bottom plate on the outer plate. The bottom plates of a pair column lie
+1.7 um from those of the array columns beside it. On the outer plates that coupling does no harm,
+because the outer plates of a pair are shorted p to n during the search. On the inner plates it
+would sit on ``TP`` and ``TN`` during the search and add to the weights of the groups next to the
+pairs.
+
+We tried both orientations on the extracted layout. The extra weight that wiring adds to each group
+is given against its own units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Top plate on the inner plate (drawn)
+     - Top plate on the outer plate
+   * - wiring on the ``K2`` outer plate
+     - 45 fF
+     - 25 fF
+   * - wiring weight of ``e0`` to ``e6``, ``g4``, ``g2``, ``g1``, ``r2``
+     - 3.6% to 4.0%
+     - 4.2% to 6.0%, changing between ``K1a`` and ``K1b`` conversions
+   * - ``core.coupling_err_pct`` at tt
+     - 10.5%
+     - 8.2%
+
+The outer orientation gains about 2% on the coupling row, which has 3% of margin without it, while
+a weight spread of up to 1.8% among the groups would be an unshaped error of the front end.
 
 Ports
 -----
@@ -107,11 +127,11 @@ Ports
    * - ``TP``, ``TN``
      - met4
      - bus above the ring, over its own half
-   * - ``K2PO``, ``K2NO``, ``K1APO``, ``K1ANO``, ``K1BPO``, ``K1BNO``
+   * - ``K2PI``, ``K2NI``, ``K1API``, ``K1ANI``, ``K1BPI``, ``K1BNI``
      - met4
      - buses below the trunk region, middle of each half
-   * - ``PE0`` to ``PE6``, ``PG4``, ``PG2``, ``PG1``, ``PR2``, ``PD`` and the pair inner plates
-       ``K2PI``, ``K1API``, ``K1BPI``
+   * - ``PE0`` to ``PE6``, ``PG4``, ``PG2``, ``PG1``, ``PR2``, ``PD`` and the pair outer plates
+       ``K2PO``, ``K1APO``, ``K1BPO``
      - met1
      - left edge
    * - the same for the n side
@@ -159,9 +179,9 @@ DRC, LVS and the row come from ``signoff run signoff/fe_core.toml`` on the extra
    * - Wiring capacitance (``fe_core.wiring_fF``)
      - 1395 fF
    * - Outer-plate wiring of ``K2``, ``K1a``, ``K1b`` (each side)
-     - 25.2, 16.1 and 18.3 fF
-   * - Inner-plate wiring of ``K2``, ``K1a``, ``K1b``
      - 45, 30 and 32 fF
+   * - Inner-plate wiring of ``K2``, ``K1a``, ``K1b``
+     - 25, 16 and 18 fF
 
 .. list-table::
    :header-rows: 1
@@ -172,29 +192,27 @@ DRC, LVS and the row come from ``signoff run signoff/fe_core.toml`` on the extra
      - ``K1b`` ratio
      - ``core.coupling_err_pct`` (limit 15%)
    * - tt
-     - 0.960
-     - 0.922
-     - 0.918
-     - 8.15
-   * - ss_cold
-     - 0.963
      - 0.925
-     - 0.927
-     - 7.46
-   * - ss_hot
-     - 0.968
-     - 0.935
+     - 0.895
+     - 0.898
+     - 10.49
+   * - ss_cold
      - 0.932
-     - 6.85
-   * - ff_hot
-     - 0.957
-     - 0.913
+     - 0.901
      - 0.909
-     - 9.10
+     - 9.88
+   * - ss_hot
+     - 0.938
+     - 0.911
+     - 0.914
+     - 8.89
+   * - ff_hot
+     - 0.916
+     - 0.883
+     - 0.885
+     - 11.70
 
-The ``K1`` pairs read lower than ``K2`` because their outer wiring is a larger share of 16 units,
-and because their outer plates couple about 3 fF to the top plate of their own side, which a
-crossed pair works against.
+The ``K1`` pairs read lower than ``K2`` because their outer wiring is a larger share of 16 units.
 
 In the converter
 ----------------
@@ -207,12 +225,12 @@ The converter's benches simulate the extracted core, because ``signoff/tinshade.
 
    * - Figure at tt
      - Schematic core, estimated wire loads
-     - Extracted core, top plate on the inner plate
+     - Extracted core (drawn)
      - Extracted core, top plate on the outer plate
    * - ``festep.unit_mv``
      - 18.749 mV
-     -
      - 18.767 mV
+     -
    * - ``coupling``: ``G2``, ``G1``, worse error
      - 0.899, 0.802, 19.9%
      - 0.806, 0.739, 26.1%
@@ -223,11 +241,10 @@ The converter's benches simulate the extracted core, because ``signoff/tinshade.
      - 16, 0.979
 
 The figures come from ``signoff sim signoff/tinshade.toml festep --corner tt`` and
-``signoff sim signoff/tinshade.toml coupling --corner tt``. The middle column was run on a copy with
-the pair orientation reversed. Both extracted cores lose about 10% of ``G2`` through the load they
-add to the BE top plates (see the note Back-end load of the drawn pairs). The difference in ``G1``
-between the two orientations is larger than the parasitics explain, and the two runs chose
-different conversions (6 and 7) for the measurement.
+``signoff sim signoff/tinshade.toml coupling --corner tt``. Both extracted cores lose about 10% of
+``G2`` through the load that they add to the BE top plates (see the note Back-end load of the
+drawn pairs). The difference in ``G1`` between the two orientations is larger than the parasitics
+explain, and the two runs chose different conversions (7 and 6) for the measurement.
 
 The planted fault ``strip_row`` (``tests/faults/fe_core_strip_row.patch``) starts the top-plate
 strips one row too high. LVS catches it with 16 floating top plates.

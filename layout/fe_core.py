@@ -31,7 +31,7 @@ CENTRE = {3: "r2", 4: "r2"}  # rows of the middle column, the rest are dummies
 TURNED = {"g1": "d", "d": "g1"}
 
 # UNIT CELL
-PITCH = UNIT_UM + 2.0
+PITCH = UNIT_UM + 2.0  # keeps 1.2 um between bottom plates and 1.34 um from capm to other met3
 CAPM_AT = 1.0
 PLATE_MARGIN = 0.14
 TAB = (0.45, CAPM_AT - PLATE_MARGIN)  # bottom-plate strip below the capacitor, for the vias
@@ -96,7 +96,7 @@ def sites():
                     found[(column, row + 1)] = (top, f"{side}{group.upper()}")
                 elif kind[0] == "pair":
                     name = kind[1].upper()
-                    found[(column, row + 1)] = (f"{name}{side}O", f"{name}{side}I")
+                    found[(column, row + 1)] = (f"{name}{side}I", f"{name}{side}O")
                 elif row in CENTRE:
                     found[(column, row + 1)] = (top, f"{side}{CENTRE[row].upper()}")
     for column in range(2 * width + 2):
@@ -164,13 +164,13 @@ def draw(target):
     line_slots = slots()
 
     # TRUNK ORDER
-    # Inner plates of the pairs come first, with the shortest run under the shield and a wider gap
-    # to their neighbours, because they load the top plates of both stages.
+    # Outer plates of the pairs float during the injection, so their trunks come first, with the
+    # shortest run under the shield and a wider gap to their neighbours.
     trunks = {}
     for side in "PN":
         y = SHIELD_TOP - 0.5
         for name, _ in PAIRS:
-            trunks[(side, f"{name.upper()}{side}I")] = y
+            trunks[(side, f"{name.upper()}{side}O")] = y
             y -= 2 * TRUNK_PITCH
         for net in ["VSS"] + [f"{side}{name.upper()}" for name, _, _ in GROUPS]:
             trunks[(side, net)] = y

@@ -40,14 +40,14 @@ def netlist():
     lines += [
         "",
         "* COUPLING PAIRS",
-        "* Top plate on the outer plate. The outer plate floats while the pair sits on the FE top plates,",
-        "* and its capacitance to ground takes its share of the injected charge. The bottom plate's larger",
-        "* parasitic goes to the inner plate, which is driven by TP, TN or BP, BN whenever it moves.",
+        "* Top plate on the inner plate. The bottom plates of the pairs lie beside those of the array, and",
+        "* on the outer plates that coupling is shorted p to n during the search instead of adding to the",
+        "* array's weights.",
     ]
     for name, units in PAIRS:
         for side in "PN":
             lines.append(f"* {name} {side.lower()} side: {units} units")
-            lines += [f"xc{name}{side.lower()}_{index} {name.upper()}{side}O {name.upper()}{side}I sky130_fd_pr__cap_mim_m3_1 {unit}"
+            lines += [f"xc{name}{side.lower()}_{index} {name.upper()}{side}I {name.upper()}{side}O sky130_fd_pr__cap_mim_m3_1 {unit}"
                       for index in range(units)]
     lines += ["", "* Wiring capacitance comes from the extracted layout.", ".ends fe_core", ""]
     return "\n".join(lines)

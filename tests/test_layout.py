@@ -37,7 +37,7 @@ def test_groups_and_pairs_share_the_centre_of_their_side(side, middle):
 def test_units_per_net_follow_the_schematic(side):
     top = "TP" if side == "P" else "TN"
     expected = {(top, f"{side}{name.upper()}"): units for name, units, _ in LAYOUT.GROUPS}
-    expected.update({(f"{name.upper()}{side}O", f"{name.upper()}{side}I"): units for name, units in LAYOUT.PAIRS})
+    expected.update({(f"{name.upper()}{side}I", f"{name.upper()}{side}O"): units for name, units in LAYOUT.PAIRS})
     assert {site: len(spots) for site, spots in places(side).items()} == expected
 
 

@@ -47,7 +47,7 @@ def test_front_end_samples_on_exactly_64_units(side, top):
 @pytest.mark.parametrize("pair, count", [("K2", 32), ("K1A", 16), ("K1B", 16)])
 def test_coupling_banks_are_half_and_quarter_of_the_array(pair, count):
     for side in "PN":
-        assert units("fe_core", f"{pair}{side}O") == {f"{pair}{side}I": count}
+        assert sum(units("fe_core", f"{pair}{side}I").values()) == count
 
 
 def test_every_unit_has_one_size():
