@@ -20,8 +20,8 @@ Every unit, dummies included, is drawn the same way on a 5.0 um pitch.
 
 - The capacitor is 3.0 x 3.0 um of capm (``cap_mim_m3_1``, about 20 fF).
 - The met3 bottom plate extends 0.14 um beyond capm, and a tab below it carries the via2 of the
-  unit's bottom-plate line. The pitch keeps 1.2 um between bottom plates (capm.2b) and 1.34 um
-  from capm to unrelated met3, which Magic's full rules ask for.
+  unit's bottom-plate line. The pitch keeps at least 1.2 um between bottom plates (capm.2b) and
+  1.34 um from capm to unrelated met3, which Magic's full rules ask for.
 - Ten via3 join capm to a 1 um met4 strip that runs over the column.
 - A dummy has no strip. One via3 on its capm and one on its tab, joined by a small met4 piece,
   short its plates, so LVS drops it.
@@ -56,8 +56,8 @@ Each pair has its centroid on the middle column.
 The array columns follow a table in the script. Its upper four rows are written out, and the lower
 four are the upper ones turned through 180 degrees about the centre of the side. Every rotating
 element (``e0`` to ``e6``), ``g4``, ``g2`` and ``r2`` therefore has its centroid at the centre of
-the side, and each element is spread over all eight rows and four to eight columns. ``g1`` and the dummy
-unit ``d`` form one symmetric pair.
+the side, and each element is spread over all eight rows and four to eight columns. ``g1`` and
+the dummy unit ``d`` form one symmetric pair.
 
 Routing
 -------
