@@ -215,8 +215,9 @@ def draw(target):
     # columns, which keeps a VSS line out of every pair column.
     for row in (0, ROWS + 1):
         for column in range(columns - 1):
-            x = column * PITCH + CAPM_AT + UNIT_UM + PLATE_MARGIN + WING
-            box(cell, layers["met3"], x, row * PITCH + TAB[0], (column + 1) * PITCH + CAPM_AT - PLATE_MARGIN - WING, row * PITCH + TAB[1])
+            x0 = column * PITCH + CAPM_AT + UNIT_UM + PLATE_MARGIN + WING
+            x1 = (column + 1) * PITCH + CAPM_AT - PLATE_MARGIN - WING
+            box(cell, layers["met3"], x0, row * PITCH + TAB[0], x1, row * PITCH + TAB[1])
 
     # TOP-PLATE STRIPS
     spans = {}
