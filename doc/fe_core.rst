@@ -246,5 +246,9 @@ The figures come from ``signoff sim signoff/tinshade.toml festep --corner tt`` a
 drawn pairs). The difference in ``G1`` between the two orientations is larger than the parasitics
 explain, and the two runs chose different conversions (7 and 6) for the measurement.
 
+The stored residue still settles 19.3 ns before the store edge at ss_cold with the extracted core
+(``signoff sim signoff/tinshade.toml settle --corner ss_cold``), against 18.9 ns on the schematic.
+No other whole-converter row has been run with the extracted core.
+
 The planted fault ``strip_row`` (``tests/faults/fe_core_strip_row.patch``) starts the top-plate
 strips one row too high. LVS catches it with 16 floating top plates.
