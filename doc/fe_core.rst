@@ -246,6 +246,10 @@ The figures come from ``signoff sim signoff/tinshade.toml festep --corner tt`` a
 drawn pairs). The difference in ``G1`` between the two orientations is larger than the parasitics
 explain, and the two runs chose different conversions (7 and 6) for the measurement.
 
+At ff_hot the coupling row reads ``G2 = 0.740`` and ``G1 = 0.663`` (33.7%, trim code 10) with the
+extracted core (``signoff sim signoff/tinshade.toml coupling --corner ff_hot``), against 0.864 and
+0.742 (25.8%) on the schematic.
+
 The stored residue still settles 19.3 ns before the store edge at ss_cold with the extracted core
 (``signoff sim signoff/tinshade.toml settle --corner ss_cold``), against 18.9 ns on the schematic.
 No other whole-converter row has been run with the extracted core.
