@@ -50,3 +50,15 @@ interstage: setup all
 
 clean:
 	rm -rf build
+
+# CROSSED CORNERS
+# Not run in CI. Each block's shortest bench once at the crossed corners of benches/crossed.toml,
+# the integrator also at the trim references of the crossed dies, and the whole converter for be_cdac.
+CROSSED := benches/crossed.toml
+CROSSED_CORNERS := ss_n40_1v98_rclow,ff_125_1v62_rchigh,tt_27_1v8_rchigh,tt_27_1v8_rclow
+
+.PHONY: crossed
+crossed: setup all
+	$(SIGNOFF) sim $(CROSSED) festep fecomp becomp integ_gain startup --corner $(CROSSED_CORNERS) -j 2 --out build/crossed/blocks
+	$(SIGNOFF) sim $(CROSSED) integ_gain --corner ss_27_1v8_rclow,ff_27_1v8_rchigh -j 2 --out build/crossed/trim
+	$(SIGNOFF) sim $(CROSSED) dc --corner $(CROSSED_CORNERS) --at vin=-1.05 -j 2 --out build/crossed/converter

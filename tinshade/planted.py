@@ -1,0 +1,86 @@
+"""Whole-converter DC run with an offset planted at the front-end comparator's input, in a copy.
+
+The copy of the converter netlist puts a voltage source between TP and the comparator's positive
+input, so the comparator trips at TP - TN = offset. The product netlist is left as it is.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from . import coupling, measure, post
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+COMPARATOR = re.compile(r"(?m)^(xfecomp\s+\S+\s+\S+\s+)TP(\s+TN\s.*fe_comp\s*)$")
+
+
+class BenchError(RuntimeError):
+    """A netlist that cannot take the offset, or a simulation that failed."""
+
+
+def planted_top(text, offset_v):
+    """The converter netlist with the FE comparator's positive input moved behind an offset source."""
+    found = COMPARATOR.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} front-end comparators on TP and TN, exactly one was expected")
+    source = f"vfe_offset TP TP_SEEN {offset_v:.6g}\n"
+    return COMPARATOR.sub(lambda match: source + match.group(1) + "TP_SEEN" + match.group(2), text)
+
+
+def deck(folder, vin, offset_v):
+    (folder / "tinshade_planted.spice").write_text(planted_top((ROOT / "top" / "tinshade.spice").read_text(), offset_v))
+
+    # ngspice lowers the case of sim_args, so the compiled logic is linked in under a plain name
+    logic = (ROOT / "rtl" / "ctrl_cosim.spice").read_text()
+    if "$ROOT/build/rtl/ctrl.vvp" not in logic:
+        raise BenchError("rtl/ctrl_cosim.spice does not load build/rtl/ctrl.vvp")
+    (folder / "ctrl_cosim.spice").write_text(logic.replace("$ROOT/build/rtl/ctrl.vvp", "./ctrl.vvp"))
+    link = folder / "ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build" / "rtl" / "ctrl.vvp")
+
+    frame = (ROOT / "benches" / "converter.inc").read_text()
+    for old, new in ((".include ../top/tinshade.spice", ".include tinshade_planted.spice"),
+                     (".include ../rtl/ctrl_cosim.spice", ".include ctrl_cosim.spice")):
+        if old not in frame:
+            raise BenchError(f"benches/converter.inc has no line '{old}'")
+        frame = frame.replace(old, new)
+    codes = " ".join(["v(DVALID)"] + [f"v(DOUT{bit})" for bit in range(10, -1, -1)])
+    return f"""* whole converter with a planted front-end comparator offset
+{coupling.header({})}
+.include {os.environ['SIGNOFF_NETLIST']}
+{frame}
+vinp inp_src 0 {0.6 + vin / 2}
+vinn inn_src 0 {0.6 - vin / 2}
+.save {codes}
+.control
+set num_threads=1
+tran 0.5n 4825n
+wrdata dc_codes.txt {codes}
+.endc
+.end
+"""
+
+
+def main():
+    folder = post.folder()
+    vin = float(post.environment("vin"))
+    offset_v = float(post.environment("offset_mv")) * 1e-3
+    (folder / "planted.sp").write_text(deck(folder, vin, offset_v))
+    with open(folder / "planted.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "planted.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "planted.log").read_text(errors="replace")
+    trouble = re.findall(r"(?im)^.*(error|time reversal|behind vtime|timestep too small|fatal).*$", text)
+    if done.returncode != 0 or trouble:
+        raise BenchError(f"ngspice failed in {folder}: {(trouble or ['exit ' + str(done.returncode)])[0][:160]}")
+    print(f"planted offset: {offset_v * 1e3:g} mV")
+    post.dc()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, OSError, KeyError) as error:
+        sys.exit(f"error: {error}")
