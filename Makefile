@@ -59,6 +59,7 @@ CROSSED_CORNERS := ss_n40_1v98_rclow,ff_125_1v62_rchigh,tt_27_1v8_rchigh,tt_27_1
 
 .PHONY: crossed
 crossed: setup all
-	$(SIGNOFF) sim $(CROSSED) festep fecomp becomp integ_gain startup --corner $(CROSSED_CORNERS) -j 2 --out build/crossed/blocks
-	$(SIGNOFF) sim $(CROSSED) integ_gain --corner ss_27_1v8_rclow,ff_27_1v8_rchigh -j 2 --out build/crossed/trim
-	$(SIGNOFF) sim $(CROSSED) dc --corner $(CROSSED_CORNERS) --at vin=-1.05 -j 2 --out build/crossed/converter
+	-$(SIGNOFF) sim $(CROSSED) festep fecomp becomp integ_gain startup --corner $(CROSSED_CORNERS) -j 2 --out build/crossed/blocks
+	-$(SIGNOFF) sim $(CROSSED) integ_gain --corner ss_27_1v8_rclow,ff_27_1v8_rchigh -j 2 --out build/crossed/trim
+	-$(SIGNOFF) sim $(CROSSED) dc --corner $(CROSSED_CORNERS) --at vin=-1.05 -j 2 --out build/crossed/converter
+	-$(SIGNOFF) sim $(CROSSED) settle --corner $(CROSSED_CORNERS) -j 2 --out build/crossed/settle

@@ -75,7 +75,10 @@ sign of the input, not that of the residue. It builds up during the integration 
   window at +46 mV.
 
 We have not found the path by which the input sign reaches the integrator output. The lag of the
-pairs makes the load of each BE top plate depend on its level, which is a candidate.
+pairs makes the load of each BE top plate depend on its level, which is a candidate. The runs of
+row ``fe_offset_planted`` point the same way. At -1.05 V a front-end comparator offset of -12 mV,
+which changes the FE decisions and the residue but not the input, brings the error at ss_cold from
+0.5615% down to 0.098%, and +12 mV raises it to 0.623%.
 
 Fix
 ---
