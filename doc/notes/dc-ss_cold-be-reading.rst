@@ -1,5 +1,5 @@
 DC error at ss_cold from an extra term in the back-end reading
-=============================================================
+==============================================================
 
 Row ``dc_all`` reads 0.5615% of full scale at ss_cold with a DC input of -1.05 V, 0.52% at 0.013 V
 and 0.446% at 0.77 V, against 0.5%. At tt and ff_hot the same inputs stay within 0.15%. The first
