@@ -74,8 +74,14 @@ sign of the input, not that of the residue. It builds up during the integration 
 - At 0.77 V, with ``TP - TN`` between -0.5 and -1.0 mV for the whole window, ``BP - BN`` ends the
   window at +46 mV.
 
-We have not found the path by which the input sign reaches the integrator output. The lag of the
-pairs makes the load of each BE top plate depend on its level, which is a candidate. The runs of
+The lag of the pairs is not the cause. In a further copy with every pair switch of ``be_cdac``
+four times wider, the inner plates follow the BE top plates within 4 mV through the window, yet
+-1.05 V still reads 0.549% with ``R - r = +9.26 mV``. On its own bench the integrator shows no such
+term: at ss, -40 C and 1.98 V (``make crossed``) +7.5 mV in gives +52.4 mV out and -7.1 mV gives
+-49.1 mV. In the converter, by contrast, a window with ``TP - TN`` near zero ends near +46 mV. An
+imbalance of about 10% between the capacitances that load ``BP`` and ``BN``, over the 0.42 V
+common-mode drop of the window, would give such a term. We have not found what would make it
+follow the input. The runs of
 row ``fe_offset_planted`` point the same way. At -1.05 V a front-end comparator offset of -12 mV,
 which changes the FE decisions and the residue but not the input, brings the error at ss_cold from
 0.5615% down to 0.098%, and +12 mV raises it to 0.623%.
@@ -83,6 +89,6 @@ which changes the FE decisions and the residue but not the input, brings the err
 Fix
 ---
 
-The fix belongs to the pair switches and the integrator. To check it, run the same probe at
+The fix belongs to the integrator stage and its loads. To check it, run the same probe at
 ss_cold. ``R - r`` must fall within 2 mV at all three inputs, and ``BP - BN`` must stay within a
 few mV of ``A_int (TP - TN)`` at the end of the window.
