@@ -64,7 +64,8 @@ Each DC error equals the sum of its two parts. The ratio error account is refute
 - At 0.77 V one conversion had ``r = +0.76 mV`` and read ``R = -10.55 mV``, which no gain can do.
 
 The extra term is 7 to 10 mV at the input (about 30 to 45 mV on ``BP - BN``). Its sign follows the
-sign of the input, not that of the residue. It builds up during the integration window:
+sign of the input in these three runs, not that of the residue. It builds up during the integration
+window:
 
 - At the start of the window ``BP - BN`` is within 2.3 mV of zero, so the precharge is complete.
 - The inner plates of ``K2`` and ``K1y`` equal ``BP - BN`` within 0.2 mV at ``k12``. They then lag
@@ -80,11 +81,12 @@ four times wider, the inner plates follow the BE top plates within 4 mV through 
 term: at ss, -40 C and 1.98 V (``make crossed``) +7.5 mV in gives +52.4 mV out and -7.1 mV gives
 -49.1 mV. In the converter, by contrast, a window with ``TP - TN`` near zero ends near +46 mV. An
 imbalance of about 10% between the capacitances that load ``BP`` and ``BN``, over the 0.42 V
-common-mode drop of the window, would give such a term. We have not found what would make it
-follow the input. The runs of
-row ``fe_offset_planted`` point the same way. At -1.05 V a front-end comparator offset of -12 mV,
-which changes the FE decisions and the residue but not the input, brings the error at ss_cold from
-0.5615% down to 0.098%, and +12 mV raises it to 0.623%.
+common-mode drop of the window, would give such a term.
+
+The term does not follow the input alone. At -1.05 V a front-end comparator offset of -12 mV
+(row ``fe_offset_planted``), which changes the FE decisions and the residue but not the input,
+brings the error at ss_cold from 0.5615% down to 0.098%, and +12 mV raises it to 0.623%. We have
+not found which state of the front end sets it.
 
 Fix
 ---
