@@ -2,7 +2,7 @@ DC error at ss_cold from an extra term in the back-end reading
 ==============================================================
 
 Row ``dc_all`` reads 0.5615% of full scale at ss_cold with a DC input of -1.05 V, 0.52% at 0.013 V
-and 0.446% at 0.77 V, against 0.5%. At tt and ff_hot the same inputs stay within 0.15%. The first
+and 0.446% at 0.77 V, against 0.5%. An input of -0.013 V reads 0.51%. At tt and ff_hot the same inputs stay within 0.15%. The first
 account of this miss was an interstage ratio error that multiplies the mean front-end residue into
 the DC mean. At -1.05 V the residue sits near one FE unit, and the back-end difference at the first
 strobe divided by ``TP - TN`` just before ``k11`` reads 10.2 to 10.8, where about 7 is nominal.
@@ -12,7 +12,7 @@ How we measured
 
 We ran a copy of the ``dc`` deck that also saves ``TP``, ``TN``, ``BP``, ``BN``, ``FCMP``,
 ``BCMP`` and the inner plates of the pairs, through ``signoff sim`` on a configuration of its own
-at ss_cold (schematic), once for each of the three inputs. The committed bench is unchanged. For
+at ss_cold (schematic), once for each of the three inputs and for -0.013 V. The committed bench is unchanged. For
 each of conversions 8 to 23 we took:
 
 - the analog residue at the input, ``r = -(TP - TN)/alpha``, with ``TP - TN`` read 1 ns before
@@ -43,6 +43,12 @@ Results
      - +8.70
      - -1.96
      - k = 1.011, c = +8.51 mV
+   * - -0.013
+     - +6.12
+     - +5.74
+     - +6.13
+     - -0.01
+     - k = 1.028, c = +5.97 mV
    * - 0.013
      - -6.26
      - -5.17
@@ -60,11 +66,13 @@ Each DC error equals the sum of its two parts. The ratio error account is refute
 
 - The slope of ``R`` against ``r`` is 0.86 to 1.01. The high first-strobe ratio is a secant
   through an extra term, not a gain.
-- A ratio of 1.4 would give ``R - r = -2.1 mV`` at 0.013 V, where -6.84 mV was measured.
+- A ratio of 1.4 would give ``R - r = -2.1 mV`` at 0.013 V, where -6.84 mV was measured, and
+  +2.3 mV at -0.013 V, where +6.13 mV was measured.
 - At 0.77 V one conversion had ``r = +0.76 mV`` and read ``R = -10.55 mV``, which no gain can do.
 
 The extra term is 7 to 10 mV at the input (about 30 to 45 mV on ``BP - BN``). Its sign follows the
-sign of the input in these three runs, not that of the residue. It builds up during the integration
+sign of the input in these four runs, not that of the residue. The runs at -0.013 V and 0.013 V
+mirror each other. It builds up during the integration
 window:
 
 - At the start of the window ``BP - BN`` is within 2.3 mV of zero, so the precharge is complete.
