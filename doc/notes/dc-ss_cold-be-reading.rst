@@ -2,18 +2,19 @@ DC error at ss_cold from an extra term in the back-end reading
 ==============================================================
 
 Row ``dc_all`` reads 0.5615% of full scale at ss_cold with a DC input of -1.05 V, 0.52% at 0.013 V
-and 0.446% at 0.77 V, against 0.5%. An input of -0.013 V reads 0.51%. At tt and ff_hot the same inputs stay within 0.15%. The first
-account of this miss was an interstage ratio error that multiplies the mean front-end residue into
-the DC mean. At -1.05 V the residue sits near one FE unit, and the back-end difference at the first
-strobe divided by ``TP - TN`` just before ``k11`` reads 10.2 to 10.8, where about 7 is nominal.
+and 0.446% at 0.77 V, against 0.5%. An input of -0.013 V reads 0.51%. At tt and ff_hot the same
+inputs stay within 0.15%. The first account of this miss was an interstage ratio error that
+multiplies the mean front-end residue into the DC mean. At -1.05 V the residue sits near one FE
+unit, and the back-end difference at the first strobe divided by ``TP - TN`` just before ``k11``
+reads 10.2 to 10.8, where about 7 is nominal.
 
 How we measured
 ---------------
 
-We ran a copy of the ``dc`` deck that also saves ``TP``, ``TN``, ``BP``, ``BN``, ``FCMP``,
-``BCMP`` and the inner plates of the pairs, through ``signoff sim`` on a configuration of its own
-at ss_cold (schematic), once for each of the three inputs and for -0.013 V. The committed bench is unchanged. For
-each of conversions 8 to 23 we took:
+We ran a copy of the ``dc`` deck that also saves ``TP``, ``TN``, ``BP``, ``BN``, ``FCMP``, ``BCMP``
+and the inner plates of the pairs, through ``signoff sim`` on a configuration of its own at ss_cold
+(schematic), once for each of the three inputs and for -0.013 V. The committed bench is unchanged.
+For each of conversions 8 to 23 we took:
 
 - the analog residue at the input, ``r = -(TP - TN)/alpha``, with ``TP - TN`` read 1 ns before
   ``k11`` and ``alpha`` = 0.596 measured from the ``D7`` step (10.8 mV on the top plates for one
