@@ -135,15 +135,15 @@ Blocks
 The trim references read a ratio of 0.9791 (ss, low) and 0.9623 (ff, high) at code 16. The
 comparators do not see the passive corner, so both tt rows of ``becomp`` are equal.
 
-The integrator's linearity is 2.30% off its small-signal gain at ss_n40_1v98_rclow, against 1%.
-It already misses that budget at the locked corners (1.79% at ss_cold), and the crossed corner is
-worse. The pending item for the integrator's linearity now carries these figures. The ff die at 125 C and 1.62 V keeps its ratio within 1.84% of its trim point, close to
-the 2% budget.
+The integrator's linearity is 2.30% off its small-signal gain at ss_n40_1v98_rclow, against 1%. It
+already misses that budget at the locked corners (1.79% at ss_cold), and the crossed corner is
+worse. The item stays on the pending list (integrator_linearity) with these figures. The ff die at
+125 C and 1.62 V keeps its ratio within 1.84% of its trim point, close to the 2% budget.
 
-The passive corner alone moves the untrimmed ratio of a tt die from 0.929 (high) to 1.011 (low).
-The interstage ratio is therefore not a pure capacitor ratio in these benches. The estimated wire
-loads, which do not follow the MIM corner, are the likely cause. The per-die trim absorbs this, since the passive corner does not change
-over supply and temperature.
+The passive corner alone moves the untrimmed ratio of a tt die from 0.929 (high) to 1.011 (low). The
+interstage ratio is therefore not a pure capacitor ratio in these benches. The estimated wire loads,
+which do not follow the MIM corner, are the likely cause. The per-die trim absorbs this, since the
+passive corner does not change over supply and temperature.
 
 Whole converter
 ---------------

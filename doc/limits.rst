@@ -19,16 +19,16 @@ integration, on 1.2 pF each. The back end has one over-range step, and the loop 
 of its comparator, so the limit is the architecture's budget of 10 mV sigma.
 
 ``feweights`` drives the bottom plates of ``fe_core`` one group at a time in an AC analysis and
-reads the differential top-plate response. The weights are capacitor ratios, so sources stand in
-for the bottom-plate drivers here. A real driver step is checked by ``festep``. Each weight is 64 times that response over the response
-of the 64 units that sample the input, so a nominal element reads 8 units and ``g1`` reads 1. The
-bench prints ``w_e0`` to ``w_e6``, ``w_g4``, ``w_g2``, ``w_g1``, ``w_r2`` and ``w_d`` in every
-sample's log, where the model can read them. The row's figure ``worst_spread`` is the largest
-``|w - nominal| / sqrt(nominal)`` over the switched groups, in units. The division makes one
-limit fit elements and groups, because the error of a group of independent units grows with the
-square root of its size. The limit of 0.005 is three sigma of a 16 fF unit (0.166%). The
-architecture's loop model met 79 dB at its 30-seed minimum with that mismatch and rotation,
-inside the 40 uV share of the SNDR budget that array mismatch has.
+reads the differential top-plate response. The weights are capacitor ratios, so sources stand in for
+the bottom-plate drivers here. A real driver step is checked by ``festep``. Each weight is 64 times
+that response over the response of the 64 units that sample the input, so a nominal element reads 8
+units and ``g1`` reads 1. The bench prints ``w_e0`` to ``w_e6``, ``w_g4``, ``w_g2``, ``w_g1``,
+``w_r2`` and ``w_d`` in every sample's log, where the model can read them. The row's figure
+``worst_spread`` is the largest ``|w - nominal| / sqrt(nominal)`` over the switched groups, in
+units. The division makes one limit fit elements and groups, because the error of a group of
+independent units grows with the square root of its size. The limit of 0.005 is three sigma of a 16
+fF unit (0.166%). The architecture's loop model met 79 dB at its 30-seed minimum with that mismatch
+and rotation, inside the 40 uV share of the SNDR budget that array mismatch has.
 
 From ``signoff sim signoff/tinshade.toml BENCH --corner CORNER``, 30 samples:
 
@@ -142,7 +142,8 @@ The column without an offset comes from ``signoff sim signoff/tinshade.toml dc -
 vin=-1.05,0.013`` and, at ss_cold, from the runs of that note, a copy of the ``dc`` deck that saves
 more nodes.
 
-From ``signoff sim signoff/tinshade.toml dcplanted --corner CORNER --at vin=VIN --at offset_mv=OFFSET``:
+From ``signoff sim signoff/tinshade.toml dcplanted --corner CORNER --at vin=VIN --at
+offset_mv=OFFSET``:
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@ DC error at ss_cold from an extra term in the back-end reading
 ==============================================================
 
 Row ``dc_all`` reads 0.5615% of full scale at ss_cold with a DC input of -1.05 V, 0.52% at 0.013 V
-and 0.446% at 0.77 V, against 0.5%. An input of -0.013 V reads 0.51%. At tt and ff_hot the same
+and 0.446% at 0.77 V, against 0.5%. An input of -0.013 V reads 0.51%. At tt and ff_hot the three
 inputs stay within 0.15%. The first account of this miss was an interstage ratio error that
 multiplies the mean front-end residue into the DC mean. At -1.05 V the residue sits near one FE
 unit, and the back-end difference at the first strobe divided by ``TP - TN`` just before ``k11``
