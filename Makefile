@@ -63,3 +63,16 @@ build/gds/fe_core.gds: layout/fe_core.py scripts/gen_fe_core.py
 
 layout-image: build/gds/fe_core.gds
 	klayout -zz -r layout/plot_fe_core.py -rd gds=build/gds/fe_core.gds -rd png=doc/fe_core_layout.png
+
+# CROSSED CORNERS
+# Not run in CI. Each block's shortest bench once at the crossed corners of benches/crossed.toml,
+# the integrator also at the trim references of the crossed dies, and the whole converter for be_cdac.
+CROSSED := benches/crossed.toml
+CROSSED_CORNERS := ss_n40_1v98_rclow,ff_125_1v62_rchigh,tt_27_1v8_rchigh,tt_27_1v8_rclow
+
+.PHONY: crossed
+crossed: setup all
+	-$(SIGNOFF) sim $(CROSSED) festep fecomp becomp integ_gain startup --corner $(CROSSED_CORNERS) -j 2 --out build/crossed/blocks
+	-$(SIGNOFF) sim $(CROSSED) integ_gain --corner ss_27_1v8_rclow,ff_27_1v8_rchigh -j 2 --out build/crossed/trim
+	-$(SIGNOFF) sim $(CROSSED) dc --corner $(CROSSED_CORNERS) --at vin=-1.05 -j 2 --out build/crossed/converter
+	-$(SIGNOFF) sim $(CROSSED) settle --corner $(CROSSED_CORNERS) -j 2 --out build/crossed/settle
