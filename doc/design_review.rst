@@ -63,9 +63,8 @@ First review
      - The BE has one over-range step (five decisions, +-150 mV on its top plates). The
        integrator stays within 1% of its small-signal gain over +-45 mV input-referred.
      - ``tests/test_rtl.py`` converts with FE offsets of +-8 mV in the ideal model. The
-       ``integ_gain`` bench prints the linearity at +24 mV on the top plates. The whole-circuit
-       run with a front-end offset planted in a copy is not built yet and stands on the pending
-       list.
+       ``integ_gain`` bench prints the linearity at +24 mV on the top plates. Row ``fe_offset_planted``
+       plants +-12 mV at the FE comparator input in a copy of the converter, at tt and ss_cold.
    * - R7
      - minor
      - A bipolar BE search leaves every result at ``k + 1/2`` LSB, a fixed 0.1% of full scale if
@@ -84,8 +83,8 @@ First review
      - minor
      - A 3 uW divider cannot hold ``VCM`` to a quarter LSB against the array's kick.
      - ``VCM`` is a common-mode level with a +-40 mV tolerance.
-     - The ``festep`` bench prints ``VCM``. Whole-circuit runs with an input common mode of 0.55
-       and 0.65 V are not built yet and stand on the pending list.
+     - The ``festep`` bench prints ``VCM``. Row ``dc_common_mode`` converts with an input common
+       mode of 0.55 and 0.65 V at ss_cold.
 
 Second review
 -------------
