@@ -5,7 +5,10 @@ Besides the locked rows, the project keeps its own rows on the mismatch of the b
 comparator and of the front-end array, on recovery from an input past full scale, on a front-end
 comparator offset planted in a copy of the converter, and on the input common mode. They sit in
 their own block of the sign-off configuration. Every figure below is from the schematic, with
-estimated wire loads, and names the command that made it.
+estimated wire loads, and names the command that made it. They were taken before the pair
+switches, the back-end reset and the drawn core of the error-feedback path changed, so they
+record the earlier design. The figures of the present design are those of the sign-off run in the
+README.
 
 Mismatch
 --------
@@ -133,10 +136,10 @@ converter. It writes a copy of the converter netlist in its run folder with a vo
 ``offset_mv`` between ``TP`` and the comparator's positive input, so the comparator trips at
 ``TP - TN = offset_mv``, and then runs the ``dc`` bench's conversion and post script on that copy.
 The product netlist is not touched. The row ``fe_offset_planted`` plants +-12 mV at -1.05 V and
-0.013 V. It runs at ss_cold, where the integrator and the back end have the least headroom, and at
-tt, which shows the planted offset apart from the DC error that ss_cold has without it (note DC
-error at ss_cold from an extra term in the back-end reading). Each run costs 100 to 142 s of CPU
-at either corner.
+0.013 V. It runs at ss_cold, where the integrator and the back end have the least headroom. The
+tt figures below were run once to show the planted offset apart from the DC error that ss_cold has
+without it (note DC error at ss_cold from an extra term in the back-end reading). Each run costs
+100 to 142 s of CPU at either corner.
 
 The column without an offset comes from ``signoff sim signoff/tinshade.toml dc --corner tt --at
 vin=-1.05,0.013`` and, at ss_cold, from the runs of that note, a copy of the ``dc`` deck that saves
@@ -179,9 +182,9 @@ Input common mode
 
 The input common mode reaches only the bootstrapped input switches, because the array samples on
 its bottom plates and the top plates sit at ``VREF``. ``dccm`` is the ``dc`` bench with the input
-common mode as a parameter. The row ``dc_common_mode`` runs 0.55 V and 0.65 V at -1.05 V and
-0.77 V, where one input pin comes closest to a rail, at ss_cold only, where the switches have the
-least overdrive.
+common mode as a parameter. The row ``dc_common_mode`` runs 0.55 V and 0.65 V at -1.05 V, where one
+input pin comes closest to a rail, at ss_cold only, where the switches have the least overdrive.
+The 0.77 V figures below were run once beside it.
 
 From ``signoff sim signoff/tinshade.toml dccm --corner ss_cold --at vin=VIN --at vcm_in=VCM``:
 
