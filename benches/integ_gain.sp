@@ -72,7 +72,7 @@ CWN outn 0 30f
 
 * DEVICES UNDER TEST
 XBIAS vdd 0 clk trim4 trim3 trim2 trim1 trim0 nbias bias
-XINTEG vdd 0 inp inn outp outn preb intg nbias integ
+XINTEG vdd 0 inp inn outp outn preb intg clk nbias integ
 
 .tran 0.5n {tstart+800n}
 

@@ -5,7 +5,7 @@ module replay_cosim (
   output logic [31:0] outputs_a,
   output logic [31:0] outputs_b,
   output logic [31:0] outputs_c,
-  output logic [20:0] outputs_d
+  output logic [14:0] outputs_d
 );
 
   logic fcmp, bcmp;

@@ -54,7 +54,7 @@ CWN outn 0 30f
 * DEVICES UNDER TEST
 * TRIM at 10000
 XBIAS vddbias 0 clk vdd 0 0 0 0 nbias bias
-XINTEG vdd 0 inp inn outp outn preb intg nbias integ
+XINTEG vdd 0 inp inn outp outn preb intg clk nbias integ
 
 .tran 0.5n 3u
 

@@ -1,4 +1,4 @@
-.subckt be_cdac VDD VSS VREF VCM CLK BP BN K2PI K2PO K2NI K2NO K1API K1APO K1ANI K1ANO K1BPI K1BPO K1BNI K1BNO BUP_B8 BDN_B8 BUPB_B8 BDNB_B8 BMID_B8 BUP_B4 BDN_B4 BUPB_B4 BDNB_B4 BMID_B4 BUP_B2 BDN_B2 BUPB_B2 BDNB_B2 BMID_B2 BUP_B1 BDN_B1 BUPB_B1 BDNB_B1 BMID_B1 BUP_BH BDN_BH BUPB_BH BDNB_BH BMID_BH KBE_K2 KBEH_K2 KBE_K1A KBEH_K1A KBE_K1B KBEH_K1B
+.subckt be_cdac VDD VSS VREF VCM CLK BP BN K2PI K2PO K2NI K2NO K1API K1APO K1ANI K1ANO K1BPI K1BPO K1BNI K1BNO BUP_B8 BDN_B8 BUPB_B8 BDNB_B8 BMID_B8 BUP_B4 BDN_B4 BUPB_B4 BDNB_B4 BMID_B4 BUP_B2 BDN_B2 BUPB_B2 BDNB_B2 BMID_B2 BUP_B1 BDN_B1 BUPB_B1 BDNB_B1 BMID_B1 BUP_BH BDN_BH BUPB_BH BDNB_BH BMID_BH KBE_K2 KBE_K1A KBE_K1B
 
 * BACK-END ARRAY
 * One unit is 4.59 fF, so that the 2-unit step moves BP - BN by 9.375 mV against the 1.17 pF that
@@ -104,14 +104,15 @@ xnbh_gnd NBH BUP_BH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xnbh_mid VCM BMID_BH NBH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * COUPLING PAIRS ON THE BACK END
-* Straight on both pairs. The outer plates are held at VREF while a pair is attached.
+* Straight on both pairs. The outer plates are held at VREF while a pair is attached. Each join
+* is the latch en = kbe & (~CLK | en), as on the front end.
 xclkb_n CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclkb_p CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* k2: joins at the fall of k11 through kbe & (kbeh | ~CLK)
+* k2: joins at the fall of k11, leaves when kbe falls
 xk2_oai_pb KBEB_K2 KBE_K2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xk2_oai_pa1 k2_oai_m KBEH_K2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xk2_oai_pa1 k2_oai_m KBEP_K2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xk2_oai_pa2 KBEB_K2 CLKB k2_oai_m VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xk2_oai_na1 KBEB_K2 KBEH_K2 k2_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk2_oai_na1 KBEB_K2 KBEP_K2 k2_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk2_oai_na2 KBEB_K2 CLKB k2_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk2_oai_nb k2_oai_s KBE_K2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk2_pin K2PI KBEB_K2 BP VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ K2 carries half of the integration current, 60 uA
@@ -122,11 +123,11 @@ xk2_pinn K2PI KBEP_K2 BP VSS sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.
 xk2_ninn K2NI KBEP_K2 BN VSS sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xk2_pout K2PO KBEB_K2 VREF VDD sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ the same 60 uA returns through the outer plate
 xk2_nout K2NO KBEB_K2 VREF VDD sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* k1a: joins at the fall of k11 through kbe & (kbeh | ~CLK)
+* k1a: joins at the fall of k11, leaves when kbe falls
 xk1a_oai_pb KBEB_K1A KBE_K1A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xk1a_oai_pa1 k1a_oai_m KBEH_K1A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xk1a_oai_pa1 k1a_oai_m KBEP_K1A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xk1a_oai_pa2 KBEB_K1A CLKB k1a_oai_m VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xk1a_oai_na1 KBEB_K1A KBEH_K1A k1a_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk1a_oai_na1 KBEB_K1A KBEP_K1A k1a_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk1a_oai_na2 KBEB_K1A CLKB k1a_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk1a_oai_nb k1a_oai_s KBE_K1A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk1a_pin K1API KBEB_K1A BP VDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -137,11 +138,11 @@ xk1a_pinn K1API KBEP_K1A BP VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=
 xk1a_ninn K1ANI KBEP_K1A BN VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xk1a_pout K1APO KBEB_K1A VREF VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xk1a_nout K1ANO KBEB_K1A VREF VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* k1b: joins at the fall of k11 through kbe & (kbeh | ~CLK)
+* k1b: joins at the fall of k11, leaves when kbe falls
 xk1b_oai_pb KBEB_K1B KBE_K1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xk1b_oai_pa1 k1b_oai_m KBEH_K1B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xk1b_oai_pa1 k1b_oai_m KBEP_K1B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xk1b_oai_pa2 KBEB_K1B CLKB k1b_oai_m VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xk1b_oai_na1 KBEB_K1B KBEH_K1B k1b_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk1b_oai_na1 KBEB_K1B KBEP_K1B k1b_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk1b_oai_na2 KBEB_K1B CLKB k1b_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk1b_oai_nb k1b_oai_s KBE_K1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk1b_pin K1BPI KBEB_K1B BP VDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -1,4 +1,4 @@
-.subckt fe_switch VDD VSS VREF VCM CLK TP TN PE0 PE1 PE2 PE3 PE4 PE5 PE6 PG4 PG2 PG1 PR2 NE0 NE1 NE2 NE3 NE4 NE5 NE6 NG4 NG2 NG1 NR2 PD ND K2PI K2PO K2NI K2NO K1API K1APO K1ANI K1ANO K1BPI K1BPO K1BNI K1BNO FUP_E0 FDN_E0 FUPB_E0 FDNB_E0 FMID_E0 FUP_E1 FDN_E1 FUPB_E1 FDNB_E1 FMID_E1 FUP_E2 FDN_E2 FUPB_E2 FDNB_E2 FMID_E2 FUP_E3 FDN_E3 FUPB_E3 FDNB_E3 FMID_E3 FUP_E4 FDN_E4 FUPB_E4 FDNB_E4 FMID_E4 FUP_E5 FDN_E5 FUPB_E5 FDNB_E5 FMID_E5 FUP_E6 FDN_E6 FUPB_E6 FDNB_E6 FMID_E6 FUP_G4 FDN_G4 FUPB_G4 FDNB_G4 FMID_G4 FUP_G2 FDN_G2 FUPB_G2 FDNB_G2 FMID_G2 FUP_G1 FDN_G1 FUPB_G1 FDNB_G1 FMID_G1 FUP_R2 FDN_R2 FUPB_R2 FDNB_R2 FMID_R2 FMID_D KFE_K2 KFEH_K2 KSH_K2 KSHB_K2 KFE_K1A KFEH_K1A KSH_K1A KSHB_K1A KFE_K1B KFEH_K1B KSH_K1B KSHB_K1B
+.subckt fe_switch VDD VSS VREF VCM CLK TP TN PE0 PE1 PE2 PE3 PE4 PE5 PE6 PG4 PG2 PG1 PR2 NE0 NE1 NE2 NE3 NE4 NE5 NE6 NG4 NG2 NG1 NR2 PD ND K2PI K2PO K2NI K2NO K1API K1APO K1ANI K1ANO K1BPI K1BPO K1BNI K1BNO FUP_E0 FDN_E0 FUPB_E0 FDNB_E0 FMID_E0 FUP_E1 FDN_E1 FUPB_E1 FDNB_E1 FMID_E1 FUP_E2 FDN_E2 FUPB_E2 FDNB_E2 FMID_E2 FUP_E3 FDN_E3 FUPB_E3 FDNB_E3 FMID_E3 FUP_E4 FDN_E4 FUPB_E4 FDNB_E4 FMID_E4 FUP_E5 FDN_E5 FUPB_E5 FDNB_E5 FMID_E5 FUP_E6 FDN_E6 FUPB_E6 FDNB_E6 FMID_E6 FUP_G4 FDN_G4 FUPB_G4 FDNB_G4 FMID_G4 FUP_G2 FDN_G2 FUPB_G2 FDNB_G2 FMID_G2 FUP_G1 FDN_G1 FUPB_G1 FDNB_G1 FMID_G1 FUP_R2 FDN_R2 FUPB_R2 FDNB_R2 FMID_R2 FMID_D KFE_K2 KSH_K2 KSHB_K2 KFE_K1A KSH_K1A KSHB_K1A KFE_K1B KSH_K1B KSHB_K1B
 
 * BOTTOM-PLATE SWITCHES
 * UP takes the p side to VREF and the n side to VSS, DN the opposite.
@@ -84,14 +84,16 @@ xpd_mid VCM FMID_D PD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xnd_mid VCM FMID_D ND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * COUPLING PAIRS ON THE FRONT END
-* K2 lands straight, K1a and K1b crossed.
+* K2 lands straight, K1a and K1b crossed. Each join is a latch, en = kfe & (~CLK | en), set at
+* the falling edge and held until kfe falls. No second logic output takes part, so output delay
+* or skew cannot open a pair inside its join.
 xclkb_n CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclkb_p CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* k2: joins at the fall of k0 through kfe & (kfeh | ~CLK)
+* k2: joins at the fall of k0, leaves when kfe falls
 xk2_oai_pb KFEB_K2 KFE_K2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xk2_oai_pa1 k2_oai_m KFEH_K2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xk2_oai_pa1 k2_oai_m KFEP_K2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xk2_oai_pa2 KFEB_K2 CLKB k2_oai_m VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xk2_oai_na1 KFEB_K2 KFEH_K2 k2_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk2_oai_na1 KFEB_K2 KFEP_K2 k2_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk2_oai_na2 KFEB_K2 CLKB k2_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk2_oai_nb k2_oai_s KFE_K2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk2_pin K2PI KFEB_K2 TP VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ inner plate to the top plate, 0.6 ns on 635 fF
@@ -103,11 +105,11 @@ xk2_ninn K2NI KFEP_K2 TN VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.5
 * k2: outer plates shorted from k3, so the pair injects its difference and no common mode
 xk2_shn K2PO KSH_K2 K2NO VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ outers float at 0.65 to 1.45 V, so a full gate; the injection settles in 1 ns
 xk2_shp K2PO KSHB_K2 K2NO VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* k1a: joins at the fall of k0 through kfe & (kfeh | ~CLK)
+* k1a: joins at the fall of k0, leaves when kfe falls
 xk1a_oai_pb KFEB_K1A KFE_K1A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xk1a_oai_pa1 k1a_oai_m KFEH_K1A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xk1a_oai_pa1 k1a_oai_m KFEP_K1A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xk1a_oai_pa2 KFEB_K1A CLKB k1a_oai_m VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xk1a_oai_na1 KFEB_K1A KFEH_K1A k1a_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk1a_oai_na1 KFEB_K1A KFEP_K1A k1a_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk1a_oai_na2 KFEB_K1A CLKB k1a_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk1a_oai_nb k1a_oai_s KFE_K1A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk1a_pin K1API KFEB_K1A TN VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -119,11 +121,11 @@ xk1a_ninn K1ANI KFEP_K1A TP VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=
 * k1a: outer plates shorted from k3, so the pair injects its difference and no common mode
 xk1a_shn K1APO KSH_K1A K1ANO VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xk1a_shp K1APO KSHB_K1A K1ANO VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* k1b: joins at the fall of k0 through kfe & (kfeh | ~CLK)
+* k1b: joins at the fall of k0, leaves when kfe falls
 xk1b_oai_pb KFEB_K1B KFE_K1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xk1b_oai_pa1 k1b_oai_m KFEH_K1B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xk1b_oai_pa1 k1b_oai_m KFEP_K1B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xk1b_oai_pa2 KFEB_K1B CLKB k1b_oai_m VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xk1b_oai_na1 KFEB_K1B KFEH_K1B k1b_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk1b_oai_na1 KFEB_K1B KFEP_K1B k1b_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk1b_oai_na2 KFEB_K1B CLKB k1b_oai_s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk1b_oai_nb k1b_oai_s KFE_K1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xk1b_pin K1BPI KFEB_K1B TN VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -19,9 +19,9 @@ module ctrl (
   output logic        fup_g1, fdn_g1, fupb_g1, fdnb_g1, fmid_g1,
   output logic        fup_r2, fdn_r2, fupb_r2, fdnb_r2, fmid_r2,
   output logic        fmid_d, fen,
-  output logic        kfe_k2, kfeh_k2, ksh_k2, kshb_k2, kbe_k2, kbeh_k2,
-  output logic        kfe_k1a, kfeh_k1a, ksh_k1a, kshb_k1a, kbe_k1a, kbeh_k1a,
-  output logic        kfe_k1b, kfeh_k1b, ksh_k1b, kshb_k1b, kbe_k1b, kbeh_k1b,
+  output logic        kfe_k2, ksh_k2, kshb_k2, kbe_k2,
+  output logic        kfe_k1a, ksh_k1a, kshb_k1a, kbe_k1a,
+  output logic        kfe_k1b, ksh_k1b, kshb_k1b, kbe_k1b,
   output logic        preb, intg,
   output logic        bup_b8, bdn_b8, bupb_b8, bdnb_b8, bmid_b8,
   output logic        bup_b4, bdn_b4, bupb_b4, bdnb_b4, bmid_b4,
@@ -73,7 +73,7 @@ module ctrl (
 
   logic [FE_GROUPS-1:0] f_up, f_dn, f_upb, f_dnb, f_mid;
   logic [BE_GROUPS-1:0] b_up, b_dn, b_upb, b_dnb, b_mid;
-  logic [PAIRS-1:0]     k_fe, k_feh, k_sh, k_shb, k_be, k_beh;
+  logic [PAIRS-1:0]     k_fe, k_sh, k_shb, k_be;
 
   // NEXT CYCLE
   logic       wrap;
@@ -173,11 +173,9 @@ module ctrl (
       fmid_d      <= 1'b1;
       fen         <= 1'b0;
       k_fe        <= '0;
-      k_feh       <= '0;
       k_sh        <= '0;
       k_shb       <= '1;
       k_be        <= '1;
-      k_beh       <= '1;
       preb        <= 1'b0;
       intg        <= 1'b0;
       b_up        <= '0;
@@ -205,16 +203,18 @@ module ctrl (
       fmid_d <= next >= 5'd3;
       fen    <= next >= 5'd3 && next <= 5'd9;
 
+      // A pair joins at the falling edge after k_fe or k_be rises, through a latch of the enable
+      // and CLK inside fe_switch and be_cdac, and leaves when the enable falls.
       for (int pair = 0; pair < PAIRS; pair++) begin
         k_fe[pair]   <= active[pair] && next <= 5'd10;
-        k_feh[pair]  <= active[pair] && next >= 5'd1 && next <= 5'd10;
         k_sh[pair]   <= active[pair] && next >= 5'd3 && next <= 5'd10;
         k_shb[pair]  <= !(active[pair] && next >= 5'd3 && next <= 5'd10);
         k_be[pair]   <= active[pair] && next >= 5'd11;
-        k_beh[pair]  <= active[pair] && next >= 5'd12;
       end
 
-      preb  <= next != 5'd11;
+      // preb stays low through the window. integ ends its precharge at the rise of intg, so one
+      // output sets both the end of the precharge and the start of the window.
+      preb  <= next != 5'd11 && next != 5'd12;
       intg  <= next == 5'd12;
       b_up  <= b_up_next;
       b_dn  <= b_dn_next;
@@ -240,11 +240,9 @@ module ctrl (
           fmid_e0} = f_mid;
 
   assign {kfe_k1b, kfe_k1a, kfe_k2}       = k_fe;
-  assign {kfeh_k1b, kfeh_k1a, kfeh_k2}    = k_feh;
   assign {ksh_k1b, ksh_k1a, ksh_k2}       = k_sh;
   assign {kshb_k1b, kshb_k1a, kshb_k2}    = k_shb;
   assign {kbe_k1b, kbe_k1a, kbe_k2}       = k_be;
-  assign {kbeh_k1b, kbeh_k1a, kbeh_k2}    = k_beh;
 
   assign {bup_bh, bup_b1, bup_b2, bup_b4, bup_b8}      = b_up;
   assign {bdn_bh, bdn_b1, bdn_b2, bdn_b4, bdn_b8}      = b_dn;

@@ -5,7 +5,7 @@ module ctrl_cosim (
   output logic [31:0] outputs_a,
   output logic [31:0] outputs_b,
   output logic [31:0] outputs_c,
-  output logic [20:0] outputs_d
+  output logic [14:0] outputs_d
 );
 
   wire clk = inputs[3];
@@ -20,15 +20,14 @@ module ctrl_cosim (
   logic fup_e6, fdn_e6, fupb_e6, fdnb_e6, fmid_e6, fup_g4, fdn_g4, fupb_g4;
   logic fdnb_g4, fmid_g4, fup_g2, fdn_g2, fupb_g2, fdnb_g2, fmid_g2, fup_g1;
   logic fdn_g1, fupb_g1, fdnb_g1, fmid_g1, fup_r2, fdn_r2, fupb_r2, fdnb_r2;
-  logic fmid_r2, fmid_d, fen, kfe_k2, kfeh_k2, ksh_k2, kshb_k2, kbe_k2;
-  logic kbeh_k2, kfe_k1a, kfeh_k1a, ksh_k1a, kshb_k1a, kbe_k1a, kbeh_k1a, kfe_k1b;
-  logic kfeh_k1b, ksh_k1b, kshb_k1b, kbe_k1b, kbeh_k1b, preb, intg, bup_b8;
-  logic bdn_b8, bupb_b8, bdnb_b8, bmid_b8, bup_b4, bdn_b4, bupb_b4, bdnb_b4;
-  logic bmid_b4, bup_b2, bdn_b2, bupb_b2, bdnb_b2, bmid_b2, bup_b1, bdn_b1;
-  logic bupb_b1, bdnb_b1, bmid_b1, bup_bh, bdn_bh, bupb_bh, bdnb_bh, bmid_bh;
-  logic ben, dvalid;
+  logic fmid_r2, fmid_d, fen, kfe_k2, ksh_k2, kshb_k2, kbe_k2, kfe_k1a;
+  logic ksh_k1a, kshb_k1a, kbe_k1a, kfe_k1b, ksh_k1b, kshb_k1b, kbe_k1b, preb;
+  logic intg, bup_b8, bdn_b8, bupb_b8, bdnb_b8, bmid_b8, bup_b4, bdn_b4;
+  logic bupb_b4, bdnb_b4, bmid_b4, bup_b2, bdn_b2, bupb_b2, bdnb_b2, bmid_b2;
+  logic bup_b1, bdn_b1, bupb_b1, bdnb_b1, bmid_b1, bup_bh, bdn_bh, bupb_bh;
+  logic bdnb_bh, bmid_bh, ben, dvalid;
   logic [10:0] dout;
-  logic [116:0] outputs;
+  logic [110:0] outputs;
 
   ctrl core (.*);
 
@@ -40,14 +39,13 @@ module ctrl_cosim (
     fup_e6, fdn_e6, fupb_e6, fdnb_e6, fmid_e6, fup_g4, fdn_g4, fupb_g4,
     fdnb_g4, fmid_g4, fup_g2, fdn_g2, fupb_g2, fdnb_g2, fmid_g2, fup_g1,
     fdn_g1, fupb_g1, fdnb_g1, fmid_g1, fup_r2, fdn_r2, fupb_r2, fdnb_r2,
-    fmid_r2, fmid_d, fen, kfe_k2, kfeh_k2, ksh_k2, kshb_k2, kbe_k2,
-    kbeh_k2, kfe_k1a, kfeh_k1a, ksh_k1a, kshb_k1a, kbe_k1a, kbeh_k1a, kfe_k1b,
-    kfeh_k1b, ksh_k1b, kshb_k1b, kbe_k1b, kbeh_k1b, preb, intg, bup_b8,
-    bdn_b8, bupb_b8, bdnb_b8, bmid_b8, bup_b4, bdn_b4, bupb_b4, bdnb_b4,
-    bmid_b4, bup_b2, bdn_b2, bupb_b2, bdnb_b2, bmid_b2, bup_b1, bdn_b1,
-    bupb_b1, bdnb_b1, bmid_b1, bup_bh, bdn_bh, bupb_bh, bdnb_bh, bmid_bh,
-    ben, dout[10], dout[9], dout[8], dout[7], dout[6], dout[5], dout[4],
-    dout[3], dout[2], dout[1], dout[0], dvalid
+    fmid_r2, fmid_d, fen, kfe_k2, ksh_k2, kshb_k2, kbe_k2, kfe_k1a,
+    ksh_k1a, kshb_k1a, kbe_k1a, kfe_k1b, ksh_k1b, kshb_k1b, kbe_k1b, preb,
+    intg, bup_b8, bdn_b8, bupb_b8, bdnb_b8, bmid_b8, bup_b4, bdn_b4,
+    bupb_b4, bdnb_b4, bmid_b4, bup_b2, bdn_b2, bupb_b2, bdnb_b2, bmid_b2,
+    bup_b1, bdn_b1, bupb_b1, bdnb_b1, bmid_b1, bup_bh, bdn_bh, bupb_bh,
+    bdnb_bh, bmid_bh, ben, dout[10], dout[9], dout[8], dout[7], dout[6],
+    dout[5], dout[4], dout[3], dout[2], dout[1], dout[0], dvalid
   };
 
   // The Icarus shim of d_cosim passes at most 32 bits a port and hangs on a wider one. The

@@ -28,7 +28,7 @@ def output_names():
         names += [f"fup_{group}", f"fdn_{group}", f"fupb_{group}", f"fdnb_{group}", f"fmid_{group}"]
     names += ["fmid_d", "fen"]
     for pair in PAIRS:
-        names += [f"kfe_{pair}", f"kfeh_{pair}", f"ksh_{pair}", f"kshb_{pair}", f"kbe_{pair}", f"kbeh_{pair}"]
+        names += [f"kfe_{pair}", f"ksh_{pair}", f"kshb_{pair}", f"kbe_{pair}"]
     names += ["preb", "intg"]
     for group in BE_GROUPS:
         names += [f"bup_{group}", f"bdn_{group}", f"bupb_{group}", f"bdnb_{group}", f"bmid_{group}"]

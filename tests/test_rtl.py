@@ -193,13 +193,13 @@ def cosim_deck(netlist, data_file, measures):
 
 def test_output_order():
     names = gen_cosim.output_names()
-    assert len(names) == 117
+    assert len(names) == 111
     assert names[:7] == ["trk", "topb", "fup_e0", "fdn_e0", "fupb_e0", "fdnb_e0", "fmid_e0"]
     assert names[57:59] == ["fmid_d", "fen"]
-    assert names[59:65] == ["kfe_k2", "kfeh_k2", "ksh_k2", "kshb_k2", "kbe_k2", "kbeh_k2"]
-    assert names[77:84] == ["preb", "intg", "bup_b8", "bdn_b8", "bupb_b8", "bdnb_b8", "bmid_b8"]
+    assert names[59:63] == ["kfe_k2", "ksh_k2", "kshb_k2", "kbe_k2"]
+    assert names[71:78] == ["preb", "intg", "bup_b8", "bdn_b8", "bupb_b8", "bdnb_b8", "bmid_b8"]
     assert names[-13:] == ["ben"] + [f"dout{bit}" for bit in range(10, -1, -1)] + ["dvalid"]
-    assert gen_cosim.output_words(117) == [(116, 85), (84, 53), (52, 21), (20, 0)]
+    assert gen_cosim.output_words(111) == [(110, 79), (78, 47), (46, 15), (14, 0)]
     assert gen_cosim.output_words(32) == [(31, 0)]
 
 
@@ -218,7 +218,7 @@ def test_netlist_bridges():
             'sim_args=["$ROOT/build/rtl/ctrl.vvp"] delay=1.5e-9') in text
     assert "in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12" in text
     assert "out_low=0 out_high={vdd} t_rise=150p t_fall=150p" in text
-    assert len(re.findall(r"^a_\w+ \[d_\w+\] \[\w+\] ctrl_out$", text, re.M)) == 117
+    assert len(re.findall(r"^a_\w+ \[d_\w+\] \[\w+\] ctrl_out$", text, re.M)) == 111
 
 
 def test_port_check_rejects_missing_extra_and_garbled_ports():

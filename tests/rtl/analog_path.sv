@@ -5,7 +5,7 @@ module analog_path (
   input  logic        trk, topb,
   input  logic [10:0] f_up, f_dn, f_mid,     // e0..e6, g4, g2, g1, r2
   input  logic        fmid_d, fen,
-  input  logic [2:0]  k_fe, k_feh, k_sh, k_be, k_beh,   // k2, k1a, k1b
+  input  logic [2:0]  k_fe, k_sh, k_be,           // k2, k1a, k1b
   input  logic        preb, intg,
   input  logic [4:0]  b_up, b_dn, b_mid,     // b8, b4, b2, b1, bh
   input  logic        ben,
@@ -32,6 +32,7 @@ module analog_path (
   real q_pair [3];
   logic [2:0] on_fe, on_be;
   logic fe_held, be_held, integrating;
+  logic hold;                          // integ's precharge hold, INTG | (HOLD & CLK)
 
   function automatic real fe_cap(input int group);
     case (group)
@@ -69,6 +70,7 @@ module analog_path (
     on_be = '0;
     fe_held = 1'b1;
     be_held = 1'b1;
+    hold = 1'b0;
     integrating = 1'b0;
     fcmp = 1'bx;
     bcmp = 1'bx;
@@ -85,14 +87,18 @@ module analog_path (
   // late K switch actions from CLK.
   task automatic evaluate;
     logic [2:0] fe_now, be_now;
+    logic precharging;
     real capacitance, driven, floating, bottom;
 
     for (int pair = 0; pair < 3; pair++) begin
-      fe_now[pair] = k_fe[pair] && (k_feh[pair] || !clk);
-      be_now[pair] = k_be[pair] && (k_beh[pair] || !clk);
+      fe_now[pair] = k_fe[pair] && (!clk || on_fe[pair]);
+      be_now[pair] = k_be[pair] && (!clk || on_be[pair]);
       if (fe_now[pair] && be_now[pair])
         fault($sformatf("pair %0d on both top plates", pair));
     end
+
+    hold = intg || (hold && clk);
+    precharging = !preb && !hold;
 
     // integration over the half period that just ended
     if (integrating && !be_held)
@@ -165,7 +171,7 @@ module analog_path (
     for (int pair = 0; pair < 3; pair++)
       if (be_now[pair])
         capacitance += pair_cap(pair);
-    if (!preb) begin
+    if (precharging) begin
       vb = 0.0;
       q_be = floating - driven;
     end else
@@ -181,7 +187,7 @@ module analog_path (
     on_fe = fe_now;
     on_be = be_now;
     fe_held = !topb;
-    be_held = !preb;
+    be_held = precharging;
     integrating = intg;
   endtask
 

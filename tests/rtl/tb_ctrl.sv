@@ -24,9 +24,9 @@ module tb_ctrl;
   logic fup_g1, fdn_g1, fupb_g1, fdnb_g1, fmid_g1;
   logic fup_r2, fdn_r2, fupb_r2, fdnb_r2, fmid_r2;
   logic fmid_d, fen;
-  logic kfe_k2, kfeh_k2, ksh_k2, kshb_k2, kbe_k2, kbeh_k2;
-  logic kfe_k1a, kfeh_k1a, ksh_k1a, kshb_k1a, kbe_k1a, kbeh_k1a;
-  logic kfe_k1b, kfeh_k1b, ksh_k1b, kshb_k1b, kbe_k1b, kbeh_k1b;
+  logic kfe_k2, ksh_k2, kshb_k2, kbe_k2;
+  logic kfe_k1a, ksh_k1a, kshb_k1a, kbe_k1a;
+  logic kfe_k1b, ksh_k1b, kshb_k1b, kbe_k1b;
   logic preb, intg;
   logic bup_b8, bdn_b8, bupb_b8, bdnb_b8, bmid_b8;
   logic bup_b4, bdn_b4, bupb_b4, bdnb_b4, bmid_b4;
@@ -46,19 +46,17 @@ module tb_ctrl;
   wire [10:0] f_dnb  = {fdnb_r2, fdnb_g1, fdnb_g2, fdnb_g4, fdnb_e6, fdnb_e5, fdnb_e4, fdnb_e3, fdnb_e2, fdnb_e1, fdnb_e0};
   wire [10:0] f_mid  = {fmid_r2, fmid_g1, fmid_g2, fmid_g4, fmid_e6, fmid_e5, fmid_e4, fmid_e3, fmid_e2, fmid_e1, fmid_e0};
   wire [2:0]  k_fe   = {kfe_k1b, kfe_k1a, kfe_k2};
-  wire [2:0]  k_feh  = {kfeh_k1b, kfeh_k1a, kfeh_k2};
   wire [2:0]  k_sh   = {ksh_k1b, ksh_k1a, ksh_k2};
   wire [2:0]  k_shb  = {kshb_k1b, kshb_k1a, kshb_k2};
   wire [2:0]  k_be   = {kbe_k1b, kbe_k1a, kbe_k2};
-  wire [2:0]  k_beh  = {kbeh_k1b, kbeh_k1a, kbeh_k2};
   wire [4:0]  b_up   = {bup_bh, bup_b1, bup_b2, bup_b4, bup_b8};
   wire [4:0]  b_dn   = {bdn_bh, bdn_b1, bdn_b2, bdn_b4, bdn_b8};
   wire [4:0]  b_upb  = {bupb_bh, bupb_b1, bupb_b2, bupb_b4, bupb_b8};
   wire [4:0]  b_dnb  = {bdnb_bh, bdnb_b1, bdnb_b2, bdnb_b4, bdnb_b8};
   wire [4:0]  b_mid  = {bmid_bh, bmid_b1, bmid_b2, bmid_b4, bmid_b8};
 
-  wire [116:0] everything = {trk, topb, f_up, f_dn, f_upb, f_dnb, f_mid, fmid_d, fen, k_fe, k_feh,
-                             k_sh, k_shb, k_be, k_beh, preb, intg, b_up, b_dn, b_upb, b_dnb, b_mid, ben,
+  wire [110:0] everything = {trk, topb, f_up, f_dn, f_upb, f_dnb, f_mid, fmid_d, fen, k_fe,
+                             k_sh, k_shb, k_be, preb, intg, b_up, b_dn, b_upb, b_dnb, b_mid, ben,
                              dout, dvalid};
 
   analog_path path (.*);
@@ -117,7 +115,7 @@ module tb_ctrl;
     check(!trk && !topb && fmid_d && !fen && !preb && !intg && !ben && !dvalid,
           "reset control levels");
     check(f_up == 0 && f_dn == 0 && f_mid == 11'h7ff, "reset FE groups idle at VCM");
-    check(k_fe == 0 && k_feh == 0 && k_sh == 0 && k_shb == 3'b111 && k_be == 3'b111 && k_beh == 3'b111,
+    check(k_fe == 0 && k_sh == 0 && k_shb == 3'b111 && k_be == 3'b111,
           "reset pairs on the BE top plates");
     check(b_up == 0 && b_dn == 0 && b_mid == 5'b11111, "reset BE groups at VCM");
     check(dout == 0, "reset DOUT");
@@ -134,18 +132,16 @@ module tb_ctrl;
     check(topb == (c >= 2), "topb");
     check(fmid_d == (c >= 3), "fmid_d");
     check(fen == (c >= 3 && c <= 9), "fen");
-    check(preb == (c != 11), "preb");
+    check(preb == (c != 11 && c != 12), "preb");
     check(intg == (c == 12), "intg");
     check(ben == (c >= 13 && c <= 17), "ben");
     check(dvalid == (c == 19 && conversion >= 2), "dvalid");
 
     for (int pair = 0; pair < 3; pair++) begin
       check(k_fe[pair] == (active[pair] && c <= 10), $sformatf("kfe of pair %0d", pair));
-      check(k_feh[pair] == (active[pair] && c >= 1 && c <= 10), $sformatf("kfeh of pair %0d", pair));
       check(k_sh[pair] == (active[pair] && c >= 3 && c <= 10), $sformatf("ksh of pair %0d", pair));
       check(k_shb[pair] == !k_sh[pair], $sformatf("kshb of pair %0d", pair));
       check(k_be[pair] == (active[pair] && c >= 11), $sformatf("kbe of pair %0d", pair));
-      check(k_beh[pair] == (active[pair] && c >= 12), $sformatf("kbeh of pair %0d", pair));
     end
 
     for (int group = 0; group < 11; group++) begin
