@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tinshade.toml
 VIN ?= 0.013
 
-.PHONY: all setup rtl cells run test signoff interstage clean
+.PHONY: all setup rtl cells run test signoff interstage sine clean
 
 all: rtl cells
 
@@ -47,6 +47,12 @@ signoff: setup all
 
 interstage: setup all
 	$(PYTHON) scripts/interstage_report.py
+
+# SINE RECORD
+# About 25 minutes of CPU a corner, so it stays out of CI and its results are kept in the docs.
+sine: setup all
+	$(SIGNOFF) sim $(CONFIG) sine -j 2 --corner ss_cold,ff_hot --out build/sine
+	$(SIGNOFF) sim $(CONFIG) sine --corner tt --out build/sine_tt
 
 clean:
 	rm -rf build

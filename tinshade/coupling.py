@@ -1,8 +1,11 @@
-"""Interstage ratio, trim search and coupling gains from pairs of whole-converter runs.
+"""Interstage ratio, trim search and coupling gains from pairs of converter runs.
 
 Run A converts with its own comparators and records every decision that the logic samples. Run B
 replays that record with chosen decisions inverted, so both runs make the same codes everywhere
 else and every difference on the top plates comes from the inverted decisions.
+
+The short form starts the bias and VCM at the levels that a warm-up run of those blocks alone
+reached, so the measured conversion can be the third instead of the seventh.
 """
 
 import os
@@ -22,7 +25,19 @@ LSB = 2.4 / 1024
 FE_WEIGHTS = (32, 16, 8, 4, 2, 2, 1)
 BE_WEIGHTS = (8, 4, 2, 1, 0.5)  # LSB_10
 VIN = 0.213
-FIRST_CHOICE = 6  # the bias and VCM settle within 5 conversions
+FIRST_CHOICE = {"whole": 6, "short": 2}  # conversions before the first one measured
+CHOICES = {"whole": 6, "short": 3}
+OUTPUT_DELAY = 1.5e-9
+WARM_UP_STOP = 2015e-9  # a rising edge, like 5 ns in the converter runs
+WARM_UP_SAMPLE = 2010e-9  # 5 ns before it, the phase of t = 0 in the converter runs
+WARM_UP_NODES = {
+    "NBIAS": "nbias", "xbias.src": "xbias.src", "xbias.top": "xbias.top", "xbias.drn": "xbias.drn",
+    "xbias.vcg": "xbias.vcg", "xbias.ncore": "xbias.ncore", "xbias.d1": "xbias.d1",
+    "xbias.d2": "xbias.d2", "xbias.d5": "xbias.d5", "VCM": "vcm", "xvcm.flyt": "xvcm.flyt",
+    "xvcm.flyb": "xvcm.flyb",
+}
+# outputs that a positive skew delays; a negative skew delays every other output instead
+LATE_OUTPUTS = ("kfe_", "kbe_", "intg")
 
 
 class BenchError(RuntimeError):
@@ -120,23 +135,102 @@ def header(conditions):
     return text
 
 
-def deck(folder, conditions, code, stop):
-    """The whole converter behind the replaying logic, untrimmed inputs as in the dc bench."""
+def trim_sources(code):
+    bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
+    return "\n".join(f"vtrim{4 - index} TRIM{4 - index} 0 {{{bit}*vdd}}" for index, bit in enumerate(bits))
+
+
+def logic_netlist(delay, skew):
+    """ctrl_cosim.spice with the output delay and skew asked for, loading the replaying logic."""
     logic = (ROOT / "rtl" / "ctrl_cosim.spice").read_text()
     # ngspice lowers the case of sim_args, so the compiled logic is linked in under a plain name
     if "$ROOT/build/rtl/ctrl.vvp" not in logic:
         raise BenchError("rtl/ctrl_cosim.spice does not load build/rtl/ctrl.vvp")
-    (folder / "ctrl_cosim.spice").write_text(logic.replace("$ROOT/build/rtl/ctrl.vvp", "./replay.vvp"))
+    logic = logic.replace("$ROOT/build/rtl/ctrl.vvp", "./replay.vvp")
+    logic, count = re.subn(r"delay=1\.5e-9", f"delay={delay:.4g}", logic)
+    if count != 1:
+        raise BenchError("rtl/ctrl_cosim.spice does not set the output delay once")
+    if skew:
+        lines = []
+        for line in logic.split("\n"):
+            match = re.fullmatch(r"a_(\w+) \[d_(\w+)\] \[(\w+)\] ctrl_out", line)
+            if match and (match.group(1).startswith(LATE_OUTPUTS) == (skew > 0)):
+                name = match.group(1)
+                lines.append(f"a_skew_{name} d_{name} d_{name}_late skew_buffer")
+                line = f"a_{name} [d_{name}_late] [{match.group(3)}] ctrl_out"
+            lines.append(line)
+        lines.insert(lines.index(".ends ctrl_cosim"),
+                     f".model skew_buffer d_buffer rise_delay={abs(skew):.4g} fall_delay={abs(skew):.4g}")
+        logic = "\n".join(lines)
+    return logic
+
+
+def warm_up(folder, conditions, code):
+    """Bias and VCM levels after 2 us of the bias, integrator and VCM divider alone."""
+    folder.mkdir(parents=True, exist_ok=True)
+    names = list(WARM_UP_NODES.values())
+    (folder / "run.sp").write_text(f"""* warm-up of the bias and VCM
+{header(conditions)}
+.include {os.environ['SIGNOFF_NETLIST']}
+.param vref=1.2
+vdd VDD 0 {{vdd}}
+vrefs vref_src 0 {{vref}}
+rref vref_src VREF 10
+cref VREF 0 10n
+vclk clk_src 0 pulse(0 {{vdd}} 5n 150p 150p 4.85n 10n)
+rclk clk_src CLK 50
+vpreb PREB 0 pulse({{vdd}} 0 115n 150p 150p 19.85n 200n)
+vintg INTG 0 pulse(0 {{vdd}} 125n 150p 150p 9.85n 200n)
+vtp TP 0 {{vref}}
+vtn TN 0 {{vref}}
+{trim_sources(code)}
+xbias VDD 0 CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS bias
+xinteg VDD 0 TP TN BP BN PREB INTG CLK NBIAS integ
+xloadp BP 0 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xloadn BN 0 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xvcm VDD 0 VREF CLK VCM vcm_ref
+.save {" ".join(f"v({name})" for name in names)}
+.control
+set num_threads=1
+tran 0.5n {WARM_UP_STOP * 1e9:.1f}n
+wrdata levels.txt {" ".join(f"v({name})" for name in names)}
+.endc
+.end
+""")
+    run_ngspice(folder)
+    time, waves = measure.read_wrdata(folder / "levels.txt", len(names))
+    return {node: measure.value_at(time, wave, WARM_UP_SAMPLE) for node, wave in zip(WARM_UP_NODES, waves)}
+
+
+def run_ngspice(folder):
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    trouble = re.findall(r"(?im)^.*(error|time reversal|behind vtime|timestep too small|fatal).*$", text)
+    if done.returncode != 0 or trouble:
+        raise BenchError(f"ngspice failed in {folder}: {(trouble or ['exit ' + str(done.returncode)])[0][:160]}")
+
+
+def deck(folder, conditions, code, stop, levels=None, delay=OUTPUT_DELAY, skew=0.0, probes=()):
+    """The converter behind the replaying logic, untrimmed inputs as in the dc bench.
+
+    levels holds the warm-up levels of the short form. probes are more nodes to write out."""
+    (folder / "ctrl_cosim.spice").write_text(logic_netlist(delay, skew))
     link = folder / "replay.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(ROOT / "build" / "rtl" / "replay.vvp")
-    bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
-    trims = "\n".join(f"vtrim{4 - index} TRIM{4 - index} 0 {{{bit}*vdd}}" for index, bit in enumerate(bits))
+    trims = trim_sources(code)
+    initial = ""
+    if levels:
+        initial = ".ic " + " ".join(f"v(xdut.xanalog.{node})={value:.6f}" for node, value in levels.items())
+    plates = "v(xdut.xanalog.TP) v(xdut.xanalog.TN) v(xdut.xanalog.BP) v(xdut.xanalog.BN)"
+    probed = " ".join(f"v({node})" for node in probes)
     return f"""* coupling bench run
 {header(conditions)}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT / 'top' / 'tinshade.spice'}
 .include ctrl_cosim.spice
+{initial}
 .param vref=1.2
 vdd VDD 0 {{vdd}}
 vrefs vref_src 0 {{vref}}
@@ -152,31 +246,45 @@ vrst RST_N 0 pwl(0 0 22n 0 22.15n {{vdd}})
 {trims}
 xdut VDD 0 VREF VINP VINN CLK RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + DOUT10 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID tinshade
-.save v(xdut.xanalog.TP) v(xdut.xanalog.TN) v(xdut.xanalog.BP) v(xdut.xanalog.BN)
+.save {plates} {probed}
 .control
 set num_threads=1
 tran 0.5n {stop * 1e9:.3f}n
-wrdata plates.txt v(xdut.xanalog.TP) v(xdut.xanalog.TN) v(xdut.xanalog.BP) v(xdut.xanalog.BN)
+wrdata plates.txt {plates}
+{f"wrdata probes.txt {probed}" if probes else ""}
 .endc
 .end
 """
 
 
-def simulate(folder, conditions, code, stop, plan, trace=None):
-    """One run in its own folder. Returns (time, fe difference, be difference) and the trace."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cosim_plan.txt").write_text(plan)
-    if trace is not None:
-        (folder / "cosim_trace.txt").write_text(trace.read_text())
-    (folder / "run.sp").write_text(deck(folder, conditions, code, stop))
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    trouble = re.findall(r"(?im)^.*(error|time reversal|behind vtime|timestep too small|fatal).*$", text)
-    if done.returncode != 0 or trouble:
-        raise BenchError(f"ngspice failed in {folder}: {(trouble or ['exit ' + str(done.returncode)])[0][:160]}")
-    time, (tp, tn, bp, bn) = measure.read_wrdata(folder / "plates.txt", 4)
-    return time, tp - tn, bp - bn
+class Bench:
+    """Runs of one form (short or whole) at one set of conditions."""
+
+    def __init__(self, folder, conditions, form="short"):
+        self.folder, self.conditions, self.form = folder, conditions, form
+        self.first = FIRST_CHOICE[form]
+        self.last = self.first + CHOICES[form] - 1
+        self.levels = {}
+        self.details = {}
+
+    def levels_at(self, code):
+        if self.form == "whole":
+            return None
+        if code not in self.levels:
+            self.levels[code] = warm_up(self.folder / f"warm{code}", self.conditions, code)
+        return self.levels[code]
+
+    def simulate(self, name, code, stop, plan, trace=None, **options):
+        """One run in its own folder. Returns (time, fe difference, be difference)."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "cosim_plan.txt").write_text(plan)
+        if trace is not None:
+            (folder / "cosim_trace.txt").write_text(trace.read_text())
+        (folder / "run.sp").write_text(deck(folder, self.conditions, code, stop, self.levels_at(code), **options))
+        run_ngspice(folder)
+        time, (tp, tn, bp, bn) = measure.read_wrdata(folder / "plates.txt", 4)
+        return time, tp - tn, bp - bn
 
 
 def at(wave, when):
@@ -192,15 +300,14 @@ def difference(first, second, when):
 
 # MEASUREMENTS
 
-def interstage(folder, conditions, code):
+def interstage(bench, code):
     """Interstage ratio at a trim code: a recorded run and its replay with D7 and B5 of n inverted."""
-    last = FIRST_CHOICE + 5
-    recorded = simulate(folder / f"ratio{code}a", conditions, code, edge(CYCLES * (last + 2)), "record\n")
-    trace = read_trace(folder / f"ratio{code}a" / "cosim_trace.txt")
-    conversion = choose_ratio_conversion(trace, FIRST_CHOICE, last)
+    recorded = bench.simulate(f"ratio{code}a", code, edge(CYCLES * (bench.last + 1)) + 2e-9, "record\n")
+    trace = read_trace(bench.folder / f"ratio{code}a" / "cosim_trace.txt")
+    conversion = choose_ratio_conversion(trace, bench.first, bench.last)
     plan = f"replay\nf {fe_edge(conversion, 7)}\nb {be_edge(conversion, 5)}\n"
-    replayed = simulate(folder / f"ratio{code}b", conditions, code, edge(CYCLES * (conversion + 1)) + 2e-9,
-                        plan, folder / f"ratio{code}a" / "cosim_trace.txt")
+    replayed = bench.simulate(f"ratio{code}b", code, edge(CYCLES * (conversion + 1)) + 2e-9,
+                              plan, bench.folder / f"ratio{code}a" / "cosim_trace.txt")
     first, second = (recorded[0], recorded[2]), (replayed[0], replayed[2])
     integrated = difference(first, second, edge(CYCLES * conversion + 13) + 4.5e-9)
     stored = difference(first, second, edge(CYCLES * (conversion + 1)) + 0.5e-9)
@@ -209,33 +316,37 @@ def interstage(folder, conditions, code):
     # B5 moves the BE top plates by one BE LSB. The signs follow A's own decisions.
     fe_step = integrated / (-fe[6])
     be_step = (stored - integrated) / (-be[4])
+    bench.details[code] = {
+        "be_lsb_mv": 1000 * be_step,
+        "a_int": integrated / difference((recorded[0], recorded[1]), (replayed[0], replayed[1]),
+                                         edge(CYCLES * conversion + 12)),
+    }
     return measure.interstage_ratio(fe_step, be_step), conversion
 
 
-def trim_search(folder, conditions):
+def trim_search(bench):
     """Ratios at the codes tried, and the chosen code, at the corner's process, 1.8 V and 27 C."""
     ratios = {}
-    ratios[16], _ = interstage(folder, conditions, 16)
+    ratios[16], _ = interstage(bench, 16)
     guess = min(31, max(0, round(64 / ratios[16] - 48)))
     if guess not in ratios:
-        ratios[guess], _ = interstage(folder, conditions, guess)
+        ratios[guess], _ = interstage(bench, guess)
     if guess != 16:
         slope = (ratios[guess] - ratios[16]) / (guess - 16)
         refined = min(31, max(0, round(guess + (1 - ratios[guess]) / slope))) if slope else guess
         if refined not in ratios:
-            ratios[refined], _ = interstage(folder, conditions, refined)
+            ratios[refined], _ = interstage(bench, refined)
     return ratios, measure.trim_choice(ratios)
 
 
-def gains(folder, conditions, code):
+def gains(bench, code):
     """G2 and G1 from a recorded run and its replay with D7 of n inverted and cancelled in n+1."""
-    last = FIRST_CHOICE + 5
-    recorded = simulate(folder / "gain_a", conditions, code, edge(CYCLES * (last + 3)), "record\n")
-    trace = read_trace(folder / "gain_a" / "cosim_trace.txt")
-    conversion, cancel = choose_gain_conversion(trace, FIRST_CHOICE, last)
+    recorded = bench.simulate("gain_a", code, edge(CYCLES * (bench.last + 2)) + 2e-9, "record\n")
+    trace = read_trace(bench.folder / "gain_a" / "cosim_trace.txt")
+    conversion, cancel = choose_gain_conversion(trace, bench.first, bench.last)
     plan = f"replay\nf {fe_edge(conversion, 7)}\nf {cancel}\n"
-    replayed = simulate(folder / "gain_b", conditions, code, edge(CYCLES * (conversion + 2) + 4) + 1.3e-9,
-                        plan, folder / "gain_a" / "cosim_trace.txt")
+    replayed = bench.simulate("gain_b", code, edge(CYCLES * (conversion + 2) + 4) + 1.3e-9,
+                              plan, bench.folder / "gain_a" / "cosim_trace.txt")
     first, second = (recorded[0], recorded[1]), (replayed[0], replayed[1])
 
     def residue_step(n):
@@ -253,19 +364,28 @@ def corner_conditions():
     return {"vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
 
 
-def main(task):
+def main(task, form):
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    ratios, code = trim_search(folder / "trim", {"vdd": 1.8, "temp": 27})
+    if task == "ratio":
+        code = round(float(os.environ.get("SIGNOFF_TRIM", "16")))
+        corner = Bench(folder / "corner", corner_conditions(), form)
+        ratio, _ = interstage(corner, code)
+        print(f"ratio = {ratio:.5f}")
+        print(f"be_lsb_mv = {corner.details[code]['be_lsb_mv']:.4f}")
+        print(f"a_int = {corner.details[code]['a_int']:.4f}")
+        return
+    ratios, code = trim_search(Bench(folder / "trim", {"vdd": 1.8, "temp": 27}, form))
     for tried, ratio in sorted(ratios.items()):
         print(f"trim_ratio_code{tried} = {ratio:.5f}")
     print(f"trim_code = {code}")
+    corner = Bench(folder / "corner", corner_conditions(), form)
     if task == "interstage":
-        before, _ = interstage(folder / "corner", corner_conditions(), 16)
-        after, _ = interstage(folder / "corner", corner_conditions(), code) if code != 16 else (before, None)
+        before, _ = interstage(corner, 16)
+        after, _ = interstage(corner, code) if code != 16 else (before, None)
         print(f"ratio_untrimmed = {before:.5f}")
         print(f"ratio_trimmed = {after:.5f}")
         return
-    (gain2, gain1), conversion, steps = gains(folder / "corner", corner_conditions(), code)
+    (gain2, gain1), conversion, steps = gains(corner, code)
     print("steps_mv: " + " ".join(f"{1000 * step:.4f}" for step in steps) + f" (conversion {conversion})")
     print(f"g2 = {gain2:.5f}")
     print(f"g1 = {gain1:.5f}")
@@ -273,9 +393,12 @@ def main(task):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("gains", "interstage"):
-        sys.exit("usage: python3 -m tinshade.coupling gains|interstage")
+    arguments = sys.argv[1:]
+    form = "whole" if "--whole" in arguments else "short"
+    arguments = [argument for argument in arguments if argument != "--whole"]
+    if len(arguments) != 1 or arguments[0] not in ("gains", "interstage", "ratio"):
+        sys.exit("usage: python3 -m tinshade.coupling gains|interstage|ratio [--whole]")
     try:
-        main(sys.argv[1])
+        main(arguments[0], form)
     except (BenchError, measure.MeasureError, OSError, KeyError) as error:
         sys.exit(f"error: {error}")
