@@ -118,7 +118,7 @@ module ctrl (
     b_up_next  = b_up;
     b_dn_next  = b_dn;
     b_mid_next = b_mid;
-    if (next == 5'd11) begin
+    if (next == 5'd1) begin
       b_up_next  = '0;
       b_dn_next  = '0;
       b_mid_next = '1;
@@ -212,9 +212,13 @@ module ctrl (
         k_be[pair]   <= active[pair] && next >= 5'd11;
       end
 
-      // preb stays low through the window. integ ends its precharge at the rise of intg, so one
-      // output sets both the end of the precharge and the start of the window.
-      preb  <= next != 5'd11 && next != 5'd12;
+      // The BE top plates are also precharged in cycle 1, with the BE groups back at VCM, while
+      // the top-plate switches hold the FE top plates. Resetting them in cycle 11 instead stepped
+      // BP and BN by the held error while the FE held its residue, and the integrator's input
+      // devices fed that step back onto TP and TN. preb stays low through the window, and integ
+      // ends its precharge at the rise of intg, so one output sets the end of the precharge and
+      // the start of the window.
+      preb  <= next != 5'd1 && next != 5'd11 && next != 5'd12;
       intg  <= next == 5'd12;
       b_up  <= b_up_next;
       b_dn  <= b_dn_next;

@@ -26,7 +26,7 @@ FE_WEIGHTS = (32, 16, 8, 4, 2, 2, 1)
 BE_WEIGHTS = (8, 4, 2, 1, 0.5)  # LSB_10
 VIN = 0.213
 FIRST_CHOICE = {"whole": 6, "short": 2}  # conversions before the first one measured
-CHOICES = {"whole": 6, "short": 3}
+CHOICES = {"whole": 6, "short": 6}
 OUTPUT_DELAY = 1.5e-9
 WARM_UP_STOP = 2015e-9  # a rising edge, like 5 ns in the converter runs
 WARM_UP_SAMPLE = 2010e-9  # 5 ns before it, the phase of t = 0 in the converter runs
@@ -374,9 +374,12 @@ def main(task, form):
         print(f"be_lsb_mv = {corner.details[code]['be_lsb_mv']:.4f}")
         print(f"a_int = {corner.details[code]['a_int']:.4f}")
         return
-    ratios, code = trim_search(Bench(folder / "trim", {"vdd": 1.8, "temp": 27}, form))
-    for tried, ratio in sorted(ratios.items()):
-        print(f"trim_ratio_code{tried} = {ratio:.5f}")
+    if "SIGNOFF_TRIM" in os.environ:
+        code = round(float(os.environ["SIGNOFF_TRIM"]))
+    else:
+        ratios, code = trim_search(Bench(folder / "trim", {"vdd": 1.8, "temp": 27}, form))
+        for tried, ratio in sorted(ratios.items()):
+            print(f"trim_ratio_code{tried} = {ratio:.5f}")
     print(f"trim_code = {code}")
     corner = Bench(folder / "corner", corner_conditions(), form)
     if task == "interstage":

@@ -132,7 +132,7 @@ module tb_ctrl;
     check(topb == (c >= 2), "topb");
     check(fmid_d == (c >= 3), "fmid_d");
     check(fen == (c >= 3 && c <= 9), "fen");
-    check(preb == (c != 11 && c != 12), "preb");
+    check(preb == (c != 1 && c != 11 && c != 12), "preb");
     check(intg == (c == 12), "intg");
     check(ben == (c >= 13 && c <= 17), "ben");
     check(dvalid == (c == 19 && conversion >= 2), "dvalid");
@@ -161,7 +161,7 @@ module tb_ctrl;
     end
 
     for (int step = 0; step < 5; step++) begin
-      if (c >= 11 && c < 14 + step || conversion == 0 && c <= 10)
+      if (c >= 1 && c < 14 + step || conversion == 0 && c == 0)
         check(!b_up[step] && !b_dn[step] && b_mid[step], $sformatf("BE group %0d at VCM", step));
       else begin
         check(b_up[step] != b_dn[step] && !b_mid[step], $sformatf("BE group %0d decided", step));
