@@ -5,7 +5,7 @@ Tinshade converts once every 20 cycles of the 100 MHz clock. The control logic (
 changes its outputs only after rising edges. Each output reaches the analog blocks through an
 XSPICE bridge with 150 ps edges, 1.5 ns after the edge, which is the budget that the logic is
 given for clock-to-output, decode and routing. Actions on a falling edge are formed inside the
-blocks from ``CLK`` and two enables, so that the logic never needs the falling edge.
+blocks from ``CLK`` and one enable, so that the logic never needs the falling edge.
 
 Levels
 ------
@@ -126,27 +126,27 @@ after the rising edge ``k_c``.
    * - ``fen``
      - 3 to 9
      - FE comparator strobes at the falls of ``k3`` to ``k9`` (D1 to D7)
-   * - ``kfe_<x>``, ``kfeh_<x>``
-     - 0 to 10, 1 to 10
+   * - ``kfe_<x>``
+     - 0 to 10
      - pair joins the FE top plates at the fall of ``k0``, leaves at ``k11``
    * - ``ksh_<x>`` and its inverse ``kshb_<x>``
      - 3 to 10
      - outer plates of the pair shorted to each other
-   * - ``kbe_<x>``, ``kbeh_<x>``
-     - 11 to 19, 12 to 19
+   * - ``kbe_<x>``
+     - 11 to 19
      - pair joins the BE top plates, with its outer plates at ``VREF``, at the fall of ``k11``, and
        leaves at the next ``k0``
    * - ``preb``
-     - low during 11
-     - BE precharge to ``VDD``
+     - low during 1, 11 and 12
+     - BE precharge to ``VDD``. In cycle 12 ``integ`` ends it at the rise of ``intg``
    * - ``intg``
      - 12
      - integration window, exactly one period
    * - ``bmid_<b>``
-     - 11 until the group's step
+     - 1 until the group's step
      - BE group at ``VCM``
    * - ``bup_<b>``, ``bdn_<b>``, ``bupb_<b>``, ``bdnb_<b>``
-     - the group's step until ``k11`` of the next conversion
+     - the group's step until ``k1`` of the next conversion
      - BE group at UP or DN
    * - ``ben``
      - 13 to 17
@@ -162,15 +162,23 @@ Step ``i`` of the front end is decided at the fall of ``k(2+i)`` and applied at 
 take turns: the active one (``K1y``) injects and then stores, the other (``K1x``) only holds, with
 all its switches open. The roles swap at every ``k0``. After reset ``K1a`` is active.
 
-The falling-edge actions are ``kfe & (kfeh | ~CLK)`` and ``kbe & (kbeh | ~CLK)``. One gate drives
+Each falling-edge join is a latch inside its block, ``en = kfe & (~CLK | en)`` and
+``en = kbe & (~CLK | en)``. It is set at the falling edge and held until the enable falls, so no
+second output takes part and the output delay cannot open a pair inside its join. One gate drives
 the inner and the outer switches of a pair on the BE. Charge injection when they open together at
 ``k0`` lands mostly in common mode (about 2 mV on ``K2``), far below the back-end LSB.
+
+The BE groups return to ``VCM`` and the BE top plates are precharged in cycle 1, while the
+top-plate switches hold ``TP`` and ``TN``, so the reset step of the BE array never reaches a held
+residue. The second precharge in cycle 11 restores the BE top plates for the window. ``integ``
+ends it at the rise of ``intg`` and keeps it off until ``CLK`` falls after the window, so the end
+of the precharge and the start of the window come from one output.
 
 Reset
 -----
 
 While ``RST_N`` is low the three pairs sit on the precharged BE top plates with their outer plates
-at ``VREF`` (``kbe``, ``kbeh`` high, ``preb`` low). The front end is idle: the input switches are
+at ``VREF`` (``kbe`` high, ``preb`` low). The front end is idle: the input switches are
 open, the top-plate switches are closed and every FE and BE group is at ``VCM``. Both comparators are
 disabled and ``dout`` is zero. The input switches stay open in reset because the boost capacitors
 charge only while the switches are off, and a run that begins in reset from an operating point

@@ -1,8 +1,9 @@
 Residue integrator and its bias
 ===============================
 
-The residue integrator is an open-loop dynamic amplifier. While ``PREB`` is low (cycle 11) two
-PMOS switches precharge the BE top plates ``OUTP`` and ``OUTN`` to ``VDD``. While ``INTG`` is high
+The residue integrator is an open-loop dynamic amplifier. Two PMOS switches precharge the BE top
+plates ``OUTP`` and ``OUTN`` to ``VDD`` while ``PREB`` is low (cycles 1 and 11) and until
+``INTG`` rises in cycle 12. While ``INTG`` is high
 (cycle 12, exactly one clock period) an NMOS pair with a switched tail discharges them. The pair's
 drains are crossed, so the device on ``INP`` discharges ``OUTN`` and
 ``OUTP - OUTN = +A_int (INP - INN)``. With a window of one period ``T = 1/f``, the gain is
@@ -11,8 +12,8 @@ drains are crossed, so the device on ``INP`` discharges ``OUTN`` and
 The bias is a constant-gm (beta-multiplier) loop whose degeneration resistor is a switched MIM
 capacitor, ``R = 1/(f C_sc)``, clocked from ``CLK``. The reference device then has ``gm`` in
 proportion to ``f C_sc``, and the pair runs at the same current density as that device, so
-``A_int`` follows ``C_sc / C_L``. ``C_sc`` is built of the BE array's own unit (1.365 x 1.365 um,
-4.59 fF), ``(48 + code)`` units for ``TRIM[4:0] = code``. The interstage ratio that the converter
+``A_int`` follows ``C_sc / C_L``. ``C_sc`` is built of the BE array's own unit (1.42 x 1.42 um,
+4.9 fF), ``(55 + code)`` units for ``TRIM[4:0] = code``. The interstage ratio that the converter
 trims is ``A_int`` times the BE top-plate capacitance over the BE LSB capacitor, so ``C_L`` drops
 out and the ratio follows ``C_sc`` over the BE unit. Code 16 is the untrimmed value.
 
@@ -30,10 +31,12 @@ Ports
    * - ``bias``
      - ``VDD VSS CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS``
    * - ``integ``
-     - ``VDD VSS INP INN OUTP OUTN PREB INTG NBIAS``
+     - ``VDD VSS INP INN OUTP OUTN PREB INTG CLK NBIAS``
 
 ``TRIM`` pins are static levels (0 or ``VDD``). ``NBIAS`` is the gate line of the tail and carries
-3 pF of MIM inside ``bias``. ``PREB`` also sources the integrator's common-source hold device.
+3 pF of MIM inside ``bias``. ``PREB`` and ``INTG`` come from the logic and ``CLK`` from the clock
+pin. The precharge gate ``PRE`` is formed inside the cell and also sources the common-source hold
+device.
 
 Bias
 ----
@@ -101,7 +104,7 @@ Integrator
      - 4/0.15 um
      - about 40 mV in series with the tail at 110 uA
    * - ``MH`` (common-source hold)
-     - PMOS 1/0.15 um, gate ``INTG``, source ``PREB``
+     - PMOS 1/0.15 um, gate ``INTG``, source ``PRE``
      - ties the common source to ``VDD`` from the window's end to the next precharge, so no
        pair current flows while the BE searches. During the precharge it lets the node fall to
        about one PMOS threshold (0.67 V at ff_hot, 0.92 V at ss_cold), and each window starts
@@ -110,8 +113,14 @@ Integrator
      - PMOS 20/0.3 um
      - the on-resistance of the first cut's 10/0.15 um at a fraction of its off current, which
        moved the held residue at ff_hot
+   * - ``HOLD`` latch and ``PRE`` gate
+     - AOI21 and inverter for ``HOLD = INTG | (HOLD & CLK)``, NOR and inverter for
+       ``PRE = PREB | HOLD``, the last inverter 4/2 um
+     - the precharge ends exactly at the rise of ``INTG``, and ``HOLD`` keeps it off until
+       ``CLK`` falls after the window, so ``PREB`` may rise on either side of the fall of ``INTG``.
+       The last inverter drives 40 um of precharge gates in about 0.1 ns
 
-The cell has 7 MOSFETs. The whole bias and integrator came from 35 to 41 MOSFETs.
+The cell has 21 MOSFETs. The whole bias and integrator came from 35 to 41 MOSFETs.
 
 Gain and trim
 -------------
@@ -250,10 +259,11 @@ after trim (0.587 V at ss_hot, 0.541 V at tt and 125 C), where the first cut rea
 The held difference now moves by about 0.03% at most (ss_hot) between the first BE strobe and the store
 edge, against 1.1% in the first cut.
 
-The pair's gate-drain capacitance couples the precharge step of each plate into the FE plates
-at ``k11``, while they hold the next residue. In the bench a held difference of 180 mV leaves
-1.2 mV on ``INP - INN`` of the next conversion, so about 5% of the previous residue is added to
-the next one. The gain figures above are read after that step and do not include it.
+The pair's gate-drain capacitance couples any step of the BE top plates into the FE plates. When
+the BE array was reset at ``k11``, while the FE plates held the next residue, a held difference of
+180 mV left 1.2 mV on ``INP - INN``, so about 5% of the previous error was added to the next
+residue. The BE array is now reset and precharged in cycle 1, while the top-plate switches hold
+the FE plates, and the note on the back-end reset gives the figures.
 
 Noise and power
 ---------------

@@ -211,7 +211,7 @@ def run_ngspice(folder):
         raise BenchError(f"ngspice failed in {folder}: {(trouble or ['exit ' + str(done.returncode)])[0][:160]}")
 
 
-def deck(folder, conditions, code, stop, levels=None, delay=OUTPUT_DELAY, skew=0.0, probes=()):
+def deck(folder, conditions, code, stop, levels=None, delay=OUTPUT_DELAY, skew=0.0, probes=(), vin=VIN):
     """The converter behind the replaying logic, untrimmed inputs as in the dc bench.
 
     levels holds the warm-up levels of the short form. probes are more nodes to write out."""
@@ -236,8 +236,8 @@ vdd VDD 0 {{vdd}}
 vrefs vref_src 0 {{vref}}
 rref vref_src VREF 10
 cref VREF 0 10n
-vinp inp_src 0 {0.6 + VIN / 2}
-vinn inn_src 0 {0.6 - VIN / 2}
+vinp inp_src 0 {0.6 + vin / 2}
+vinn inn_src 0 {0.6 - vin / 2}
 rinp inp_src VINP 100
 rinn inn_src VINN 100
 vclk clk_src 0 pulse(0 {{vdd}} 5n 150p 150p 4.85n 10n)
@@ -310,12 +310,15 @@ def interstage(bench, code):
                               plan, bench.folder / f"ratio{code}a" / "cosim_trace.txt")
     first, second = (recorded[0], recorded[2]), (replayed[0], replayed[2])
     integrated = difference(first, second, edge(CYCLES * conversion + 13) + 4.5e-9)
+    # The held difference droops by about 0.3 mV before B5 lands, so the BE step is taken from
+    # just before B5 and not from the first strobe.
+    before = difference(first, second, edge(CYCLES * conversion + 18) + 1e-9)
     stored = difference(first, second, edge(CYCLES * (conversion + 1)) + 0.5e-9)
     fe, be = decisions(trace, conversion)
     # Inverting D7 moves the residue by 2 units and the BE top plates by -4 times that. Inverting
     # B5 moves the BE top plates by one BE LSB. The signs follow A's own decisions.
     fe_step = integrated / (-fe[6])
-    be_step = (stored - integrated) / (-be[4])
+    be_step = (stored - before) / (-be[4])
     bench.details[code] = {
         "be_lsb_mv": 1000 * be_step,
         "a_int": integrated / difference((recorded[0], recorded[1]), (replayed[0], replayed[1]),

@@ -13,6 +13,8 @@ PAIRS = ("k2", "k1a", "k1b")
 GATES = [f"xdut.xanalog.xswitch.kfeb_{pair}" for pair in PAIRS] + \
         [f"xdut.xanalog.xbecdac.kbeb_{pair}" for pair in PAIRS] + ["xdut.xanalog.xinteg.pre"]
 PLATES = [f"xdut.xanalog.{pair.upper()}{side}{plate}" for pair in PAIRS for side in "PN" for plate in "IO"]
+ALPHA = 64 / 120  # FE top-plate difference over the input difference
+UNIT = 1.2 / 64
 LATCH_TIME = 1e-9  # from a falling clock edge to a set latch, or from INTG to PRE
 HALF = 5e-9
 
@@ -78,15 +80,37 @@ def window_load(time, plates, bp, bn, delay):
     return lag, outer, low
 
 
+def settling(time, fe, delay):
+    """Input-referred distance of each FE strobe from the level its step settles to, worst over the
+    conversions after the first, as margins against the redundancy that the step may spend: two
+    units for steps 1 to 5, half a unit for steps 6 and 7. Also the worst creep of the residue from
+    the last strobe to the window, and its drift over the last 2 ns before the window."""
+    margins = [float("inf")] * 7
+    creep = drift = 0.0
+    for conversion in range(1, CONVERSIONS):
+        base = coupling.CYCLES * conversion
+        for step in range(1, 8):
+            strobe = coupling.at((time, fe), coupling.edge(base + 2 + step) + HALF)
+            settled = coupling.at((time, fe), coupling.edge(base + 3 + step) + delay - 0.2e-9)
+            allowed = 2 * UNIT if step <= 5 else UNIT / 2
+            margins[step - 1] = min(margins[step - 1], allowed - abs(strobe - settled) / ALPHA)
+        window = coupling.at((time, fe), coupling.edge(base + 12) + delay)
+        last = coupling.at((time, fe), coupling.edge(base + 10) + HALF)
+        creep = max(creep, abs(window - last) / ALPHA)
+        drift = max(drift, abs(window - coupling.at((time, fe), coupling.edge(base + 12) + delay - 2e-9)) / ALPHA)
+    return margins, creep, drift
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     delay = float(os.environ.get("SIGNOFF_DELAY", "1.5")) * 1e-9
     skew = float(os.environ.get("SIGNOFF_SKEW", "0")) * 1e-9
     code = round(float(os.environ.get("SIGNOFF_TRIM", "16")))
+    vin = float(os.environ.get("SIGNOFF_VIN", str(coupling.VIN)))
     vdd = float(os.environ["SIGNOFF_VDD"])
     bench = coupling.Bench(folder, coupling.corner_conditions())
     stop = coupling.edge(coupling.CYCLES * CONVERSIONS) + 2e-9
-    time, fe, be = bench.simulate("run", code, stop, "record\n", delay=delay, skew=skew, probes=GATES + PLATES)
+    time, fe, be = bench.simulate("run", code, stop, "record\n", delay=delay, skew=skew, probes=GATES + PLATES, vin=vin)
     probe_time, probed = measure.read_wrdata(folder / "run" / "probes.txt", len(GATES + PLATES))
     gates, plates = probed[:len(GATES)], probed[len(GATES):]
     plates_time, (tp, tn, bp, bn) = measure.read_wrdata(folder / "run" / "plates.txt", 4)
@@ -105,6 +129,11 @@ def main():
         print(f"be_first_mv_c{conversion} = {1000 * after:.3f}")
         print(f"fe_residue_mv_c{conversion} = {1000 * before:.3f}")
     print(f"be_overshoot_mv = {max(overshoot):.2f}")
+    margins, creep, drift = settling(time, fe, delay + max(skew, 0))
+    for step, margin in enumerate(margins, 1):
+        print(f"strobe_margin_mv_d{step} = {1000 * margin:.2f}")
+    print(f"window_creep_mv = {1000 * creep:.3f}")
+    print(f"window_drift_mv = {1000 * drift:.3f}")
     if len(probe_time) != len(plates_time):
         raise measure.MeasureError("the probes and the plates were written on different time points")
     lag, outer, low = window_load(probe_time, plates, bp, bn, delay + max(skew, 0))
