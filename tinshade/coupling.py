@@ -92,11 +92,12 @@ def midpoint(trace, conversion):
     return residue(be) + fe[6] * UNIT
 
 
-def choose_ratio_conversion(trace, first, last):
+def choose_ratio_conversion(trace, first, last, candidates=None):
     """The conversion whose residue swings most evenly about zero when D7 is inverted.
 
     The integrator compresses both ends of the swing alike then, so its curvature leaves the ratio."""
-    chosen = min(range(first, last + 1), key=lambda conversion: abs(midpoint(trace, conversion)))
+    candidates = candidates if candidates is not None else range(first, last + 1)
+    chosen = min(candidates, key=lambda conversion: abs(midpoint(trace, conversion)))
     if abs(midpoint(trace, chosen)) > 11.25e-3:
         raise BenchError(f"no conversion from {first} to {last} keeps the residue in range with D7 inverted")
     return chosen
@@ -301,30 +302,40 @@ def difference(first, second, when):
 # MEASUREMENTS
 
 def interstage(bench, code):
-    """Interstage ratio at a trim code: a recorded run and its replay with D7 and B5 of n inverted."""
+    """Interstage ratio at a trim code: a recorded run and two replays, each with D7 and B5 of one
+    conversion inverted, one conversion with K1a attached and one with K1b.
+
+    The BE step read in conversions with K1a and with K1b differed by up to 7% at the ff process,
+    so the ratio is the mean of the two."""
     recorded = bench.simulate(f"ratio{code}a", code, edge(CYCLES * (bench.last + 1)) + 2e-9, "record\n")
     trace = read_trace(bench.folder / f"ratio{code}a" / "cosim_trace.txt")
-    conversion = choose_ratio_conversion(trace, bench.first, bench.last)
-    plan = f"replay\nf {fe_edge(conversion, 7)}\nb {be_edge(conversion, 5)}\n"
-    replayed = bench.simulate(f"ratio{code}b", code, edge(CYCLES * (conversion + 1)) + 2e-9,
-                              plan, bench.folder / f"ratio{code}a" / "cosim_trace.txt")
-    first, second = (recorded[0], recorded[2]), (replayed[0], replayed[2])
-    integrated = difference(first, second, edge(CYCLES * conversion + 13) + 4.5e-9)
-    # The held difference droops by about 0.3 mV before B5 lands, so the BE step is taken from
-    # just before B5 and not from the first strobe.
-    before = difference(first, second, edge(CYCLES * conversion + 18) + 1e-9)
-    stored = difference(first, second, edge(CYCLES * (conversion + 1)) + 0.5e-9)
-    fe, be = decisions(trace, conversion)
-    # Inverting D7 moves the residue by 2 units and the BE top plates by -4 times that. Inverting
-    # B5 moves the BE top plates by one BE LSB. The signs follow A's own decisions.
-    fe_step = integrated / (-fe[6])
-    be_step = (stored - before) / (-be[4])
+    ratios, steps, gains = [], [], []
+    for parity in (0, 1):
+        candidates = [n for n in range(bench.first, bench.last + 1) if n % 2 == parity]
+        conversion = choose_ratio_conversion(trace, candidates[0], candidates[-1], candidates)
+        plan = f"replay\nf {fe_edge(conversion, 7)}\nb {be_edge(conversion, 5)}\n"
+        replayed = bench.simulate(f"ratio{code}{'be'[parity]}", code, edge(CYCLES * (conversion + 1)) + 2e-9,
+                                  plan, bench.folder / f"ratio{code}a" / "cosim_trace.txt")
+        first, second = (recorded[0], recorded[2]), (replayed[0], replayed[2])
+        integrated = difference(first, second, edge(CYCLES * conversion + 13) + 4.5e-9)
+        # The held difference droops by about 0.3 mV before B5 lands, so the BE step is taken from
+        # just before B5 and not from the first strobe.
+        before = difference(first, second, edge(CYCLES * conversion + 18) + 1e-9)
+        stored = difference(first, second, edge(CYCLES * (conversion + 1)) + 0.5e-9)
+        fe, be = decisions(trace, conversion)
+        # Inverting D7 moves the residue by 2 units and the BE top plates by -4 times that.
+        # Inverting B5 moves the BE top plates by one BE LSB. The signs follow A's own decisions.
+        fe_step = integrated / (-fe[6])
+        be_step = (stored - before) / (-be[4])
+        ratios.append(measure.interstage_ratio(fe_step, be_step))
+        steps.append(be_step)
+        gains.append(integrated / difference((recorded[0], recorded[1]), (replayed[0], replayed[1]),
+                                             edge(CYCLES * conversion + 12)))
     bench.details[code] = {
-        "be_lsb_mv": 1000 * be_step,
-        "a_int": integrated / difference((recorded[0], recorded[1]), (replayed[0], replayed[1]),
-                                         edge(CYCLES * conversion + 12)),
+        "be_lsb_mv": 500 * sum(steps), "a_int": sum(gains) / 2,
+        "ratio_k1a": ratios[0], "ratio_k1b": ratios[1],
     }
-    return measure.interstage_ratio(fe_step, be_step), conversion
+    return sum(ratios) / 2, conversion
 
 
 def trim_search(bench):
@@ -376,6 +387,8 @@ def main(task, form):
         print(f"ratio = {ratio:.5f}")
         print(f"be_lsb_mv = {corner.details[code]['be_lsb_mv']:.4f}")
         print(f"a_int = {corner.details[code]['a_int']:.4f}")
+        print(f"ratio_k1a = {corner.details[code]['ratio_k1a']:.5f}")
+        print(f"ratio_k1b = {corner.details[code]['ratio_k1b']:.5f}")
         return
     if "SIGNOFF_TRIM" in os.environ:
         code = round(float(os.environ["SIGNOFF_TRIM"]))
