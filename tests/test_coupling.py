@@ -75,3 +75,36 @@ def test_trace_reading(tmp_path):
         coupling.read_trace(garbled)
     with pytest.raises(OSError):
         coupling.read_trace(tmp_path / "missing.txt")
+
+
+def test_logic_netlist_takes_the_delay_and_skews_one_group():
+    plain = coupling.logic_netlist(2.5e-9, 0.0)
+    assert "delay=2.5e-09" in plain and "delay=1.5e-9" not in plain and "d_buffer" not in plain
+    late = coupling.logic_netlist(1.5e-9, 0.5e-9)
+    assert "a_kbe_k2 [d_kbe_k2_late] [KBE_K2] ctrl_out" in late
+    assert "a_intg [d_intg_late] [INTG] ctrl_out" in late
+    assert "a_preb [d_preb] [PREB] ctrl_out" in late
+    assert "rise_delay=5e-10 fall_delay=5e-10" in late
+    early = coupling.logic_netlist(1.5e-9, -0.5e-9)
+    assert "a_preb [d_preb_late] [PREB] ctrl_out" in early
+    assert "a_kfe_k2 [d_kfe_k2] [KFE_K2] ctrl_out" in early
+
+
+def test_logic_netlist_without_its_delay_fails(monkeypatch, tmp_path):
+    netlist = tmp_path / "rtl" / "ctrl_cosim.spice"
+    netlist.parent.mkdir()
+    netlist.write_text('sim_args=["$ROOT/build/rtl/ctrl.vvp"] delay=2e-9\n')
+    monkeypatch.setattr(coupling, "ROOT", tmp_path)
+    with pytest.raises(coupling.BenchError):
+        coupling.logic_netlist(1.5e-9, 0.0)
+
+
+def test_ratio_conversion_within_the_candidates_given():
+    trace = trace_with(12, [0] * 7, [0, 1, 0, 0, 1])
+    better = trace_with(12, [0] * 7, [1, 0, 1, 1, 0])
+    trace[coupling.CYCLES * 8:coupling.CYCLES * 9] = better[coupling.CYCLES * 8:coupling.CYCLES * 9]
+    trace[coupling.CYCLES * 5:coupling.CYCLES * 6] = better[coupling.CYCLES * 5:coupling.CYCLES * 6]
+    assert coupling.choose_ratio_conversion(trace, 5, 8, [6, 8]) == 8
+    assert coupling.choose_ratio_conversion(trace, 5, 8, [5, 7]) == 5
+    with pytest.raises(coupling.BenchError):
+        coupling.choose_ratio_conversion(trace, 6, 7, [7])
