@@ -26,7 +26,7 @@ FE_WEIGHTS = (32, 16, 8, 4, 2, 2, 1)
 BE_WEIGHTS = (8, 4, 2, 1, 0.5)  # LSB_10
 VIN = 0.213
 FIRST_CHOICE = {"whole": 6, "short": 2}  # conversions before the first one measured
-CHOICES = {"whole": 6, "short": 6}
+CHOICES = {"whole": 6, "short": 8}
 OUTPUT_DELAY = 1.5e-9
 WARM_UP_STOP = 2015e-9  # a rising edge, like 5 ns in the converter runs
 WARM_UP_SAMPLE = 2010e-9  # 5 ns before it, the phase of t = 0 in the converter runs
