@@ -53,11 +53,12 @@ def worst_open(time, gates, windows, vdd):
 
 
 def precharge_glitch(time, pre, delay, late, vdd):
-    """Deepest dip of the precharge gate from the window's start to the next precharge, in % of VDD."""
+    """Deepest dip of the precharge gate from the window's start to the next precharge, which
+    starts in cycle 1 of the next conversion, in % of VDD."""
     worst = 0.0
     for conversion in range(CONVERSIONS - 1):
         base = coupling.CYCLES * conversion
-        inside = (time >= coupling.edge(base + 12) + delay + late + LATCH_TIME) & (time <= coupling.edge(base + 31))
+        inside = (time >= coupling.edge(base + 12) + delay + late + LATCH_TIME) & (time <= coupling.edge(base + 21) + delay)
         worst = max(worst, (1 - float(pre[inside].min()) / vdd) * 100)
     return worst
 

@@ -1,0 +1,52 @@
+Coupling gains short by 10 to 28%
+=================================
+
+The coupling row read ``G2`` 0.899 and ``G1`` 0.802 at tt, 0.864 and 0.742 at ff_hot, 0.943 and
+0.739 at ss_hot and 0.927 and 0.721 at ss_cold (schematic), 19.9% to 27.9% off nominal against
+the specification's 15%. ``K1`` lost about 15% more than ``K2`` at every corner.
+
+We replayed a pair of converter runs at tt (code 23, short form of the coupling bench, schematic)
+with the plates of every pair probed, and followed the difference of the stored voltage across
+``K2`` from the store edge to the injection. Four causes add up.
+
+Causes
+------
+
+- **BE step short of its nominal value.** The ratio bench read a BE step of 8.82 mV instead of
+  9.375 mV at tt. The trim sets the stored error to 16 real BE steps per FE LSB, so the stored
+  error, and every coupling gain with it, was 6% low. The 4.59 fF BE unit had been sized against
+  an estimated 1.17 pF of top-plate load; the load with the pair switches and the parasitics is
+  1.24 pF.
+- **Outer-plate parasitics at the join.** When a pair joins the FE top plates at the fall of
+  ``k0``, its inner plates go from the BE level to ``VREF`` and its outer plates float, so they
+  carry their own parasitic capacitance along. The stored difference on ``K2`` fell from
+  142.0 mV to 134.2 mV there (5.5%), and on ``K1a`` from 141.3 mV to 132.8 mV (6.0%), which
+  fits about 37 fF on each outer plate of ``K2``: 20 fF of bottom-plate wiring in ``fe_core``, the
+  drain of the BE outer switch (then 18 um) and the FE short switches.
+- **BE reset fed back onto the residue.** The BE array was reset at ``k11`` while the FE plates held
+  the next residue, and 0.73% of the held BE difference reached ``TP - TN`` through the
+  integrator's input devices (see the note on the back-end reset). The weight-1 figure reads the
+  residue of conversion ``n+1`` before ``k11``, so ``G1`` read 0.786 although ``K1`` itself lost
+  no more than ``K2``. In the converter the same path added about 5% of the previous error to the
+  residue.
+- **MIM corner of the small BE unit.** The kit widens every MIM plate by ``dw`` (0.15 um
+  nominal, 0.245 um at cap high, 0.055 um at cap low). That moves a 1.42 um unit by +12.5% and
+  -11.7%, and the 3 um units of the pairs and the FE array by only +6.1% and -5.9%. The BE step
+  therefore moves by about 6% against the pairs between the cap corners, and the trim carries that
+  into the stored error. At code 16, 1.8 V and 27 C the ratio bench read a BE step of 10.07 mV
+  with ss (cap high), 9.39 mV with tt and 8.34 mV with ff (cap low).
+
+Fix
+---
+
+- The BE unit and the bias's ``C_sc`` unit are 1.42 x 1.42 um (4.9 fF), so that the BE step is
+  9.38 to 9.40 mV at tt (ratio bench, codes 12 and 20). ``C_sc`` has 55 fixed units.
+- The BE outer switches are 8 um on ``K2`` and 4 um on ``K1``. They always conduct at ``VREF``, so
+  their lag during the window settles before the first BE strobe, and a smaller drain takes less
+  of the stored charge at the join.
+- The BE array is reset and precharged in cycle 1.
+
+The outer-plate wiring in ``fe_core`` and the short switches still take about 4.5% at the join,
+and the MIM corner still moves the BE step by about 6% each way. Neither can be removed inside
+the blocks of this part without a change of architecture (driving the outer plates during the
+join puts a common-mode step of up to 0.2 V on the FE top plates).
