@@ -36,6 +36,8 @@ WARM_UP_NODES = {
     "xbias.d2": "xbias.d2", "xbias.d5": "xbias.d5", "VCM": "vcm", "xvcm.flyt": "xvcm.flyt",
     "xvcm.flyb": "xvcm.flyb",
 }
+BE_REFERENCE = round(float(os.environ.get("SIGNOFF_BESTEP", "5")))  # the BE decision inverted for the LSB step
+BE_UNITS = (16, 8, 4, 2, 1)  # BE LSB steps that inverting each decision moves
 # outputs that a positive skew delays; a negative skew delays every other output instead
 LATE_OUTPUTS = ("kfe_", "kbe_", "intg")
 
@@ -313,20 +315,20 @@ def interstage(bench, code):
     for parity in (0, 1):
         candidates = [n for n in range(bench.first, bench.last + 1) if n % 2 == parity]
         conversion = choose_ratio_conversion(trace, candidates[0], candidates[-1], candidates)
-        plan = f"replay\nf {fe_edge(conversion, 7)}\nb {be_edge(conversion, 5)}\n"
+        plan = f"replay\nf {fe_edge(conversion, 7)}\nb {be_edge(conversion, BE_REFERENCE)}\n"
         replayed = bench.simulate(f"ratio{code}{'be'[parity]}", code, edge(CYCLES * (conversion + 1)) + 2e-9,
                                   plan, bench.folder / f"ratio{code}a" / "cosim_trace.txt")
         first, second = (recorded[0], recorded[2]), (replayed[0], replayed[2])
         integrated = difference(first, second, edge(CYCLES * conversion + 13) + 4.5e-9)
         # The held difference droops by about 0.3 mV before B5 lands, so the BE step is taken from
         # just before B5 and not from the first strobe.
-        before = difference(first, second, edge(CYCLES * conversion + 18) + 1e-9)
+        before = difference(first, second, edge(CYCLES * conversion + 13 + BE_REFERENCE) + 1e-9)
         stored = difference(first, second, edge(CYCLES * (conversion + 1)) + 0.5e-9)
         fe, be = decisions(trace, conversion)
         # Inverting D7 moves the residue by 2 units and the BE top plates by -4 times that.
         # Inverting B5 moves the BE top plates by one BE LSB. The signs follow A's own decisions.
         fe_step = integrated / (-fe[6])
-        be_step = (stored - before) / (-be[4])
+        be_step = (stored - before) / (-be[BE_REFERENCE - 1]) / BE_UNITS[BE_REFERENCE - 1]
         ratios.append(measure.interstage_ratio(fe_step, be_step))
         steps.append(be_step)
         gains.append(integrated / difference((recorded[0], recorded[1]), (replayed[0], replayed[1]),

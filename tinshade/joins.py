@@ -81,11 +81,12 @@ def window_load(time, plates, bp, bn, delay):
     return lag, outer, low
 
 
-def settling(time, fe, delay):
+def settling(time, fe, delay, window_delay=None):
     """Input-referred distance of each FE strobe from the level its step settles to, worst over the
     conversions after the first, as margins against the redundancy that the step may spend: two
     units for steps 1 to 5, half a unit for steps 6 and 7. Also the worst creep of the residue from
     the last strobe to the window, and its drift over the last 2 ns before the window."""
+    window_delay = delay if window_delay is None else window_delay
     margins = [float("inf")] * 7
     creep = drift = 0.0
     for conversion in range(1, CONVERSIONS):
@@ -95,10 +96,10 @@ def settling(time, fe, delay):
             settled = coupling.at((time, fe), coupling.edge(base + 3 + step) + delay - 0.2e-9)
             allowed = 2 * UNIT if step <= 5 else UNIT / 2
             margins[step - 1] = min(margins[step - 1], allowed - abs(strobe - settled) / ALPHA)
-        window = coupling.at((time, fe), coupling.edge(base + 12) + delay)
+        window = coupling.at((time, fe), coupling.edge(base + 12) + window_delay)
         last = coupling.at((time, fe), coupling.edge(base + 10) + HALF)
         creep = max(creep, abs(window - last) / ALPHA)
-        drift = max(drift, abs(window - coupling.at((time, fe), coupling.edge(base + 12) + delay - 2e-9)) / ALPHA)
+        drift = max(drift, abs(window - coupling.at((time, fe), coupling.edge(base + 12) + window_delay - 2e-9)) / ALPHA)
     return margins, creep, drift
 
 
@@ -130,7 +131,8 @@ def main():
         print(f"be_first_mv_c{conversion} = {1000 * after:.3f}")
         print(f"fe_residue_mv_c{conversion} = {1000 * before:.3f}")
     print(f"be_overshoot_mv = {max(overshoot):.2f}")
-    margins, creep, drift = settling(time, fe, delay + max(skew, 0))
+    # a positive skew delays the pair enables and intg, a negative one every other output
+    margins, creep, drift = settling(time, fe, delay + max(-skew, 0), delay + max(skew, 0))
     for step, margin in enumerate(margins, 1):
         print(f"strobe_margin_mv_d{step} = {1000 * margin:.2f}")
     print(f"window_creep_mv = {1000 * creep:.3f}")
