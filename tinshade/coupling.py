@@ -36,7 +36,10 @@ WARM_UP_NODES = {
     "xbias.d2": "xbias.d2", "xbias.d5": "xbias.d5", "VCM": "vcm", "xvcm.flyt": "xvcm.flyt",
     "xvcm.flyb": "xvcm.flyb",
 }
-BE_REFERENCE = round(float(os.environ.get("SIGNOFF_BESTEP", "5")))  # the BE decision inverted for the LSB step
+# The BE LSB step is read from B1, whose group holds 16 LSB capacitors. Read from B5, the 9 mV step
+# came out 5% apart in the two directions at the ff process, and the trim search went back and
+# forth by two codes.
+BE_REFERENCE = round(float(os.environ.get("SIGNOFF_BESTEP", "1")))
 BE_UNITS = (16, 8, 4, 2, 1)  # BE LSB steps that inverting each decision moves
 # outputs that a positive skew delays; a negative skew delays every other output instead
 LATE_OUTPUTS = ("kfe_", "kbe_", "intg")
@@ -304,8 +307,9 @@ def difference(first, second, when):
 # MEASUREMENTS
 
 def interstage(bench, code):
-    """Interstage ratio at a trim code: a recorded run and two replays, each with D7 and B5 of one
-    conversion inverted, one conversion with K1a attached and one with K1b.
+    """Interstage ratio at a trim code: a recorded run and two replays, each with D7 and the
+    reference BE decision of one conversion inverted, one conversion with K1a attached and one with
+    K1b.
 
     The BE step read in conversions with K1a and with K1b differed by up to 7% at the ff process,
     so the ratio is the mean of the two."""
@@ -320,13 +324,13 @@ def interstage(bench, code):
                                   plan, bench.folder / f"ratio{code}a" / "cosim_trace.txt")
         first, second = (recorded[0], recorded[2]), (replayed[0], replayed[2])
         integrated = difference(first, second, edge(CYCLES * conversion + 13) + 4.5e-9)
-        # The held difference droops by about 0.3 mV before B5 lands, so the BE step is taken from
-        # just before B5 and not from the first strobe.
+        # The held difference droops by about 0.3 mV over the BE search, so the BE step is taken
+        # from just before the reference decision lands.
         before = difference(first, second, edge(CYCLES * conversion + 13 + BE_REFERENCE) + 1e-9)
         stored = difference(first, second, edge(CYCLES * (conversion + 1)) + 0.5e-9)
         fe, be = decisions(trace, conversion)
         # Inverting D7 moves the residue by 2 units and the BE top plates by -4 times that.
-        # Inverting B5 moves the BE top plates by one BE LSB. The signs follow A's own decisions.
+        # Inverting B1 moves the BE top plates by 16 BE LSB. The signs follow A's own decisions.
         fe_step = integrated / (-fe[6])
         be_step = (stored - before) / (-be[BE_REFERENCE - 1]) / BE_UNITS[BE_REFERENCE - 1]
         ratios.append(measure.interstage_ratio(fe_step, be_step))

@@ -50,3 +50,54 @@ The outer-plate wiring in ``fe_core`` and the short switches still take about 4.
 and the MIM corner still moves the BE step by about 6% each way. Neither can be removed inside
 the blocks of this part without a change of architecture (driving the outer plates during the
 join puts a common-mode step of up to 0.2 V on the FE top plates).
+
+Results
+-------
+
+From ``signoff sim signoff/tinshade.toml coupling -j 2 --corner tt,ss_cold`` and ``--corner
+ff_hot,ss_hot`` (short form, schematic, 370 s of CPU a corner on average). Each run first picks
+the trim code at the corner's process, 1.8 V and 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - G2 before
+     - G1 before
+     - G2
+     - G1
+     - Worse error (%)
+   * - tt
+     - 17
+     - 0.899
+     - 0.802
+     - 0.917
+     - 0.906
+     - 9.4
+   * - ss_cold
+     - 26
+     - 0.927
+     - 0.721
+     - 0.956
+     - 0.885
+     - 11.5
+   * - ss_hot
+     - 26
+     - 0.943
+     - 0.739
+     - 0.931
+     - 0.901
+     - 9.9
+   * - ff_hot
+     - 16
+     - 0.864
+     - 0.742
+     - 0.866
+     - 0.849
+     - 15.2
+
+``K1`` no longer loses much more than ``K2``. The row is met at three corners and missed by 0.15%
+at ff_hot, where the MIM corner takes 6% and the join another 4.5%. The trim search itself is
+uncertain by up to two codes at the ss and ff processes (see the note on the interstage ratio), and
+each code moves both gains by about 1%.

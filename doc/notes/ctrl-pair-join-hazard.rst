@@ -38,39 +38,37 @@ The ``joins`` bench runs the converter for three conversions with the real logic
 enables and ``intg`` (skew +0.5) or on every other output (skew -0.5). It reads every pair's
 active-low join gate inside its join (from 1 ns after the setting edge to the falling enable), the
 precharge gate from 1 ns after the window opens to the next precharge, and the BE top plates
-around the window (``signoff sim signoff/tinshade.toml joins -j 2 --corner tt --at
-delay=0.5,1.5,2.5 --at skew=-0.5,0,0.5``, schematic, 9 runs, 172 s of CPU).
+around the window. The figures below come from ``signoff sim signoff/tinshade.toml joins -j 2
+--corner tt --at delay=0.5,1.5,2.5 --at skew=-0.5,0,0.5 --at trim=17`` (schematic, 9 runs,
+199 s of CPU), after every change of this part.
 
 .. list-table::
    :header-rows: 1
 
    * - Delay (ns)
-     - Skew (ns)
-     - Highest join gate (% of VDD)
+     - Skew -0.5, 0, +0.5 (ns): highest join gate (% of VDD)
      - Deepest precharge-gate dip (% of VDD)
      - BE overshoot (mV)
      - Integrator gain
    * - 0.5
-     - -0.5, 0
-     - 1.4
-     - 6.4
-     - 33
-     - 7.080, 7.087
+     - 0.76, 0.76, 0.76
+     - 6.8, 6.8, 6.6
+     - 26, 26, 25
+     - 7.63, 7.63, 7.72
    * - 1.5
-     - -0.5, 0
-     - 1.4
-     - 6.7
-     - 36
-     - 7.067, 7.076
+     - 0.77, 0.76, 0.76
+     - 6.8, 6.8, 6.5
+     - 28, 28, 28
+     - 7.62, 7.63, 7.63
    * - 2.5
-     - -0.5, 0
-     - 1.4
-     - 6.7
-     - 36
-     - 7.064, 7.073
+     - 0.76, 0.76, 0.76
+     - 6.8, 6.8, 6.5
+     - 28, 28, 28
+     - 7.75, 7.62, 7.63
 
-No join gate rises above 1.4% of VDD inside a join at any delay or skew. The remaining BE overshoot
-is common mode, 2 ns after ``k12``, and comes from the precharge gate's edge through the overlap of
-the precharge devices. The gain column is the mean over conversions 1 and 2 of the BE difference
-at the first strobe over the FE difference before the window. It moves by 0.3% over the sweep,
-mostly because the recorded residues differ slightly between runs.
+No join gate rises above 0.8% of VDD inside a join at any delay or skew, against the whole
+supply for 1.5 ns before. The remaining BE overshoot is common mode, 2 ns after ``k12``, and comes
+from the precharge gate's edge through the overlap of the precharge devices. The gain column is
+the mean over conversions 1 and 2 of the BE difference at the first strobe over the FE difference
+before the window. The residues there are only 2 to 5 mV, so it scatters by about 1.5% with the
+recorded decisions and is not a precise gain.
