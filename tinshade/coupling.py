@@ -309,10 +309,8 @@ def difference(first, second, when):
 def interstage(bench, code):
     """Interstage ratio at a trim code: a recorded run and two replays, each with D7 and the
     reference BE decision of one conversion inverted, one conversion with K1a attached and one with
-    K1b.
-
-    The BE step read in conversions with K1a and with K1b differed by up to 7% at the ff process,
-    so the ratio is the mean of the two."""
+    K1b. The ratio is the mean of the two, and details keeps each, so that a pair that loads the
+    BE top plates differently shows."""
     recorded = bench.simulate(f"ratio{code}a", code, edge(CYCLES * (bench.last + 1)) + 2e-9, "record\n")
     trace = read_trace(bench.folder / f"ratio{code}a" / "cosim_trace.txt")
     ratios, steps, gains = [], [], []
