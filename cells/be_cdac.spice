@@ -123,8 +123,9 @@ xk2_pos_n KBEP_K2 KBEB_K2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.243
 xk2_pos_p KBEP_K2 KBEB_K2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xk2_pinn K2PI KBEP_K2 BP VSS sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ BP sits near 1.0 V at 1.62 V, where both halves are weak
 xk2_ninn K2NI KBEP_K2 BN VSS sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xk2_pout K2PO KBEB_K2 VREF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ always on at VREF, so its lag settles after the window; kept small, because its junction on
-* the floating outer plate costs coupling gain
+* The outer switches always conduct at VREF, so their lag settles after the window. They are kept
+* small, because their drains sit on the floating outer plates and take stored charge at the join.
+xk2_pout K2PO KBEB_K2 VREF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xk2_nout K2NO KBEB_K2 VREF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * k1a: joins at the fall of k11, leaves when kbe falls
 xk1a_oai_pb KBEB_K1A KBE_K1A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

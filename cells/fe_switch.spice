@@ -96,8 +96,9 @@ xk2_oai_pa2 KFEB_K2 CLKB k2_oai_m VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0
 xk2_oai_na1 KFEB_K2 KFEP_K2 k2_oai_s VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xk2_oai_na2 KFEB_K2 CLKB k2_oai_s VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xk2_oai_nb k2_oai_s KFE_K2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xk2_pin K2PI KFEB_K2 TP VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ the pair follows each FE step through this gate; at 4 um the inner plate lagged TN by
-* 130 mV 3.5 ns after D1 at ss_cold, and the residue crept by 50 mV (input-referred) before D2
+* The pair follows every FE step through these gates. With 4 um the inner plate lagged TN by 130 mV
+* 3.5 ns after D1 at ss_cold, and the residue crept by 50 mV, input-referred, before D2.
+xk2_pin K2PI KFEB_K2 TP VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xk2_nin K2NI KFEB_K2 TN VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xk2_pos_n KFEP_K2 KFEB_K2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xk2_pos_p KFEP_K2 KFEB_K2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
