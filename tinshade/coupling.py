@@ -310,13 +310,21 @@ def interstage(bench, code):
     """Interstage ratio at a trim code: a recorded run and two replays, each with D7 and the
     reference BE decision of one conversion inverted, one conversion with K1a attached and one with
     K1b. The ratio is the mean of the two, and details keeps each, so that a pair that loads the
-    BE top plates differently shows."""
+    BE top plates differently shows. Where no conversion of one kind keeps the residue in range,
+    the other kind alone is used."""
     recorded = bench.simulate(f"ratio{code}a", code, edge(CYCLES * (bench.last + 1)) + 2e-9, "record\n")
     trace = read_trace(bench.folder / f"ratio{code}a" / "cosim_trace.txt")
-    ratios, steps, gains = [], [], []
+    ratios, steps, gains, chosen = [], [], [], []
     for parity in (0, 1):
         candidates = [n for n in range(bench.first, bench.last + 1) if n % 2 == parity]
-        conversion = choose_ratio_conversion(trace, candidates[0], candidates[-1], candidates)
+        try:
+            chosen.append(choose_ratio_conversion(trace, candidates[0], candidates[-1], candidates))
+        except BenchError:
+            continue
+    if not chosen:
+        raise BenchError(f"no conversion from {bench.first} to {bench.last} keeps the residue in range with D7 inverted")
+    for conversion in chosen:
+        parity = conversion % 2
         plan = f"replay\nf {fe_edge(conversion, 7)}\nb {be_edge(conversion, BE_REFERENCE)}\n"
         replayed = bench.simulate(f"ratio{code}{'be'[parity]}", code, edge(CYCLES * (conversion + 1)) + 2e-9,
                                   plan, bench.folder / f"ratio{code}a" / "cosim_trace.txt")
@@ -336,10 +344,11 @@ def interstage(bench, code):
         gains.append(integrated / difference((recorded[0], recorded[1]), (replayed[0], replayed[1]),
                                              edge(CYCLES * conversion + 12)))
     bench.details[code] = {
-        "be_lsb_mv": 500 * sum(steps), "a_int": sum(gains) / 2,
-        "ratio_k1a": ratios[0], "ratio_k1b": ratios[1],
+        "be_lsb_mv": 1000 * sum(steps) / len(steps), "a_int": sum(gains) / len(gains),
+        "ratio_k1a": ratios[0] if chosen[0] % 2 == 0 else float("nan"),
+        "ratio_k1b": ratios[-1] if chosen[-1] % 2 == 1 else float("nan"),
     }
-    return sum(ratios) / 2, conversion
+    return sum(ratios) / len(ratios), conversion
 
 
 def trim_search(bench):
