@@ -256,6 +256,16 @@ transconductance is already compressed by 1% to 2% at 24 mV. A lower density wou
 linearity but raise the drop. At the density chosen the drop stays below 0.6 V at every corner
 after trim (0.587 V at ss_hot, 0.541 V at tt and 125 C), where the first cut reached 0.65 V.
 
+We did not reach 1% and give instead what the curvature costs. The chord gain falls as
+``c r^2`` with the input-referred residue ``r``, so the integrator adds ``-c r^3`` to the residue
+that the BE converts. That error is not shaped, because the merged code carries it directly and
+the stored error does not contain it. With the residue spread evenly over one FE unit on each side
+of the last step (``a`` = 18.75 mV), its rms value is ``c a^3 / sqrt(7)`` and about ``1/OSR`` of
+its power lies in band. At -2.0% at 45 mV (``c`` = 9.9 /V^2) this is 25 uV rms and 6 uV in band,
+against 107 uV allowed in band at 72 dB. Even a residue spread over the whole BE range (+-37.5 mV)
+would give 49 uV in band. The mean compression over the same spread, about 0.1% of gain, adds to
+the interstage gain error and is trimmed with it.
+
 The held difference now moves by about 0.03% at most (ss_hot) between the first BE strobe and the store
 edge, against 1.1% in the first cut.
 
