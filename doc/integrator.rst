@@ -57,9 +57,9 @@ so that a mismatch run gives each device the spread of all its units.
      - minimum devices. The cross-coupled NORs give ``PH1`` (``CLK`` low) and ``PH2`` (``CLK``
        high) with a gate delay of non-overlap
    * - Resistor
-     - ``MS1``, ``MS2`` (1.26/0.15 um), ``XCB0`` to ``XCB47`` (one unit each), ``XC4`` to ``XC0``
+     - ``MS1``, ``MS2`` (1.26/0.15 um), ``XCB0`` to ``XCB54`` (one unit each), ``XC4`` to ``XC0``
        (16, 8, 4, 2, 1 units), ``MT4`` to ``MT0``, ``CH`` (1.17 pF)
-     - the switches settle 370 fF within a half period at ss and 125 C. The 48 fixed units are
+     - the switches settle 370 fF within a half period at ss and 125 C. The 55 fixed units are
        separate instances. The trim groups use ``m`` because the code is chosen from a
        measurement and a unit's mismatch moves a group by far less than a step
    * - Core
@@ -82,7 +82,7 @@ so that a mismatch run gives each device the spread of all its units.
      - ``MU5`` (0.7 of ``M6``), ``MU6`` (1 unit), ``MU4``
      - ``MU4`` charges ``NBIAS`` from ``VDD`` until ``M5`` carries 0.7 of the leg current
 
-The cell has 34 MOSFETs and 55 MIM instances. At tt the core carries 1.7 uA in ``M2`` and
+The cell has 34 MOSFETs and 62 MIM instances. At tt the core carries 1.7 uA in ``M2`` and
 0.57 uA in ``M1`` and in the leg.
 
 Integrator
@@ -151,71 +151,42 @@ in every run.
      - step of one plate when the BE LSB (two units) moves from ``VCM`` to ``VREF``, and the
        interstage ratio that these loads give with the nominal alpha of 64/120
 
-Untrimmed at 1.8 V and 27 C (``signoff sim signoff/tinshade.toml integ_gain --corner NAME --at
-vdd=1.8 --at temp=27 --at trim=CODE`` with ``NAME`` tt, ss_cold and ff_hot):
+The trim code is not chosen on this bench. Its pairs are ideal capacitors to ``VREF`` without
+switches, so it does not load the integrator as the converter does (at ss it read a ratio of 0.900
+where the converter read 0.879). The code is chosen on the short converter bench, the real cells
+with the logic behind ``d_cosim``, warm-started from a run of the bias and VCM divider alone, and
+two replays of a recorded run (``ratio`` bench, and the trim search of the ``coupling`` bench).
+The BE step there is taken from the inverted B1, as the note on the interstage ratio explains.
+
+At 1.8 V and 27 C, from the trim searches of ``signoff sim signoff/tinshade.toml coupling
+--corner NAME`` (schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - Process (res, cap)
-     - A_int, code 16
-     - ratio, code 16
-     - Code nearest 7.4
-     - A_int at that code
-   * - tt (nominal)
-     - 7.367
-     - 0.969
-     - 16
-     - 7.367
-   * - ss (high)
-     - 7.275
-     - 0.900
-     - 18
-     - 7.433
+     - Codes tried and ratio
+     - Code chosen
+     - Step near the chosen code
    * - ff (low)
-     - 7.469
-     - 1.052
-     - 15
-     - 7.369
-
-One code moves the gain by about 1.1% near code 16. At tt, code 0 reads 5.952 (-19%) and code 31
-reads 8.562 (+16%). The ratio at ss and ff sits -7.2% and +8.5% from tt, well inside that range.
-
-After trim, at the sign-off corners (``--corner NAME --at trim=CODE``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code
-     - A_int
-     - lin_pct
-     - drop_v
-     - hold_pct
-   * - tt
-     - 16
-     - 7.367
-     - -1.23
-     - 0.433
-     - -0.003
-   * - ss_cold
+     - 12: 1.0043, 13: 1.0127, 16: 1.0455
+     - 12
+     - 0.84%
+   * - tt (nominal)
+     - 16: 0.9789, 17: 0.9888, 18: 0.9987
      - 18
-     - 7.429
-     - -1.79
-     - 0.399
-     - -0.002
-   * - ss_hot
-     - 18
-     - 7.277
-     - -0.68
-     - 0.587
-     - -0.031
-   * - ff_hot
-     - 15
-     - 7.465
-     - -0.87
-     - 0.497
-     - -0.004
+     - 0.99%
+   * - ss (high)
+     - 16: 0.9105, 22: 0.9620, 26: 0.9943
+     - 26
+     - 0.81%
+
+With 55 fixed units every process reaches 1 within half a step, with 12 codes to spare below ff
+and 5 above ss. One code moves the ratio by 0.8% to 1.0% near the chosen codes.
+
+The spread over supply and temperature below was taken with this bench before the BE unit grew
+from 1.365 um to 1.42 um, ``C_sc`` from 48 to 55 fixed units and the precharge gate was added, and
+was not run again.
 
 Over supply and temperature at tt and code 16 (``--corner tt --at vdd=1.62,1.98 --at
 temp=-40,27,125``, and ``--at temp=-40,125`` at 1.8 V), against 7.367:
