@@ -30,9 +30,10 @@ at ``VREF``, went down to 8 um and 4 um to keep their drains off the floating ou
 Results
 -------
 
-From ``signoff sim signoff/tinshade.toml joins --corner ss_cold --at trim=0,31`` and the ``ratio``
-bench at the same settings (short converter bench, schematic, ``vin = 0.213``). The first pair of
-rows is the design before this change (10 um inner and 12 um outer switches).
+From ``signoff sim signoff/tinshade.toml joins --corner ss_cold --at trim=0,31`` (output delay
+1.5 ns, no skew) and ``signoff sim signoff/tinshade.toml ratio -j 1 --corner ss_cold --at
+trim=0,31`` (short converter bench, schematic, ``vin = 0.213``). The BE step is read from B1. The
+first pair of rows is the design before this change, with 10 um inner and 12 um outer switches.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +42,7 @@ rows is the design before this change (10 um inner and 12 um outer switches).
      - Code
      - Inner lag (mV)
      - Lowest BE top plate (V)
-     - BE step (mV)
+     - BE LSB step (mV)
      - A_int
    * - before
      - 0
@@ -55,3 +56,35 @@ rows is the design before this change (10 um inner and 12 um outer switches).
      - 0.85
      -
      -
+   * - now
+     - 0
+     - 14
+     - 1.24
+     - 9.72
+     - 6.03
+   * - now
+     - 31
+     - 230
+     - 0.86
+     - 9.71
+     - 12.3
+
+At code 0 the pairs stay in the load. At code 31 they still drop out during the window: the gain
+reads 12.3 where the 86 units of ``C_sc`` should give about 8, and the inner plate of ``K2`` lags
+by 230 mV. The ss process is trimmed to code 26 (ratio 0.994 at 1.8 V and 27 C), and there the
+lowest BE top plate at ss_cold reads 0.89 V with ``vin = -1.05`` and 0.70 V with ``vin = 0.77``
+(``joins --corner ss_cold --at vin=-1.05,0.77 --at trim=26``), so the pairs are partly out of the
+load at the code in use too. The BE step, read after the plates have recovered, is right in both
+cases.
+
+Open
+----
+
+No width of transmission gate keeps a pair in the load once the drop takes its plates into the
+dead zone. The drop has to be bounded instead. Two ways remain, neither tried:
+
+- Replace part of the tail current during the window with a PMOS mirror of the bias into each BE
+  top plate, so that the common-mode drop shrinks while the differential integration stays. It
+  costs noise from the mirror and needs the mirror to stay below the tail at every corner.
+- Keep the pairs off the FE top plates during the search (see the note on the residue creep),
+  which lowers ``A_int`` from about 7.4 to about 4.5 and the drop with it.

@@ -54,9 +54,10 @@ join puts a common-mode step of up to 0.2 V on the FE top plates).
 Results
 -------
 
-From ``signoff sim signoff/tinshade.toml coupling -j 2 --corner tt,ss_cold`` and ``--corner
-ff_hot,ss_hot`` (short form, schematic, 370 s of CPU a corner on average). Each run first picks
-the trim code at the corner's process, 1.8 V and 27 C.
+From ``signoff sim signoff/tinshade.toml coupling --corner NAME`` (short form, schematic, 410 to
+490 s of CPU a corner with its trim search, 100 s at ss_hot, which took the code of ss_cold). Each
+run first picks the trim code at the corner's process, 1.8 V and 27 C, with the BE step taken from
+B1.
 
 .. list-table::
    :header-rows: 1
@@ -69,12 +70,12 @@ the trim code at the corner's process, 1.8 V and 27 C.
      - G1
      - Worse error (%)
    * - tt
-     - 17
+     - 18
      - 0.899
      - 0.802
-     - 0.917
-     - 0.906
-     - 9.4
+     - 0.926
+     - 0.916
+     - 8.4
    * - ss_cold
      - 26
      - 0.927
@@ -90,14 +91,23 @@ the trim code at the corner's process, 1.8 V and 27 C.
      - 0.901
      - 9.9
    * - ff_hot
-     - 16
+     - 12
      - 0.864
      - 0.742
-     - 0.866
-     - 0.849
-     - 15.2
+     - 0.830
+     - 0.813
+     - 18.7
 
-``K1`` no longer loses much more than ``K2``. The row is met at three corners and missed by 0.15%
-at ff_hot, where the MIM corner takes 6% and the join another 4.5%. The trim search itself is
-uncertain by up to two codes at the ss and ff processes (see the note on the interstage ratio), and
-each code moves both gains by about 1%.
+``K1`` no longer loses much more than ``K2``. The row is met at tt, ss_cold and ss_hot and
+missed at ff_hot. There the MIM corner leaves the BE step at 8.35 mV (11% short) and the join
+takes about 4.5% more. Before the BE step was read from B1 the ff search picked code 16, whose
+ratio is 1.046, and the same corner read 0.866 and 0.849.
+
+What would close it, with numbers:
+
+- BE units that widen with the MIM corner as the 3 um units do, which needs units of the same
+  size, for example a BE array of 3 um units behind a bridge capacitor of 3 um units. That removes
+  the +-6% spread between the ss and ff processes.
+- Less outer-plate capacitance. The 20 fF of bottom-plate wiring estimated in ``fe_core`` is the
+  largest part; with the BE outer switches at 8 um and 4 um and the short switches as they are,
+  each 10 fF less on the outer plates of ``K2`` gains about 1.5% on ``G2``.
