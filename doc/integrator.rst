@@ -221,11 +221,44 @@ before each change.
 Linearity, drop and hold
 ------------------------
 
-``lin_pct`` is -1.23% at tt and 27 C, -1.84% at -40 C and -1.97% at 1.98 V and -40 C. It is
-within 1% only when hot. The pair runs at gm/Id near 18 at 27 C and above 20 when cold, and its
-transconductance is already compressed by 1% to 2% at 24 mV. A lower density would help the
-linearity but raise the drop. At the density chosen the drop stays below 0.6 V at every corner
-after trim (0.587 V at ss_hot, 0.541 V at tt and 125 C), where the first cut reached 0.65 V.
+At code 16 on the sign-off corners (``signoff sim signoff/tinshade.toml integ_gain -j 1
+--corner tt,ss_cold,ss_hot,ff_hot``, schematic, 33 s of CPU for the four runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A_int
+     - lin_pct
+     - drop_v
+     - hold_pct
+   * - tt
+     - 8.291
+     - -1.10
+     - 0.518
+     - -0.003
+   * - ss_cold
+     - 8.193
+     - -1.56
+     - 0.464
+     - -0.003
+   * - ss_hot
+     - 7.852
+     - -0.63
+     - 0.671
+     - -0.248
+   * - ff_hot
+     - 8.511
+     - -0.74
+     - 0.604
+     - -0.004
+
+Code 16 is now 71 units of 4.9 fF, so the gain and the drop are higher than at the first cut's
+code 16. ``lin_pct`` is within 1% only when hot. The pair runs at gm/Id near 18 at 27 C and above
+20 when cold, and its transconductance is already compressed by 1% to 2% at 24 mV. A lower density
+would help the linearity but raise the drop. At ss_hot the held difference now droops by 0.25%
+before the store edge, where the first cut read 0.03%, because its plates sit 0.67 V below ``VDD``
+and the precharge devices leak more when hot.
 
 We did not reach 1% and give instead what the curvature costs. The chord gain falls as
 ``c r^2`` with the input-referred residue ``r``, so the integrator adds ``-c r^3`` to the residue
