@@ -1,0 +1,48 @@
+Sine record
+===========
+
+``make sine`` converts a -6 dBFS sine of 39.06 kHz (one period in 128 conversions, coherent) on
+the transistors, with the logic behind ``d_cosim``, at ss_cold and ff_hot and then at tt. Each run
+first chooses the trim code at its process, 1.8 V and 27 C, on the short converter bench, starts
+the bias and VCM at the levels of a warm-up run, skips four conversions and keeps the next 128
+codes. It prints the in-band SNDR (OSR 16, the sine in bin 1 and the noise in bins 2 to 4, DC left
+out) and the error of the codes against a least-squares sine of the known frequency. The record
+takes about 11 to 12 minutes of CPU a corner, so it stays out of CI.
+
+With 128 conversions the band holds four bins, so the SNDR is a coarse figure. It shows whether the
+loop shapes at all, not whether the specification's 72 dB is met, which the model carries.
+
+Results
+-------
+
+From ``signoff sim signoff/tinshade.toml sine --corner NAME --at trim=CODE`` with the code that the
+coupling bench chose for the process (schematic). The tt run was not made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - SNDR in band (dB)
+     - Fitted amplitude (V)
+     - Error rms (LSB)
+     - Worst error (LSB)
+     - CPU (s)
+   * - ss_cold
+     - 26
+     - 68.0
+     - 0.6012
+     - 0.93
+     - 2.56
+     - 727
+   * - ff_hot
+     - 12
+     - 53.9
+     - 0.5978
+     - 0.81
+     - 1.81
+     - 646
+
+Before the changes of the same period, a -6 dBFS sine at ss_cold read 48.5 to 50.4 dB in band. At
+ff_hot the coupling gains (0.830 and 0.813) leave the noise-transfer zeros well off DC, so the
+shaping is shallow.
