@@ -43,6 +43,7 @@ coupling bench chose for the process (schematic). The tt run was not made.
      - 1.81
      - 646
 
-Before the changes of the same period, a -6 dBFS sine at ss_cold read 48.5 to 50.4 dB in band. At
+The design before the changes in the notes on the pair joins, the back-end reset and the coupling
+gains read 48.5 to 50.4 dB in band for a -6 dBFS sine at ss_cold. At
 ff_hot the coupling gains (0.830 and 0.813) leave the noise-transfer zeros well off DC, so the
 shaping is shallow.
