@@ -184,6 +184,46 @@ At 1.8 V and 27 C, from the trim searches of ``signoff sim signoff/tinshade.toml
 With 55 fixed units every process reaches 1 within half a step, with 12 codes to spare below ff
 and 5 above ss. One code moves the ratio by 0.8% to 1.0% near the chosen codes.
 
+After trim, at the sign-off corners (``signoff sim signoff/tinshade.toml ratio --corner NAME --at
+trim=CODE``, short converter bench, schematic, 114 to 171 s of CPU a corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Ratio
+     - BE LSB step (mV)
+     - A_int
+   * - tt
+     - 18
+     - 0.9987
+     - 9.05
+     - 7.52
+   * - ss_cold
+     - 26
+     - 1.1163
+     - 9.62
+     - 8.80
+   * - ss_hot
+     - 26
+     - 0.9398
+     - 9.61
+     - 7.52
+   * - ff_hot
+     - 12
+     - 0.9893
+     - 8.32
+     - 7.23
+
+tt and ff_hot are within 2%, ss_cold and ss_hot are not (+11.6% and -6.0%). At ss_cold the pairs
+drop partly out of the BE load during the window (the note on the pairs out of the BE load), so
+the gain rises, and the two conversions read 1.136 and 1.097. At ss_hot the plates sit 0.67 V
+below ``VDD`` after the window, where the input pair starts to leave saturation. Both follow from
+the common-mode drop and stay open with it.
+
+These figures, like the trim table above, were taken with a BE unit of 1.42 um.
+
 The spread over supply and temperature below was taken with this bench before the BE unit grew
 from 1.365 um to 1.42 um, ``C_sc`` from 48 to 55 fixed units and the precharge gate was added, and
 was not run again.

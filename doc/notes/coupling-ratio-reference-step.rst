@@ -31,3 +31,14 @@ Fix
   reading back.
 - Every ratio is the mean over a conversion with ``K1a`` and one with ``K1b`` attached, and falls
   back to one of them where the other kind has no conversion whose residue stays in range.
+
+Short bench against the whole converter
+---------------------------------------
+
+At tt, 1.8 V, 27 C and code 16 (BE unit of 1.42 um), the short form read 0.9789 (0.9785 and
+0.9792 in its two conversions, ``signoff sim signoff/tinshade.toml ratio``, 123 s of CPU) and the
+whole-converter form, which measures the seventh and later conversions from reset, read 0.9886
+(0.9955 and 0.9817, ``ratio_whole``, 152 s of CPU). Both read a BE LSB of 9.05 mV, and the gain
+differs by 1.0% (7.37 against 7.44). The two forms therefore agree within 1.0%, not within the
+0.5% aimed at, and the whole form scatters by 1.4% between its own two conversions. We did not
+compare them at ss, nor compare the coupling gains of the two forms.
