@@ -56,13 +56,13 @@ VBN bdrn 0 PWL(0 {vref/2} {tstart+31n} {vref/2} {tstart+31.15n} {vref/2-vsmall/2
 
 * BACK-END LOADS
 * K2 and one K1 pair (48 FE units of 3 x 3 um) with their outer plates at VREF, the BE array
-* (31 units of 1.42 x 1.42 um), the comparator input device and the top-plate wire. Two of
+* (31 units of 1.45 x 1.45 um), the comparator input device and the top-plate wire. Two of
 * the p-side BE units are stepped from VCM to VREF in the last conversion as the BE LSB.
 XKP outp vref sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=48
 XKN outn vref sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=48
-XBEP outp vcm sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42 m=29
-XBLP outp lsbp sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42 m=2
-XBEN outn vcm sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42 m=31
+XBEP outp vcm sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=29
+XBLP outp lsbp sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=2
+XBEN outn vcm sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=31
 RLSB lsbp lsbd 100
 VLSB lsbd 0 PWL(0 {vref/2} {tstart+751n} {vref/2} {tstart+751.15n} {vref})
 XCIP vdd outp vdd 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,72 +1,72 @@
 .subckt be_cdac VDD VSS VREF VCM CLK BP BN K2PI K2PO K2NI K2NO K1API K1APO K1ANI K1ANO K1BPI K1BPO K1BNI K1BNO BUP_B8 BDN_B8 BUPB_B8 BDNB_B8 BMID_B8 BUP_B4 BDN_B4 BUPB_B4 BDNB_B4 BMID_B4 BUP_B2 BDN_B2 BUPB_B2 BDNB_B2 BMID_B2 BUP_B1 BDN_B1 BUPB_B1 BDNB_B1 BMID_B1 BUP_BH BDN_BH BUPB_BH BDNB_BH BMID_BH KBE_K2 KBE_K1A KBE_K1B
 
 * BACK-END ARRAY
-* One unit is 4.9 fF, so that the 2-unit step moves BP - BN by 9.375 mV against the 1.24 pF that
+* One unit is 5.1 fF, so that the 2-unit step moves BP - BN by 9.375 mV against the 1.3 pF that
 * the top plates carry with K2, one K1 pair, the pair switches and the parasitics. A 4.59 fF unit
 * sized against an estimate of 1.17 pF gave an 8.8 mV step at tt, and every coupling gain fell by
 * the same 6%, because the trim sets the stored error to 16 real steps per FE LSB.
-xcpb8_0 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb8_1 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb8_2 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb8_3 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb8_4 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb8_5 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb8_6 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb8_7 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb8_8 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb8_9 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb8_10 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb8_11 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb8_12 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb8_13 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb8_14 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb8_15 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb4_0 BP PB4 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb4_1 BP PB4 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb4_2 BP PB4 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb4_3 BP PB4 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb4_4 BP PB4 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb4_5 BP PB4 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb4_6 BP PB4 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb4_7 BP PB4 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb2_0 BP PB2 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb2_1 BP PB2 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb2_2 BP PB2 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb2_3 BP PB2 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb1_0 BP PB1 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpb1_1 BP PB1 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcpbh_0 BP PBH sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb8_0 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb8_1 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb8_2 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb8_3 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb8_4 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb8_5 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb8_6 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb8_7 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb8_8 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb8_9 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb8_10 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb8_11 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb8_12 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb8_13 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb8_14 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb8_15 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb4_0 BN NB4 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb4_1 BN NB4 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb4_2 BN NB4 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb4_3 BN NB4 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb4_4 BN NB4 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb4_5 BN NB4 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb4_6 BN NB4 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb4_7 BN NB4 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb2_0 BN NB2 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb2_1 BN NB2 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb2_2 BN NB2 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb2_3 BN NB2 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb1_0 BN NB1 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnb1_1 BN NB1 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-xcnbh_0 BN NBH sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
+xcpb8_0 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb8_1 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb8_2 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb8_3 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb8_4 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb8_5 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb8_6 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb8_7 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb8_8 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb8_9 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb8_10 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb8_11 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb8_12 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb8_13 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb8_14 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb8_15 BP PB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb4_0 BP PB4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb4_1 BP PB4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb4_2 BP PB4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb4_3 BP PB4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb4_4 BP PB4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb4_5 BP PB4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb4_6 BP PB4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb4_7 BP PB4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb2_0 BP PB2 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb2_1 BP PB2 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb2_2 BP PB2 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb2_3 BP PB2 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb1_0 BP PB1 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpb1_1 BP PB1 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcpbh_0 BP PBH sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb8_0 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb8_1 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb8_2 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb8_3 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb8_4 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb8_5 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb8_6 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb8_7 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb8_8 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb8_9 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb8_10 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb8_11 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb8_12 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb8_13 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb8_14 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb8_15 BN NB8 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb4_0 BN NB4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb4_1 BN NB4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb4_2 BN NB4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb4_3 BN NB4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb4_4 BN NB4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb4_5 BN NB4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb4_6 BN NB4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb4_7 BN NB4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb2_0 BN NB2 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb2_1 BN NB2 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb2_2 BN NB2 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb2_3 BN NB2 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb1_0 BN NB1 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnb1_1 BN NB1 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+xcnbh_0 BN NBH sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
 
 * BOTTOM-PLATE SWITCHES
 * b8, 16 units

@@ -19,72 +19,72 @@ XMS1 SRC PH1 TOP VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 p
 XMS2 TOP PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * C_sc units
-* Same 1.42 x 1.42 um unit as the BE array, so the interstage ratio follows the cap corner. 55 fixed
+* Same 1.45 x 1.45 um unit as the BE array, so the interstage ratio follows the cap corner. 55 fixed
 * units leave codes to spare on both sides of the ss and ff processes at 1.8 V and 27 C.
-XCB0 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB1 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB2 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB3 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB4 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB5 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB6 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB7 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB8 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB9 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB10 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB11 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB12 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB13 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB14 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB15 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB16 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB17 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB18 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB19 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB20 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB21 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB22 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB23 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB24 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB25 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB26 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB27 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB28 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB29 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB30 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB31 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB32 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB33 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB34 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB35 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB36 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB37 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB38 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB39 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB40 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB41 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB42 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB43 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB44 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB45 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB46 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB47 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB48 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB49 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB50 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB51 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB52 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB53 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
-XCB54 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
+XCB0 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB1 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB2 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB3 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB4 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB5 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB6 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB7 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB8 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB9 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB10 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB11 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB12 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB13 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB14 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB15 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB16 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB17 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB18 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB19 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB20 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB21 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB22 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB23 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB24 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB25 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB26 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB27 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB28 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB29 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB30 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB31 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB32 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB33 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB34 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB35 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB36 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB37 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB38 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB39 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB40 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB41 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB42 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB43 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB44 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB45 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB46 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB47 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB48 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB49 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB50 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB51 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB52 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB53 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+XCB54 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
 
 * trim groups
 * Grouped with m because the code is chosen from a measurement, and one unit's mismatch (0.3%)
 * moves even the largest group by far less than one trim step.
-XC4 TOP BIT4 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42 m=16
-XC3 TOP BIT3 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42 m=8
-XC2 TOP BIT2 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42 m=4
-XC1 TOP BIT1 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42 m=2
-XC0 TOP BIT0 sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42
+XC4 TOP BIT4 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=16
+XC3 TOP BIT3 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=8
+XC2 TOP BIT2 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=4
+XC1 TOP BIT1 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=2
+XC0 TOP BIT0 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
 XMT4 BIT4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT3 BIT3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT2 BIT2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -12,8 +12,8 @@ drains are crossed, so the device on ``INP`` discharges ``OUTN`` and
 The bias is a constant-gm (beta-multiplier) loop whose degeneration resistor is a switched MIM
 capacitor, ``R = 1/(f C_sc)``, clocked from ``CLK``. The reference device then has ``gm`` in
 proportion to ``f C_sc``, and the pair runs at the same current density as that device, so
-``A_int`` follows ``C_sc / C_L``. ``C_sc`` is built of the BE array's own unit (1.42 x 1.42 um,
-4.9 fF), ``(55 + code)`` units for ``TRIM[4:0] = code``. The interstage ratio that the converter
+``A_int`` follows ``C_sc / C_L``. ``C_sc`` is built of the BE array's own unit (1.45 x 1.45 um,
+5.1 fF), ``(55 + code)`` units for ``TRIM[4:0] = code``. The interstage ratio that the converter
 trims is ``A_int`` times the BE top-plate capacitance over the BE LSB capacitor, so ``C_L`` drops
 out and the ratio follows ``C_sc`` over the BE unit. Code 16 is the untrimmed value.
 
@@ -222,7 +222,10 @@ the gain rises, and the two conversions read 1.136 and 1.097. At ss_hot the plat
 below ``VDD`` after the window, where the input pair starts to leave saturation. Both follow from
 the common-mode drop and stay open with it.
 
-These figures, like the trim table above, were taken with a BE unit of 1.42 um.
+These figures, like the trim table above, were taken with a BE unit of 1.42 um. With the final
+1.45 um unit the tt process reads 0.9692 at code 16, 0.9889 at 18 and 0.9980 at 19 and picks 19,
+and the ff process reads 0.9946 at 12, 1.0157 at 14 and 1.0343 at 16 and picks 12 (trim searches
+of the coupling bench).
 
 The spread over supply and temperature below was taken with this bench before the BE unit grew
 from 1.365 um to 1.42 um, ``C_sc`` from 48 to 55 fixed units and the precharge gate was added, and
@@ -293,7 +296,7 @@ At code 16 on the sign-off corners (``signoff sim signoff/tinshade.toml integ_ga
      - 0.604
      - -0.004
 
-Code 16 is now 71 units of 4.9 fF, so the gain and the drop are higher than at the first cut's
+Code 16 is now 71 units of 4.9 fF (the 1.42 um unit of these runs), so the gain and the drop are higher than at the first cut's
 code 16. ``lin_pct`` is within 1% only when hot. The pair runs at gm/Id near 18 at 27 C and above
 20 when cold, and its transconductance is already compressed by 1% to 2% at 24 mV. A lower density
 would help the linearity but raise the drop. At ss_hot the held difference now droops by 0.25%

@@ -16,7 +16,7 @@ Results
 -------
 
 From ``signoff sim signoff/tinshade.toml sine --corner NAME --at trim=CODE`` with the code that the
-coupling bench chose for the process (schematic). The tt run was not made.
+coupling bench chose for the process (schematic, BE unit of 1.42 um). The tt run was not made.
 
 .. list-table::
    :header-rows: 1

@@ -32,7 +32,8 @@ Results
 
 From ``signoff sim signoff/tinshade.toml joins --corner ss_cold --at trim=0,31`` (output delay
 1.5 ns, no skew) and ``signoff sim signoff/tinshade.toml ratio -j 1 --corner ss_cold --at
-trim=0,31`` (short converter bench, schematic, ``vin = 0.213``). The BE step is read from B1. The
+trim=0,31`` (short converter bench, schematic, ``vin = 0.213``, BE unit of 1.42 um). The BE
+step is read from B1. The
 first pair of rows is the design before this change, with 10 um inner and 12 um outer switches.
 
 .. list-table::

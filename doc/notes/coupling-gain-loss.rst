@@ -39,8 +39,9 @@ Causes
 Fix
 ---
 
-- The BE unit and the bias's ``C_sc`` unit are 1.42 x 1.42 um (4.9 fF), so that the BE step is
-  9.38 to 9.40 mV at tt (ratio bench, codes 12 and 20). ``C_sc`` has 55 fixed units.
+- The BE unit and the bias's ``C_sc`` unit grew to 1.42 x 1.42 um and then to 1.45 x 1.45 um
+  (5.1 fF). With 1.42 um the BE LSB read from B1 was 9.05 mV at tt, 3.5% short, so the unit was
+  widened once more. ``C_sc`` has 55 fixed units.
 - The BE outer switches are 8 um on ``K2`` and 4 um on ``K1``. They always conduct at ``VREF``, so
   their lag during the window settles before the first BE strobe, and a smaller drain takes less
   of the stored charge at the join.
@@ -98,8 +99,32 @@ B1.
      - 0.813
      - 18.7
 
-``K1`` no longer loses much more than ``K2``. The row is met at tt, ss_cold and ss_hot and
-missed at ff_hot. There the MIM corner leaves the BE step at 8.35 mV (11% short) and the join
+These four runs used the 1.42 um BE unit. With the final 1.45 um unit we re-ran tt and ff_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - G2
+     - G1
+     - Worse error (%)
+     - CPU (s)
+   * - tt
+     - 19
+     - 0.957
+     - 0.946
+     - 5.4
+     - 425
+   * - ff_hot
+     - 12
+     - 0.847
+     - 0.831
+     - 16.9
+     - 492
+
+ss_cold and ss_hot were not re-run with it. ``K1`` no longer loses much more than ``K2``. The row
+is met at tt, ss_cold and ss_hot and missed at ff_hot. There the MIM corner leaves the BE step at 8.35 mV (11% short) and the join
 takes about 4.5% more. Before the BE step was read from B1 the ff search picked code 16, whose
 ratio is 1.046, and the same corner read 0.866 and 0.849.
 
