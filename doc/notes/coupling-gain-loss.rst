@@ -116,6 +116,12 @@ These four runs used the 1.42 um BE unit. With the final 1.45 um unit we re-ran 
      - 0.946
      - 5.4
      - 425
+   * - ss_cold
+     - 28
+     - 0.977
+     - 0.899
+     - 10.1
+     - 407
    * - ff_hot
      - 12
      - 0.847
@@ -123,7 +129,8 @@ These four runs used the 1.42 um BE unit. With the final 1.45 um unit we re-ran 
      - 16.9
      - 492
 
-ss_cold and ss_hot were not re-run with it. ``K1`` no longer loses much more than ``K2``. The row
+ss_hot was not re-run with it. The ss process now needs code 28, which leaves three codes above
+it; four more fixed units of ``C_sc`` would centre the three processes (ff 12, tt 19, ss 28). ``K1`` no longer loses much more than ``K2``. The row
 is met at tt, ss_cold and ss_hot and missed at ff_hot. There the MIM corner leaves the BE step at 8.35 mV (11% short) and the join
 takes about 4.5% more. Before the BE step was read from B1 the ff search picked code 16, whose
 ratio is 1.046, and the same corner read 0.866 and 0.849.
