@@ -1,8 +1,9 @@
 Residue integrator and its bias
 ===============================
 
-The residue integrator is an open-loop dynamic amplifier. While ``PREB`` is low (cycle 11) two
-PMOS switches precharge the BE top plates ``OUTP`` and ``OUTN`` to ``VDD``. While ``INTG`` is high
+The residue integrator is an open-loop dynamic amplifier. Two PMOS switches precharge the BE top
+plates ``OUTP`` and ``OUTN`` to ``VDD`` while ``PREB`` is low (cycles 1 and 11) and until
+``INTG`` rises in cycle 12. While ``INTG`` is high
 (cycle 12, exactly one clock period) an NMOS pair with a switched tail discharges them. The pair's
 drains are crossed, so the device on ``INP`` discharges ``OUTN`` and
 ``OUTP - OUTN = +A_int (INP - INN)``. With a window of one period ``T = 1/f``, the gain is
@@ -11,8 +12,8 @@ drains are crossed, so the device on ``INP`` discharges ``OUTN`` and
 The bias is a constant-gm (beta-multiplier) loop whose degeneration resistor is a switched MIM
 capacitor, ``R = 1/(f C_sc)``, clocked from ``CLK``. The reference device then has ``gm`` in
 proportion to ``f C_sc``, and the pair runs at the same current density as that device, so
-``A_int`` follows ``C_sc / C_L``. ``C_sc`` is built of the BE array's own unit (1.365 x 1.365 um,
-4.59 fF), ``(48 + code)`` units for ``TRIM[4:0] = code``. The interstage ratio that the converter
+``A_int`` follows ``C_sc / C_L``. ``C_sc`` is built of the BE array's own unit (1.45 x 1.45 um,
+5.1 fF), ``(55 + code)`` units for ``TRIM[4:0] = code``. The interstage ratio that the converter
 trims is ``A_int`` times the BE top-plate capacitance over the BE LSB capacitor, so ``C_L`` drops
 out and the ratio follows ``C_sc`` over the BE unit. Code 16 is the untrimmed value.
 
@@ -30,10 +31,12 @@ Ports
    * - ``bias``
      - ``VDD VSS CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS``
    * - ``integ``
-     - ``VDD VSS INP INN OUTP OUTN PREB INTG NBIAS``
+     - ``VDD VSS INP INN OUTP OUTN PREB INTG CLK NBIAS``
 
 ``TRIM`` pins are static levels (0 or ``VDD``). ``NBIAS`` is the gate line of the tail and carries
-3 pF of MIM inside ``bias``. ``PREB`` also sources the integrator's common-source hold device.
+3 pF of MIM inside ``bias``. ``PREB`` and ``INTG`` come from the logic and ``CLK`` from the clock
+pin. The precharge gate ``PRE`` is formed inside the cell and also sources the common-source hold
+device.
 
 Bias
 ----
@@ -54,9 +57,9 @@ so that a mismatch run gives each device the spread of all its units.
      - minimum devices. The cross-coupled NORs give ``PH1`` (``CLK`` low) and ``PH2`` (``CLK``
        high) with a gate delay of non-overlap
    * - Resistor
-     - ``MS1``, ``MS2`` (1.26/0.15 um), ``XCB0`` to ``XCB47`` (one unit each), ``XC4`` to ``XC0``
+     - ``MS1``, ``MS2`` (1.26/0.15 um), ``XCB0`` to ``XCB54`` (one unit each), ``XC4`` to ``XC0``
        (16, 8, 4, 2, 1 units), ``MT4`` to ``MT0``, ``CH`` (1.17 pF)
-     - the switches settle 370 fF within a half period at ss and 125 C. The 48 fixed units are
+     - the switches settle 370 fF within a half period at ss and 125 C. The 55 fixed units are
        separate instances. The trim groups use ``m`` because the code is chosen from a
        measurement and a unit's mismatch moves a group by far less than a step
    * - Core
@@ -79,7 +82,7 @@ so that a mismatch run gives each device the spread of all its units.
      - ``MU5`` (0.7 of ``M6``), ``MU6`` (1 unit), ``MU4``
      - ``MU4`` charges ``NBIAS`` from ``VDD`` until ``M5`` carries 0.7 of the leg current
 
-The cell has 34 MOSFETs and 55 MIM instances. At tt the core carries 1.7 uA in ``M2`` and
+The cell has 34 MOSFETs and 62 MIM instances. At tt the core carries 1.7 uA in ``M2`` and
 0.57 uA in ``M1`` and in the leg.
 
 Integrator
@@ -101,7 +104,7 @@ Integrator
      - 4/0.15 um
      - about 40 mV in series with the tail at 110 uA
    * - ``MH`` (common-source hold)
-     - PMOS 1/0.15 um, gate ``INTG``, source ``PREB``
+     - PMOS 1/0.15 um, gate ``INTG``, source ``PRE``
      - ties the common source to ``VDD`` from the window's end to the next precharge, so no
        pair current flows while the BE searches. During the precharge it lets the node fall to
        about one PMOS threshold (0.67 V at ff_hot, 0.92 V at ss_cold), and each window starts
@@ -110,8 +113,14 @@ Integrator
      - PMOS 20/0.3 um
      - the on-resistance of the first cut's 10/0.15 um at a fraction of its off current, which
        moved the held residue at ff_hot
+   * - ``HOLD`` latch and ``PRE`` gate
+     - AOI21 and inverter for ``HOLD = INTG | (HOLD & CLK)``, NOR and inverter for
+       ``PRE = PREB | HOLD``, the last inverter 4/2 um
+     - the precharge ends exactly at the rise of ``INTG``, and ``HOLD`` keeps it off until
+       ``CLK`` falls after the window, so ``PREB`` may rise on either side of the fall of ``INTG``.
+       The last inverter drives 40 um of precharge gates in about 0.1 ns
 
-The cell has 7 MOSFETs. The whole bias and integrator came from 35 to 41 MOSFETs.
+The cell has 21 MOSFETs. The whole bias and integrator came from 35 to 41 MOSFETs.
 
 Gain and trim
 -------------
@@ -142,71 +151,85 @@ in every run.
      - step of one plate when the BE LSB (two units) moves from ``VCM`` to ``VREF``, and the
        interstage ratio that these loads give with the nominal alpha of 64/120
 
-Untrimmed at 1.8 V and 27 C (``signoff sim signoff/tinshade.toml integ_gain --corner NAME --at
-vdd=1.8 --at temp=27 --at trim=CODE`` with ``NAME`` tt, ss_cold and ff_hot):
+The trim code is not chosen on this bench. Its pairs are ideal capacitors to ``VREF`` without
+switches, so it does not load the integrator as the converter does (at ss it read a ratio of 0.900
+where the converter read 0.879). The code is chosen on the short converter bench, the real cells
+with the logic behind ``d_cosim``, warm-started from a run of the bias and VCM divider alone, and
+two replays of a recorded run (``ratio`` bench, and the trim search of the ``coupling`` bench).
+The BE step there is taken from the inverted B1, as the note on the interstage ratio explains.
+
+At 1.8 V and 27 C, from the trim searches of ``signoff sim signoff/tinshade.toml coupling
+--corner NAME`` (schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - Process (res, cap)
-     - A_int, code 16
-     - ratio, code 16
-     - Code nearest 7.4
-     - A_int at that code
-   * - tt (nominal)
-     - 7.367
-     - 0.969
-     - 16
-     - 7.367
-   * - ss (high)
-     - 7.275
-     - 0.900
-     - 18
-     - 7.433
+     - Codes tried and ratio
+     - Code chosen
+     - Step near the chosen code
    * - ff (low)
-     - 7.469
-     - 1.052
-     - 15
-     - 7.369
+     - 12: 1.0043, 13: 1.0127, 16: 1.0455
+     - 12
+     - 0.84%
+   * - tt (nominal)
+     - 16: 0.9789, 17: 0.9888, 18: 0.9987
+     - 18
+     - 0.99%
+   * - ss (high)
+     - 16: 0.9105, 22: 0.9620, 26: 0.9943
+     - 26
+     - 0.81%
 
-One code moves the gain by about 1.1% near code 16. At tt, code 0 reads 5.952 (-19%) and code 31
-reads 8.562 (+16%). The ratio at ss and ff sits -7.2% and +8.5% from tt, well inside that range.
+With 55 fixed units every process reaches 1 within half a step, with 12 codes to spare below ff
+and 5 above ss. One code moves the ratio by 0.8% to 1.0% near the chosen codes.
 
-After trim, at the sign-off corners (``--corner NAME --at trim=CODE``):
+After trim, at the sign-off corners (``signoff sim signoff/tinshade.toml ratio --corner NAME --at
+trim=CODE``, short converter bench, schematic, 114 to 171 s of CPU a corner):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Code
+     - Ratio
+     - BE LSB step (mV)
      - A_int
-     - lin_pct
-     - drop_v
-     - hold_pct
    * - tt
-     - 16
-     - 7.367
-     - -1.23
-     - 0.433
-     - -0.003
+     - 18
+     - 0.9987
+     - 9.05
+     - 7.52
    * - ss_cold
-     - 18
-     - 7.429
-     - -1.79
-     - 0.399
-     - -0.002
+     - 26
+     - 1.1163
+     - 9.62
+     - 8.80
    * - ss_hot
-     - 18
-     - 7.277
-     - -0.68
-     - 0.587
-     - -0.031
+     - 26
+     - 0.9398
+     - 9.61
+     - 7.52
    * - ff_hot
-     - 15
-     - 7.465
-     - -0.87
-     - 0.497
-     - -0.004
+     - 12
+     - 0.9893
+     - 8.32
+     - 7.23
+
+tt and ff_hot are within 2%, ss_cold and ss_hot are not (+11.6% and -6.0%). At ss_cold the pairs
+drop partly out of the BE load during the window (the note on the pairs out of the BE load), so
+the gain rises, and the two conversions read 1.136 and 1.097. At ss_hot the plates sit 0.67 V
+below ``VDD`` after the window, where the input pair starts to leave saturation. Both follow from
+the common-mode drop and stay open with it.
+
+These figures, like the trim table above, were taken with a BE unit of 1.42 um. With the final
+1.45 um unit the tt process reads 0.9692 at code 16, 0.9889 at 18 and 0.9980 at 19 and picks 19,
+and the ff process reads 0.9946 at 12, 1.0157 at 14 and 1.0343 at 16 and picks 12 (trim searches
+of the coupling bench).
+
+The spread over supply and temperature below was taken with this bench before the BE unit grew
+from 1.365 um to 1.42 um, ``C_sc`` from 48 to 55 fixed units and the precharge gate was added, and
+was not run again.
 
 Over supply and temperature at tt and code 16 (``--corner tt --at vdd=1.62,1.98 --at
 temp=-40,27,125``, and ``--at temp=-40,125`` at 1.8 V), against 7.367:
@@ -241,19 +264,63 @@ before each change.
 Linearity, drop and hold
 ------------------------
 
-``lin_pct`` is -1.23% at tt and 27 C, -1.84% at -40 C and -1.97% at 1.98 V and -40 C. It is
-within 1% only when hot. The pair runs at gm/Id near 18 at 27 C and above 20 when cold, and its
-transconductance is already compressed by 1% to 2% at 24 mV. A lower density would help the
-linearity but raise the drop. At the density chosen the drop stays below 0.6 V at every corner
-after trim (0.587 V at ss_hot, 0.541 V at tt and 125 C), where the first cut reached 0.65 V.
+At code 16 on the sign-off corners (``signoff sim signoff/tinshade.toml integ_gain -j 1
+--corner tt,ss_cold,ss_hot,ff_hot``, schematic, 33 s of CPU for the four runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A_int
+     - lin_pct
+     - drop_v
+     - hold_pct
+   * - tt
+     - 8.291
+     - -1.10
+     - 0.518
+     - -0.003
+   * - ss_cold
+     - 8.193
+     - -1.56
+     - 0.464
+     - -0.003
+   * - ss_hot
+     - 7.852
+     - -0.63
+     - 0.671
+     - -0.248
+   * - ff_hot
+     - 8.511
+     - -0.74
+     - 0.604
+     - -0.004
+
+Code 16 is now 71 units of 4.9 fF (the 1.42 um unit of these runs), so the gain and the drop are higher than at the first cut's
+code 16. ``lin_pct`` is within 1% only when hot. The pair runs at gm/Id near 18 at 27 C and above
+20 when cold, and its transconductance is already compressed by 1% to 2% at 24 mV. A lower density
+would help the linearity but raise the drop. At ss_hot the held difference now droops by 0.25%
+before the store edge, where the first cut read 0.03%, because its plates sit 0.67 V below ``VDD``
+and the precharge devices leak more when hot.
+
+We did not reach 1% and give instead what the curvature costs. The chord gain falls as
+``c r^2`` with the input-referred residue ``r``, so the integrator adds ``-c r^3`` to the residue
+that the BE converts. That error is not shaped, because the merged code carries it directly and
+the stored error does not contain it. With the residue spread evenly over one FE unit on each side
+of the last step (``a`` = 18.75 mV), its rms value is ``c a^3 / sqrt(7)`` and about ``1/OSR`` of
+its power lies in band. At -2.0% at 45 mV (``c`` = 9.9 /V^2) this is 25 uV rms and 6 uV in band,
+against 107 uV allowed in band at 72 dB. Even a residue spread over the whole BE range (+-37.5 mV)
+would give 49 uV in band. The mean compression over the same spread, about 0.1% of gain, adds to
+the interstage gain error and is trimmed with it.
 
 The held difference now moves by about 0.03% at most (ss_hot) between the first BE strobe and the store
 edge, against 1.1% in the first cut.
 
-The pair's gate-drain capacitance couples the precharge step of each plate into the FE plates
-at ``k11``, while they hold the next residue. In the bench a held difference of 180 mV leaves
-1.2 mV on ``INP - INN`` of the next conversion, so about 5% of the previous residue is added to
-the next one. The gain figures above are read after that step and do not include it.
+The pair's gate-drain capacitance couples any step of the BE top plates into the FE plates. When
+the BE array was reset at ``k11``, while the FE plates held the next residue, a held difference of
+180 mV left 1.2 mV on ``INP - INN``, so about 5% of the previous error was added to the next
+residue. The BE array is now reset and precharged in cycle 1, while the top-plate switches hold
+the FE plates, and the note on the back-end reset gives the figures.
 
 Noise and power
 ---------------
