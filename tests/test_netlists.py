@@ -102,3 +102,40 @@ def test_card_reader_refuses_nothing_it_should_count(tmp_path):
     assert units("fe_core", "nowhere") == collections.Counter()
     with pytest.raises(FileNotFoundError):
         cards("missing_cell")
+
+
+def subcircuit_ports():
+    """{name: number of ports} of every .subckt in the cells, the top level and the logic wrapper."""
+    ports = {}
+    for path in [*(ROOT / "cells").glob("*.spice"), ROOT / "top" / "tinshade.spice", ROOT / "rtl" / "ctrl_cosim.spice"]:
+        text = path.read_text().replace("\n+", " ")
+        for match in re.finditer(r"(?im)^\.subckt\s+(\S+)\s+([^\n]*)", text):
+            ports[match.group(1).lower()] = len([word for word in match.group(2).split() if "=" not in word])
+    return ports
+
+
+def instances(path, known):
+    """(line, subcircuit, node count) of every instance of a known subcircuit in a deck."""
+    text = path.read_text().replace("\n+", " ")
+    for line in text.split("\n"):
+        line = re.sub(r"\s+(\$|;).*", "", line).strip()
+        if not line or line[0].lower() != "x":
+            continue
+        words = [word for word in line.split() if "=" not in word]
+        if words[-1].lower() in known:
+            yield line[:40], words[-1].lower(), len(words) - 2
+
+
+def test_every_bench_connects_each_port_of_a_project_cell():
+    known = subcircuit_ports()
+    decks = [*(ROOT / "benches").glob("*.sp"), ROOT / "top" / "tinshade.spice", ROOT / "benches" / "converter.inc"]
+    wrong = [(path.name, line, name, count, known[name]) for path in decks
+             for line, name, count in instances(path, known) if count != known[name]]
+    assert not wrong
+
+
+def test_port_count_check_sees_a_missing_node(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("title\nxvcm vdd 0 VREF CLK vcm_ref\n")
+    ((_, name, count),) = instances(deck, subcircuit_ports())
+    assert name == "vcm_ref" and count == subcircuit_ports()["vcm_ref"] - 1
