@@ -37,7 +37,7 @@ xswitch vdd 0 VREF VCM CLK TP TN PE0 PE1 PE2 PE3 PE4 PE5 PE6 PG4 PG2 PG1 PR2 NE0
 + NG2 NG1 NR2 PD ND K2PI K2PO K2NI K2NO K1API K1APO K1ANI K1ANO K1BPI K1BPO K1BNI K1BNO
 + LO LO HI HI FMID LO LO HI HI FMID LO LO HI HI FMID LO LO HI HI FMID LO LO HI HI FMID LO LO HI HI FMID
 + LO LO HI HI FMID LO LO HI HI FMID LO LO HI HI FMID FUP_G1 LO FUPB_G1 HI FMID_G1 LO LO HI HI HI FMID
-+ LO LO LO HI LO LO LO HI LO LO LO HI fe_switch
++ LO LO HI LO LO HI LO LO HI fe_switch
 xvcm vdd 0 VREF CLK VCM vcm_ref
 * stands in for the comparator and integrator gates on the top plates
 xload_p 0 TP 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
