@@ -108,3 +108,11 @@ def test_ratio_conversion_within_the_candidates_given():
     assert coupling.choose_ratio_conversion(trace, 5, 8, [5, 7]) == 5
     with pytest.raises(coupling.BenchError):
         coupling.choose_ratio_conversion(trace, 6, 7, [7])
+
+
+def test_gain_record_reaches_the_last_injection_read():
+    for last in (5, 9, 11):
+        assert coupling.gain_record_stop(last) > coupling.injection_time(last + 2)
+        assert coupling.gain_record_stop(last) > coupling.residue_time(last + 1)
+        # and the whole of k4 + 1.5 ns is not needed: the read sits before the first DAC step lands
+        assert coupling.injection_time(last + 2) < coupling.edge(coupling.CYCLES * (last + 2) + 4) + 1.5e-9

@@ -366,9 +366,23 @@ def trim_search(bench):
     return ratios, measure.trim_choice(ratios)
 
 
+def residue_time(conversion):
+    return edge(CYCLES * conversion + 11) - 1e-9
+
+
+def injection_time(conversion):
+    """After the outer plates are shorted at k3 and before the first DAC step lands at k4 + 1.5 ns."""
+    return edge(CYCLES * conversion + 4) + 1.0e-9
+
+
+def gain_record_stop(last):
+    """The recorded run must reach the injection of n + 2 for the last conversion n it may choose."""
+    return injection_time(last + 2) + 1e-9
+
+
 def gains(bench, code):
     """G2 and G1 from a recorded run and its replay with D7 of n inverted and cancelled in n+1."""
-    recorded = bench.simulate("gain_a", code, edge(CYCLES * (bench.last + 2)) + 2e-9, "record\n")
+    recorded = bench.simulate("gain_a", code, gain_record_stop(bench.last), "record\n")
     trace = read_trace(bench.folder / "gain_a" / "cosim_trace.txt")
     conversion, cancel = choose_gain_conversion(trace, bench.first, bench.last)
     plan = f"replay\nf {fe_edge(conversion, 7)}\nf {cancel}\n"
@@ -377,11 +391,10 @@ def gains(bench, code):
     first, second = (recorded[0], recorded[1]), (replayed[0], replayed[1])
 
     def residue_step(n):
-        return difference(first, second, edge(CYCLES * n + 11) - 1e-9)
+        return difference(first, second, residue_time(n))
 
     def injection_step(n):
-        # after the outer plates are shorted at k3 and before the first DAC step lands at k4 + 1.5 ns
-        return difference(first, second, edge(CYCLES * n + 4) + 1.0e-9)
+        return difference(first, second, injection_time(n))
 
     steps = residue_step(conversion), injection_step(conversion + 1), residue_step(conversion + 1), injection_step(conversion + 2)
     return measure.coupling_gains(*steps), conversion, steps
