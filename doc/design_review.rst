@@ -125,3 +125,100 @@ Second review
        within 3% of that known current.
      - Row ``startup``. The planted fault ``startup_gate_tied`` ties the gate of the start-up
        pull-down to VSS and makes the row fail at every corner.
+
+Third review
+------------
+
+A review of the first landing read the netlists and ran the converter with its nodes saved. It
+found that the stored error and its injection were held by switches and parasitics rather than by
+capacitor ratios, and that at ss_cold the pairs fell partly or wholly out of the back end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - serious
+     - At ss_cold the pairs' BE switches could not carry the integration current. The inner plate
+       of ``K2`` lagged ``BP`` by 144 to 156 mV, the integrator's gain at the first BE strobe read
+       10 to 12 instead of about 7.4, and with trim code 31 the BE top plates fell to 0.83 V, where
+       the pairs left the load. A -6 dBFS sine read 48.5 to 50.4 dB in band.
+     - The inner BE switches of ``K2`` are a 24 um PMOS and a 12 um NMOS, those of ``K1`` half of
+       that (note Pairs out of the BE load at ss_cold). At code 0 the lag is now 14 mV. At the
+       ss code and above the BE top plates still fall to 0.70 to 0.89 V, where both halves of a
+       gate are weak, so the fault is open until the integrator's common-mode drop is bounded.
+     - The ``joins`` bench reads the inner-plate lag and the lowest BE top plate at trim codes 0
+       and 31. ``make sine`` converts a sine on the transistors at ss_cold and ff_hot. The open
+       part stands on the pending list.
+   * - T2
+     - serious
+     - The coupling gains read 0.86 to 0.94 (``G2``) and 0.72 to 0.80 (``G1``), 19.9% to 27.9%
+       off against 15%.
+     - The BE unit is sized against the real top-plate load, the BE outer switches are smaller,
+       and the drawn core keeps the outer-plate wiring short (notes Coupling gains short by 10 to
+       28% and the front-end core layout).
+     - Row ``coupling`` at every corner on the extracted core, row ``core_coupling`` of the core
+       alone.
+   * - T3
+     - serious
+     - ``K1`` lost about 15% more than ``K2`` at every corner.
+     - The BE array was reset at ``k11`` while the FE top plates held the next residue, and 0.73%
+       of the held BE difference reached the residue through the integrator's input devices. The
+       BE array is now reset and precharged in cycle 1, while the FE top plates track.
+     - Row ``coupling`` reads both gains from the same pair of runs.
+   * - T4
+     - serious
+     - The untrimmed interstage ratio read 0.879 (ss) to 1.039 (ff), and at ss the trim reached
+       only 0.966 at code 31. The ``integ_gain`` bench read 0.900 where the converter read 0.879.
+     - The BE and ``C_sc`` unit is 1.45 um and ``C_sc`` has 55 fixed units. The trim search runs
+       on a short bench of the real cells behind the logic (note on the ratio's reference step).
+       The ss process still needs code 28 of 31, and the ratio after trim is 1.116 at ss_cold and
+       0.940 at ss_hot, so this stays open.
+     - The ``coupling`` bench prints the ratio of every code it tries and the chosen code. The
+       ``ratio`` and ``ratio_whole`` benches compare the short bench with the whole converter
+       (1.0% apart at tt, against 0.5%). Both misses stand on the pending list.
+   * - T5
+     - serious
+     - The pairs joined through ``k & (kh | ~CLK)`` from two logic outputs, so each pair left the
+       BE top plates for the output delay at the instant the window opened (``BN`` spiked to
+       1.97 V). The end of precharge and the start of the window also came from two outputs.
+     - Every join is a set-reset latch inside its block, set at the falling edge and held by its
+       own output. The precharge ends at the rise of ``INTG`` inside ``integ``. ``kfeh`` and
+       ``kbeh`` are gone (note Pair switches opening inside their join).
+     - Rows ``pair_join_hold`` and ``precharge_hold``: the ``joins`` bench sweeps the output delay
+       from 0.5 to 2.5 ns with 0.5 ns of skew each way and reads every join gate and the
+       precharge gate.
+   * - T6
+     - serious
+     - After the first FE step the pairs' FE gates left the residue moving (70 mV lag for 20 ns at
+       ss_cold, vin -1.05 V).
+     - The FE gates of ``K2`` are 24 um PMOS and 12 um NMOS. At ss_cold a plate between 0.85 and
+       1.0 V still leaves both halves weak, so D1 and D2 miss their redundancy by 18 and 32 mV at
+       vin -1.05 V (note Residue creep from the pairs' FE gates at ss_cold).
+     - The ``joins`` bench reads the margin of every FE strobe and the creep before the window.
+       The remaining miss stands on the pending list.
+   * - T7
+     - serious
+     - ``dc_all`` read 0.562% at ss_cold, vin -1.05 V.
+     - The BE reading carried an extra 6 to 10 mV at the input that built up in the window and
+       followed the input, not an interstage gain error (note DC error at ss_cold from an extra
+       term in the back-end reading). With the BE reset in cycle 1 (T3) the same run reads
+       0.281%.
+     - Row ``dc_all``.
+   * - T8
+     - minor
+     - At ss_cold, vin -1.05 V, ``TP`` reached 1.58 V with ``VDD`` at 1.62 V, and an input beyond
+       full scale takes a floating top plate above ``VDD``.
+     - No change. An input of 1.6 V is a project row.
+     - Rows ``overload_recovery`` and ``overload_excursion`` at ss_cold.
+   * - T9
+     - moderate
+     - One 24-conversion run cost 331 s of CPU and the coupling bench ran about eight
+       whole-converter runs a corner in sequence, 18 minutes on the critical path of CI.
+     - Every run is on one thread (95 s at tt), and the coupling bench runs on the short bench.
+     - Simulation cost of each bench (doc, section Simulation cost).
