@@ -1,0 +1,93 @@
+Simulation cost
+===============
+
+Every bench runs on one ngspice thread, and signoff runs the corners, samples and benches side by
+side. The table gives the time of each run and the total of each bench in one whole sign-off run
+of ``signoff/tinshade.toml`` on this machine (8 cores, every core busy, the drawn core extracted).
+Each run's time is read from its run folder, from the deck written to the last output, so it is
+the wall time of one thread while seven others ran beside it. That run took 128 minutes of CPU
+(user time of the whole run) and 18 minutes of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Kind
+     - Runs
+     - Time a run (s)
+     - Total (min)
+   * - ``coupling``
+     - trim search and gains on the short converter bench, one command a corner
+     - 4
+     - 733
+     - 48.9
+   * - ``dc``
+     - whole converter, 24 conversions
+     - 12
+     - 185
+     - 36.9
+   * - ``dcplanted``
+     - whole converter with a planted comparator offset
+     - 4
+     - 193
+     - 12.8
+   * - ``settle``
+     - whole converter
+     - 2
+     - 190
+     - 6.3
+   * - ``overload``
+     - whole converter
+     - 2
+     - 183
+     - 6.1
+   * - ``dccm``
+     - whole converter
+     - 2
+     - 156
+     - 5.2
+   * - ``joins``
+     - short converter bench, three conversions
+     - 9
+     - 26
+     - 3.9
+   * - ``power``
+     - whole converter
+     - 1
+     - 150
+     - 2.5
+   * - ``fecomp``
+     - comparator bisection, 30 samples a corner
+     - 120
+     - 1.1
+     - 2.3
+   * - ``beoffset``
+     - comparator bisection, 30 samples a corner
+     - 120
+     - 1.1
+     - 2.3
+   * - ``startup``
+     - bias and integrator, two runs in one deck
+     - 4
+     - 16.5
+     - 1.1
+   * - ``festep``
+     - front end, one step
+     - 4
+     - 9.1
+     - 0.6
+   * - ``feweights``
+     - AC analysis of the array, 30 samples a corner
+     - 120
+     - 0.2
+     - 0.5
+
+The configuration of the drawn core (``signoff/fe_core.toml``) adds about 20 s of CPU, and the
+planted fault of the start-up bench reruns its row at the four corners (about 1 minute).
+
+On an idle machine a whole-converter run takes 95 s of CPU at tt (``signoff sim
+signoff/tinshade.toml dc --corner tt --at vin=0.013``, one run alone), so the times above are
+about twice the single-run figures. The ``coupling`` bench is the costliest item and the longest
+path of the run, because its trim search and its gains are runs in sequence inside one command.
+Records that are too long for CI are make targets: ``make sine`` (11 to 12 minutes of CPU a
+corner) and ``make crossed`` (20 minutes of CPU).
