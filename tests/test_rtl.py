@@ -13,6 +13,7 @@ BENCH = ROOT / "tests" / "rtl"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import gen_cosim  # noqa: E402
+from tinshade import measure  # noqa: E402
 
 VDD = 1.8
 FIRST_EDGE_NS = 5.0
@@ -141,23 +142,6 @@ def value_at(waveform, time_ps):
     return values[index]
 
 
-def read_wrdata(text, count):
-    """Return the time axis and one column of values for each of count vectors."""
-    times, columns = [], [[] for _ in range(count)]
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        fields = [float(field) for field in line.split()]
-        if len(fields) != 2 * count:
-            raise ValueError(f"row with {len(fields)} fields, expected {2 * count}")
-        times.append(fields[0])
-        for index in range(count):
-            columns[index].append(fields[2 * index + 1])
-    if not times:
-        raise ValueError("no ngspice data")
-    return times, columns
-
-
 def rtl_bit(waveforms, node, time_ps):
     match = re.fullmatch(r"DOUT(\d+)", node)
     if match:
@@ -259,7 +243,7 @@ def test_read_smoke_log():
         read_smoke_log("")
 
 
-def test_read_vcd_and_wrdata():
+def test_read_vcd():
     vcd = ("$timescale 1ps $end\n$scope module tb $end\n$scope module dut $end\n"
            "$var wire 1 ! trk $end\n$var reg 3 \" dout [2:0] $end\n$upscope $end\n"
            "$var wire 1 # clk $end\n$upscope $end\n$enddefinitions $end\n"
@@ -279,12 +263,6 @@ def test_read_vcd_and_wrdata():
     with pytest.raises(ValueError):
         value_at(waveforms["trk"], -1)
 
-    times, columns = read_wrdata(" 0 1.8 0 0\n 5e-10 0.9 5e-10 1.8\n", 2)
-    assert times == [0.0, 5e-10] and columns == [[1.8, 0.9], [0.0, 1.8]]
-    with pytest.raises(ValueError):
-        read_wrdata(" 0 1.8 0\n", 2)
-    with pytest.raises(ValueError):
-        read_wrdata("", 2)
 
 
 def test_smoke_bench(tmp_path):
@@ -372,7 +350,7 @@ def test_cosim_nodes_in_ngspice(tmp_path):
     log = run([tool("ngspice"), "-b", deck], cwd=tmp_path)
 
     nodes = [name.upper() for name in gen_cosim.output_names()]
-    times, columns = read_wrdata(data.read_text(), len(nodes))
+    times, columns = measure.read_wrdata(data, len(nodes))
     step = times[1] - times[0]
     assert abs(step - 0.5e-9) < 1e-15
 
