@@ -162,8 +162,11 @@ capacitor ratios, and that at ss_cold the pairs fell partly or wholly out of the
      - The BE unit is sized against the real top-plate load, the BE outer switches are smaller,
        and the drawn core keeps the outer-plate wiring short (notes Coupling gains short by 10 to
        28% and the front-end core layout).
-     - Row ``coupling`` at every corner on the extracted core, row ``core_coupling`` of the core
-       alone.
+     - Row ``coupling`` at every corner on the extracted core (12.4% to 13.3% at tt, ss_cold and
+       ss_hot, 23.4% at ff_hot in the CI run of commit f2cc2a1), row ``core_coupling`` of the core
+       alone (11.7% at ff_hot). The ff_hot miss stands on the pending list. The 1.45 um BE unit
+       moves with the MIM corner about twice as much as the 3 um pair units, so a BE unit that
+       tracks the pairs is needed there.
    * - T3
      - serious
      - ``K1`` lost about 15% more than ``K2`` at every corner.
@@ -208,8 +211,9 @@ capacitor ratios, and that at ss_cold the pairs fell partly or wholly out of the
      - The BE reading carried an extra 6 to 10 mV at the input that built up in the window and
        followed the input, not an interstage gain error (note DC error at ss_cold from an extra
        term in the back-end reading). With the BE reset in cycle 1 (T3) the same run reads
-       0.281%.
-     - Row ``dc_all``.
+       0.281% on the schematic core, but 0.513% with the drawn core, and ff_hot reads 0.635% at
+       the same input.
+     - Row ``dc_all``. Its misses stand on the pending list.
    * - T8
      - minor
      - At ss_cold, vin -1.05 V, ``TP`` reached 1.58 V with ``VDD`` at 1.62 V, and an input beyond
