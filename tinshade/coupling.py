@@ -208,10 +208,12 @@ wrdata levels.txt {" ".join(f"v({name})" for name in names)}
     return {node: measure.value_at(time, wave, WARM_UP_SAMPLE) for node, wave in zip(WARM_UP_NODES, waves)}
 
 
-def run_ngspice(folder):
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
+def run_ngspice(folder, deck_name="run.sp"):
+    """Runs one deck of the folder in batch mode, its log beside it, and fails on any trouble."""
+    log_path = folder / pathlib.Path(deck_name).with_suffix(".log").name
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = log_path.read_text(errors="replace")
     trouble = re.findall(r"(?im)^.*(error|time reversal|behind vtime|timestep too small|fatal).*$", text)
     if done.returncode != 0 or trouble:
         raise BenchError(f"ngspice failed in {folder}: {(trouble or ['exit ' + str(done.returncode)])[0][:160]}")

@@ -7,7 +7,6 @@ input, so the comparator trips at TP - TN = offset. The product netlist is left 
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 from . import coupling, measure, post
@@ -69,12 +68,7 @@ def main():
     vin = float(post.environment("vin"))
     offset_v = float(post.environment("offset_mv")) * 1e-3
     (folder / "planted.sp").write_text(deck(folder, vin, offset_v))
-    with open(folder / "planted.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "planted.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "planted.log").read_text(errors="replace")
-    trouble = re.findall(r"(?im)^.*(error|time reversal|behind vtime|timestep too small|fatal).*$", text)
-    if done.returncode != 0 or trouble:
-        raise BenchError(f"ngspice failed in {folder}: {(trouble or ['exit ' + str(done.returncode)])[0][:160]}")
+    coupling.run_ngspice(folder, "planted.sp")
     print(f"planted offset: {offset_v * 1e3:g} mV")
     post.dc()
 
@@ -82,5 +76,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, OSError, KeyError) as error:
+    except (BenchError, coupling.BenchError, measure.MeasureError, OSError, KeyError) as error:
         sys.exit(f"error: {error}")
