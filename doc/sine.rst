@@ -15,7 +15,44 @@ loop shapes at all, not whether the specification's 72 dB is met, which the mode
 Results
 -------
 
-From ``signoff sim signoff/tinshade.toml sine --corner NAME --at trim=CODE`` with the code that the
+The present design (BE unit of 1.45 um, ``fe_core`` extracted, every other cell schematic) was
+recorded with ``signoff sim signoff/tinshade.toml sine --corner tt,ss_cold,ff_hot -j 3`` at commit
+2e468e6. Each run chose its own code. The three runs took 3914 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - SNDR in band (dB)
+     - Fitted amplitude (V)
+     - Error rms (LSB)
+     - Worst error (LSB)
+   * - tt
+     - 18
+     - 64.9
+     - 0.6007
+     - 1.30
+     - 4.39
+   * - ss_cold
+     - 26
+     - 61.9
+     - 0.6023
+     - 2.05
+     - 12.13
+   * - ff_hot
+     - 11
+     - 55.2
+     - 0.5978
+     - 1.44
+     - 3.69
+
+ss_cold lies within 3 dB of tt and ff_hot 9.7 dB below it, where the coupling gains (0.766 and
+0.772 in the CI run) leave the noise-transfer zeros well off DC. The worst error at ss_cold is one
+conversion 12 LSB off the fitted sine.
+
+An earlier record, before the BE unit grew to 1.45 um and before the drawn core, came from
+``signoff sim signoff/tinshade.toml sine --corner NAME --at trim=CODE`` with the code that the
 coupling bench chose for the process (schematic, BE unit of 1.42 um). The tt run was not made.
 
 .. list-table::
