@@ -89,5 +89,5 @@ On an idle machine a whole-converter run takes 95 s of CPU at tt (``signoff sim
 signoff/tinshade.toml dc --corner tt --at vin=0.013``, one run alone), so the times above are
 about twice the single-run figures. The ``coupling`` bench is the costliest item and the longest
 path of the run, because its trim search and its gains are runs in sequence inside one command.
-Records that are too long for CI are make targets: ``make sine`` (11 to 12 minutes of CPU a
-corner) and ``make crossed`` (20 minutes of CPU).
+Records that are too long for CI are make targets: ``make sine`` (about 22 minutes of CPU a
+corner with its trim search, three corners side by side) and ``make crossed`` (20 minutes of CPU).

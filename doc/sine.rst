@@ -7,7 +7,7 @@ first chooses the trim code at its process, 1.8 V and 27 C, on the short convert
 the bias and VCM at the levels of a warm-up run, skips four conversions and keeps the next 128
 codes. It prints the in-band SNDR (OSR 16, the sine in bin 1 and the noise in bins 2 to 4, DC left
 out) and the error of the codes against a least-squares sine of the known frequency. The record
-takes about 11 to 12 minutes of CPU a corner, so it stays out of CI.
+takes about 22 minutes of CPU a corner with its trim search, so it stays out of CI.
 
 With 128 conversions the band holds four bins, so the SNDR is a coarse figure. It shows whether the
 loop shapes at all, not whether the specification's 72 dB is met, which the model carries.
