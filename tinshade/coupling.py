@@ -146,13 +146,13 @@ def trim_sources(code):
     return "\n".join(f"vtrim{4 - index} TRIM{4 - index} 0 {{{bit}*vdd}}" for index, bit in enumerate(bits))
 
 
-def logic_netlist(delay, skew):
-    """ctrl_cosim.spice with the output delay and skew asked for, loading the replaying logic."""
+def logic_netlist(delay, skew, compiled="replay.vvp"):
+    """ctrl_cosim.spice with the output delay and skew asked for, loading the compiled logic named."""
     logic = (ROOT / "rtl" / "ctrl_cosim.spice").read_text()
     # ngspice lowers the case of sim_args, so the compiled logic is linked in under a plain name
     if "$ROOT/build/rtl/ctrl.vvp" not in logic:
         raise BenchError("rtl/ctrl_cosim.spice does not load build/rtl/ctrl.vvp")
-    logic = logic.replace("$ROOT/build/rtl/ctrl.vvp", "./replay.vvp")
+    logic = logic.replace("$ROOT/build/rtl/ctrl.vvp", f"./{compiled}")
     logic, count = re.subn(r"delay=1\.5e-9", f"delay={delay:.4g}", logic)
     if count != 1:
         raise BenchError("rtl/ctrl_cosim.spice does not set the output delay once")
@@ -219,22 +219,22 @@ def run_ngspice(folder, deck_name="run.sp"):
         raise BenchError(f"ngspice failed in {folder}: {(trouble or ['exit ' + str(done.returncode)])[0][:160]}")
 
 
-def deck(folder, conditions, code, stop, levels=None, delay=OUTPUT_DELAY, skew=0.0, probes=(), vin=VIN):
-    """The converter behind the replaying logic, untrimmed inputs as in the dc bench.
-
-    levels holds the warm-up levels of the short form. probes are more nodes to write out."""
-    (folder / "ctrl_cosim.spice").write_text(logic_netlist(delay, skew))
-    link = folder / "replay.vvp"
+def link_logic(folder, compiled, delay=OUTPUT_DELAY, skew=0.0):
+    """Writes ctrl_cosim.spice into a run folder and links the compiled logic from build/rtl beside it."""
+    (folder / "ctrl_cosim.spice").write_text(logic_netlist(delay, skew, compiled))
+    link = folder / compiled
     link.unlink(missing_ok=True)
-    link.symlink_to(ROOT / "build" / "rtl" / "replay.vvp")
-    trims = trim_sources(code)
+    link.symlink_to(ROOT / "build" / "rtl" / compiled)
+
+
+def converter(conditions, code, levels, inputs):
+    """The whole converter with its supplies, clock, reset and trim, its logic in ctrl_cosim.spice
+    beside the deck. inputs holds the sources of inp_src and inn_src, and levels the warm-up
+    levels to start from, if any."""
     initial = ""
     if levels:
         initial = ".ic " + " ".join(f"v(xdut.xanalog.{node})={value:.6f}" for node, value in levels.items())
-    plates = "v(xdut.xanalog.TP) v(xdut.xanalog.TN) v(xdut.xanalog.BP) v(xdut.xanalog.BN)"
-    probed = " ".join(f"v({node})" for node in probes)
-    return f"""* coupling bench run
-{header(conditions)}
+    return f"""{header(conditions)}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT / 'top' / 'tinshade.spice'}
 .include ctrl_cosim.spice
@@ -244,16 +244,27 @@ vdd VDD 0 {{vdd}}
 vrefs vref_src 0 {{vref}}
 rref vref_src VREF 10
 cref VREF 0 10n
-vinp inp_src 0 {0.6 + vin / 2}
-vinn inn_src 0 {0.6 - vin / 2}
+{inputs}
 rinp inp_src VINP 100
 rinn inn_src VINN 100
 vclk clk_src 0 pulse(0 {{vdd}} 5n 150p 150p 4.85n 10n)
 rclk clk_src CLK 50
 vrst RST_N 0 pwl(0 0 22n 0 22.15n {{vdd}})
-{trims}
+{trim_sources(code)}
 xdut VDD 0 VREF VINP VINN CLK RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ DOUT10 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID tinshade
++ DOUT10 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID tinshade"""
+
+
+def deck(folder, conditions, code, stop, levels=None, delay=OUTPUT_DELAY, skew=0.0, probes=(), vin=VIN):
+    """The converter behind the replaying logic, untrimmed inputs as in the dc bench.
+
+    levels holds the warm-up levels of the short form. probes are more nodes to write out."""
+    link_logic(folder, "replay.vvp", delay, skew)
+    plates = "v(xdut.xanalog.TP) v(xdut.xanalog.TN) v(xdut.xanalog.BP) v(xdut.xanalog.BN)"
+    probed = " ".join(f"v({node})" for node in probes)
+    inputs = f"vinp inp_src 0 {0.6 + vin / 2}\nvinn inn_src 0 {0.6 - vin / 2}"
+    return f"""* coupling bench run
+{converter(conditions, code, levels, inputs)}
 .save {plates} {probed}
 .control
 set num_threads=1

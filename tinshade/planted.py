@@ -31,14 +31,7 @@ def planted_top(text, offset_v):
 def deck(folder, vin, offset_v):
     (folder / "tinshade_planted.spice").write_text(planted_top((ROOT / "top" / "tinshade.spice").read_text(), offset_v))
 
-    # ngspice lowers the case of sim_args, so the compiled logic is linked in under a plain name
-    logic = (ROOT / "rtl" / "ctrl_cosim.spice").read_text()
-    if "$ROOT/build/rtl/ctrl.vvp" not in logic:
-        raise BenchError("rtl/ctrl_cosim.spice does not load build/rtl/ctrl.vvp")
-    (folder / "ctrl_cosim.spice").write_text(logic.replace("$ROOT/build/rtl/ctrl.vvp", "./ctrl.vvp"))
-    link = folder / "ctrl.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(ROOT / "build" / "rtl" / "ctrl.vvp")
+    coupling.link_logic(folder, "ctrl.vvp")
 
     frame = (ROOT / "benches" / "converter.inc").read_text()
     for old, new in ((".include ../top/tinshade.spice", ".include tinshade_planted.spice"),

@@ -44,39 +44,15 @@ def fitted_error(values):
 
 
 def deck(folder, conditions, code, levels):
-    logic = (coupling.ROOT / "rtl" / "ctrl_cosim.spice").read_text()
-    if "$ROOT/build/rtl/ctrl.vvp" not in logic:
-        raise coupling.BenchError("rtl/ctrl_cosim.spice does not load build/rtl/ctrl.vvp")
-    (folder / "ctrl_cosim.spice").write_text(logic.replace("$ROOT/build/rtl/ctrl.vvp", "./ctrl.vvp"))
-    link = folder / "ctrl.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(coupling.ROOT / "build" / "rtl" / "ctrl.vvp")
+    coupling.link_logic(folder, "ctrl.vvp")
     frequency = CYCLES_IN_RECORD * RATE / CONVERSIONS
     start = coupling.edge(coupling.CYCLES * SKIPPED)
     stop = coupling.edge(coupling.CYCLES * (SKIPPED + CONVERSIONS + 1)) + 5e-9
-    initial = ".ic " + " ".join(f"v(xdut.xanalog.{node})={value:.6f}" for node, value in levels.items())
     bits = " ".join(f"v(DOUT{bit})" for bit in range(10, -1, -1))
+    inputs = (f"vinp inp_src 0 sin(0.6 {AMPLITUDE / 2} {frequency} {start})\n"
+              f"vinn inn_src 0 sin(0.6 {-AMPLITUDE / 2} {frequency} {start})")
     return f"""* sine bench run
-{coupling.header(conditions)}
-.include {os.environ['SIGNOFF_NETLIST']}
-.include {coupling.ROOT / 'top' / 'tinshade.spice'}
-.include ctrl_cosim.spice
-{initial}
-.param vref=1.2
-vdd VDD 0 {{vdd}}
-vrefs vref_src 0 {{vref}}
-rref vref_src VREF 10
-cref VREF 0 10n
-vinp inp_src 0 sin(0.6 {AMPLITUDE / 2} {frequency} {start})
-vinn inn_src 0 sin(0.6 {-AMPLITUDE / 2} {frequency} {start})
-rinp inp_src VINP 100
-rinn inn_src VINN 100
-vclk clk_src 0 pulse(0 {{vdd}} 5n 150p 150p 4.85n 10n)
-rclk clk_src CLK 50
-vrst RST_N 0 pwl(0 0 22n 0 22.15n {{vdd}})
-{coupling.trim_sources(code)}
-xdut VDD 0 VREF VINP VINN CLK RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ DOUT10 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID tinshade
+{coupling.converter(conditions, code, levels, inputs)}
 .save v(DVALID) {bits}
 .control
 set num_threads=1
