@@ -82,3 +82,22 @@ crossed: setup all
 	-$(SIGNOFF) sim $(CROSSED) integ_gain --corner ss_27_1v8_rclow,ff_27_1v8_rchigh -j 2 --out build/crossed/trim
 	-$(SIGNOFF) sim $(CROSSED) dc --corner $(CROSSED_CORNERS) --at vin=-1.05 -j 2 --out build/crossed/converter
 	-$(SIGNOFF) sim $(CROSSED) settle --corner $(CROSSED_CORNERS) -j 2 --out build/crossed/settle
+
+# DATASHEET
+# Not run in CI. dc-sweep converts nine DC inputs at tt on the transistors (about 15 minutes of
+# CPU). datasheet-table writes the datasheet's figure table from the values table of a whole
+# sign-off run, named by RUN, and datasheet-plots redraws its PNGs.
+DC_SWEEP_INPUTS := -1.15,-0.9,-0.6,-0.3,0.013,0.3,0.6,0.9,1.15
+VALUES ?= build/signoff/tinshade/spec/values.csv
+RUN ?= the sign-off run of this tree
+DC_RUN ?= make dc-sweep, tt, extracted core
+
+.PHONY: dc-sweep datasheet-table datasheet-plots
+dc-sweep: setup all
+	$(SIGNOFF) sim $(CONFIG) dc --corner tt --at vin=$(DC_SWEEP_INPUTS) -j 2 --out build/dc_sweep
+
+datasheet-table: setup
+	$(PYTHON) -m tinshade.datasheet $(VALUES) "$(RUN)" doc/datasheet_table.rst
+
+datasheet-plots: setup
+	$(PYTHON) scripts/datasheet_plots.py dc build/dc_sweep/spec/dc doc/datasheet_dc_error.png --run "$(DC_RUN)"

@@ -1,0 +1,142 @@
+Tinshade datasheet
+==================
+
+Tinshade is a second-order noise-shaping SAR ADC for the telemetry path of a SKY130
+power-management chip. It converts a +-1.2 V differential input at 5 MS/s from a 100 MHz clock
+and a 1.2 V reference, with an oversampling ratio of 16 (156 kHz band), from 1.62 to 1.98 V and
+-40 to 125 C. A 6-bit front-end SAR with one redundant step passes its residue through a dynamic
+integrator to a 4-bit back-end SAR with one over-range step. The error left on the back-end array
+is stored on coupling capacitor pairs and injected into the next two conversions with weights 2
+and -1, so the quantisation error is shaped by (1 - z^-1)^2. The output is an 11-bit code a
+conversion, which the user decimates (for example with a sinc^3 filter by 16).
+
+Every analog block is a SPICE subcircuit on the SKY130 1.8 V devices and MIM capacitors. The
+front-end core (array and coupling pairs) is drawn and extracted. The conversion control is
+synthesisable SystemVerilog.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``VDD``, ``VSS``
+     - supply
+     - 1.62 to 1.98 V, analog and logic
+   * - ``VREF``
+     - input
+     - 1.2 V reference, decoupled on chip by the user (the benches drive it through 10 ohm and
+       10 nF)
+   * - ``VINP``, ``VINN``
+     - input
+     - differential input, common mode 0.6 V (0.55 to 0.65 V), full scale +-1.2 V
+   * - ``CLK``
+     - input
+     - 100 MHz clock, 20 cycles a conversion
+   * - ``RST_N``
+     - input
+     - active-low reset, held low for at least two clock periods
+   * - ``TRIM[4:0]``
+     - input
+     - interstage gain trim, static levels, see Trimming
+   * - ``DOUT[10:0]``
+     - output
+     - two's-complement code in half-LSB units, 2.4 V / 2048 a step, saturating at -1024 and
+       +1023
+   * - ``DVALID``
+     - output
+     - high for one clock period when ``DOUT`` holds a new code
+
+Timing
+------
+
+A conversion takes 20 clock periods (200 ns). The input is tracked from the rising clock edge of
+cycle 0 and sampled at the rising edge of cycle 2 plus the logic's output delay (at most 1.5 ns).
+The new code is on ``DOUT`` from the rising edge of cycle 19 of the same conversion, with
+``DVALID`` high during that cycle, and holds until the next one. The code of conversion n carries
+the error feedback of conversions n-1 and n-2, so the first two conversions after reset have no
+``DVALID``. The full frame, levels and polarities are in Conversion frame and block interfaces,
+section Frame.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - ``VDD``
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - ``VREF``
+     -
+     - 1.2 V
+     -
+   * - Clock
+     -
+     - 100 MHz
+     -
+   * - Input common mode
+     - 0.55 V
+     - 0.6 V
+     - 0.65 V
+
+The four sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and
+capacitors), ss_hot (ss, 1.62 V, 125 C, high) and ff_hot (ff, 1.98 V, 125 C, low).
+
+Performance
+-----------
+
+.. include:: datasheet_table.rst
+
+Min and max are taken over the four corners, the inputs of each row and, where a row has them,
+the 30 fixed-seed mismatch samples. Typ is the value at tt, the worst of its inputs where the row
+has several. A row of the sign-off table that its run did not measure is listed as such, and every
+row that is not met stands in the project's pending list with its reason.
+
+DC error against input
+----------------------
+
+Nine DC inputs at tt, each the mean of the last 16 of 24 conversions on the transistors with the
+core extracted (``make dc-sweep`` at commit 24e8f5e, 39 minutes of CPU for the nine runs on a
+loaded machine). The dashed lines are the limit of 0.5% of full scale. The error stays within
+2.1 mV (0.175% of full scale), largest at the ends of the range.
+
+.. image:: datasheet_dc_error.png
+   :width: 500
+
+Trimming
+--------
+
+``TRIM[4:0]`` sets the switched capacitor of the integrator's bias to ``55 + code`` units of the
+back-end unit, so that the interstage ratio is 1 (the integrator gain that the back-end weights
+expect). The code is chosen once for each process corner at 1.8 V and 27 C, as the code whose
+measured ratio is nearest 1, and is then held over supply and temperature. One code moves the
+ratio by about 0.8 to 1.0%. Code 16 (``10000``) is the untrimmed value.
+
+Power and area
+--------------
+
+Power is drawn from ``VDD`` and ``VREF`` (the power row above). The logic power comes from the
+OpenROAD flow (row logic_power). The drawn front-end core measures 186.4 x 73.1 um (13,626 um2,
+from ``signoff run signoff/fe_core.toml``, extracted layout).
+
+.. image:: fe_core_layout.png
+   :width: 500
+
+Known limits
+------------
+
+The pending list of the sign-off configuration names every row that is not met and every part not
+yet built, each with its best figure and reason. The table above shows them as misses.
