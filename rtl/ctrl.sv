@@ -55,16 +55,6 @@ module ctrl (
     endcase
   endfunction
 
-  function automatic int fe_units(input int group);
-    case (group)
-      7:       return 4;
-      8:       return 2;
-      9:       return 1;
-      10:      return 2;
-      default: return 8;
-    endcase
-  endfunction
-
   // STATE
   logic [4:0] cycle;
   logic [2:0] rotation;                // first element of step 1 in this conversion
@@ -89,7 +79,14 @@ module ctrl (
   assign active        = {next_k1b, ~next_k1b, 1'b1};
 
   // FRONT-END SEARCH
+  // f_take marks the groups that take fcmp at the coming edge. It is registered a cycle ahead,
+  // so a decision reaches its flip-flops through one multiplexer within the 2.5 ns input budget.
   logic [FE_GROUPS-1:0] f_up_next, f_dn_next, f_mid_next;
+  logic [FE_GROUPS-1:0] f_take, f_take_next;
+
+  always_comb
+    for (int group = 0; group < FE_GROUPS; group++)
+      f_take_next[group] = next >= 5'd3 && next <= 5'd9 && {2'b00, fe_step(group, rotation)} == next - 5'd2;
 
   always_comb begin
     f_up_next  = f_up;
@@ -101,9 +98,9 @@ module ctrl (
       f_mid_next = R2_ONLY;
     end else if (next == 5'd3) begin
       f_mid_next = '1;
-    end else if (next >= 5'd4 && next <= 5'd10) begin
+    end else begin
       for (int group = 0; group < FE_GROUPS; group++)
-        if ({2'b00, fe_step(group, rotation)} == next - 5'd3) begin
+        if (f_take[group]) begin
           f_up_next[group]  = ~fcmp;
           f_dn_next[group]  = fcmp;
           f_mid_next[group] = 1'b0;
@@ -113,6 +110,11 @@ module ctrl (
 
   // BACK-END SEARCH
   logic [BE_GROUPS-1:0] b_up_next, b_dn_next, b_mid_next;
+  logic [BE_GROUPS-1:0] b_take, b_take_next;
+
+  always_comb
+    for (int step = 0; step < BE_GROUPS; step++)
+      b_take_next[step] = next == 5'd13 + 5'(step);
 
   always_comb begin
     b_up_next  = b_up;
@@ -122,9 +124,9 @@ module ctrl (
       b_up_next  = '0;
       b_dn_next  = '0;
       b_mid_next = '1;
-    end else if (next >= 5'd14 && next <= 5'd18) begin
+    end else begin
       for (int step = 0; step < BE_GROUPS; step++)
-        if (next == 5'd14 + 5'(step)) begin
+        if (b_take[step]) begin
           b_up_next[step]  = ~bcmp;
           b_dn_next[step]  = bcmp;
           b_mid_next[step] = 1'b0;
@@ -133,26 +135,22 @@ module ctrl (
   end
 
   // MERGE
-  // The back end's last decision is already held in b_up and b_dn when cycle 19 starts.
-  logic signed [11:0] code;
+  // With every group decided, sum(d w) = 2 U - 65 over the FE units that went up (U) and
+  // sum(b v) = 2 B - 31 over the BE decisions read as a binary number (B), so the code is
+  // 32 U + 2 B - 1071. U is registered at k11, because one cycle from the FE groups through
+  // the whole merge was 16 ns at ss_n40C_1v60.
+  logic [6:0]         fe_units_up, fe_units_up_next;
+  logic [4:0]         be_up;
+  logic signed [12:0] code;
   logic        [10:0] code_saturated;
 
-  always_comb begin
-    code = '0;
-    for (int group = 0; group < FE_GROUPS; group++)
-      if (f_up[group])
-        code = code + 12'(16 * fe_units(group));
-      else if (f_dn[group])
-        code = code - 12'(16 * fe_units(group));
-    for (int step = 0; step < BE_GROUPS; step++)
-      if (b_up[step])
-        code = code + 12'(16 >> step);
-      else if (b_dn[step])
-        code = code - 12'(16 >> step);
-  end
+  assign fe_units_up_next = 7'(8 * $countones(f_up[6:0])) + 7'(4 * f_up[7]) + 7'(2 * f_up[8])
+                            + 7'(f_up[9]) + 7'(2 * f_up[10]);
+  assign be_up = {b_up[0], b_up[1], b_up[2], b_up[3], b_up[4]};
+  assign code  = 13'sd32 * $signed({6'b0, fe_units_up}) + $signed({7'b0, be_up, 1'b0}) - 13'sd1071;
 
-  assign code_saturated = code > 12'sd1023  ? 11'h3ff :
-                          code < -12'sd1024 ? 11'h400 : code[10:0];
+  assign code_saturated = code > 13'sd1023  ? 11'h3ff :
+                          code < -13'sd1024 ? 11'h400 : code[10:0];
 
   // REGISTERS
   // Reset stands for cycle 19 of a conversion before conversion 0, so the first rising edge
@@ -165,6 +163,8 @@ module ctrl (
       conversions <= 2'd0;
       trk         <= 1'b0;
       topb        <= 1'b0;
+      f_take      <= '0;
+      b_take      <= '0;
       f_up        <= '0;
       f_dn        <= '0;
       f_upb       <= '1;
@@ -184,6 +184,7 @@ module ctrl (
       b_dnb       <= '1;
       b_mid       <= '1;
       ben         <= 1'b0;
+      fe_units_up <= '0;
       dout        <= '0;
       dvalid      <= 1'b0;
     end else begin
@@ -195,6 +196,8 @@ module ctrl (
 
       trk    <= next <= 5'd2;
       topb   <= next >= 5'd2;
+      f_take <= f_take_next;
+      b_take <= b_take_next;
       f_up   <= f_up_next;
       f_dn   <= f_dn_next;
       f_upb  <= ~f_up_next;
@@ -227,6 +230,8 @@ module ctrl (
       b_mid <= b_mid_next;
       ben   <= next >= 5'd13 && next <= 5'd17;
 
+      if (next == 5'd11)
+        fe_units_up <= fe_units_up_next;
       if (next == 5'd19)
         dout <= code_saturated;
       dvalid <= next == 5'd19 && conversions == 2'd3;

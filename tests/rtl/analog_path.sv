@@ -25,6 +25,9 @@ module analog_path (
 
   real vin;              // set by the testbench
   real fe_offset;        // FE comparator offset on TP - TN
+  real fe_strobe_error [1:7];  // extra error of each FE strobe on TP - TN, as an unsettled step
+  int  wrong_high, wrong_low;  // FE decisions that the strobe error turned to d = -1 or d = +1
+  int  fe_strobe;              // FE strobe of this conversion
   real vt, vb;           // TP - TN and BP - BN
   int  faults;           // floating plates and pairs on both top plates
 
@@ -60,6 +63,10 @@ module analog_path (
   initial begin
     vin = 0.0;
     fe_offset = 0.0;
+    foreach (fe_strobe_error[step]) fe_strobe_error[step] = 0.0;
+    wrong_high = 0;
+    wrong_low = 0;
+    fe_strobe = 0;
     vt = 0.0;
     vb = 0.0;
     faults = 0;
@@ -199,7 +206,13 @@ module analog_path (
     evaluate();
     fe_strobed = fen;
     be_strobed = ben;
+    fe_strobe = fen ? fe_strobe + 1 : 0;
     fe_decision = vt > fe_offset;
+    if (fen && fe_strobe <= 7 && (vt > fe_offset + fe_strobe_error[fe_strobe]) != fe_decision) begin
+      fe_decision = !fe_decision;
+      if (fe_decision) wrong_high++;
+      else wrong_low++;
+    end
     be_decision = vb > 0.0;
     #2.5;
     if (fe_strobed) fcmp = fe_decision;
