@@ -9,5 +9,5 @@ flip-flop alone took 1.39 ns from clock to Q, and the port buffer 0.26 ns. The p
 
 Fix: the flow does not use the set flip-flops (``dfstp``, ``dfsbp``, ``dfbbp``, ``dfbbn`` and their
 scan forms), so Yosys maps those registers to ``dfrtp`` with an inverter before and after. The
-worst output path then has 0.16 ns of slack or more at the slow corner (the routed figures are in
-Conversion control, section Flow). The RTL did not change.
+worst setup slack at the slow corner is now 0.093 ns, on ``preb``, an output that was always
+reset low (Conversion control, section Flow). The RTL did not change.
