@@ -209,7 +209,8 @@ with extracted parasitics. The run took 233 s of wall time and 244 s of CPU.
      - 10.006 ns
 
 Routing left no violation and no antenna violation, and the KLayout DRC found nothing, so
-``flow.violations`` is 0. The layout holds 145 flip-flops (all ``dfrtp_1``) and 8285 um2 of cells,
+``flow.violations`` is 0. OpenSTA lists no slew, capacitance, fanout or pulse-width violation at
+either corner. The layout holds 145 flip-flops (all ``dfrtp_1``) and 8285 um2 of cells,
 48% of a 135 um square. The flow reports 1390 uW of logic power at ``tt_025C_1v80`` and 100 MHz,
 with OpenSTA's default activity on the inputs. The clock tree and the clock pins of the flip-flops
 take most of it, so it hardly depends on the activity. It is about 20 times the analog power of

@@ -16,6 +16,7 @@ report_checks -path_delay max -group_path_count 1 -format full_clock_expanded -d
 report_checks -path_delay min -group_path_count 1 -format full_clock_expanded -digits 3
 report_check_types -min_pulse_width -violators
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "electrical [sta::max_slew_violation_count] [sta::max_capacitance_violation_count] [sta::max_fanout_violation_count]"
 
 foreach side {max min} {
   set worst ""

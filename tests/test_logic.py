@@ -113,6 +113,7 @@ worst_max 0.4210 f_mid[6]$_DFFE_PN1P_/Q fmid_e6
 worst_min 0.2891 b_upb[3]$_DFF_PN1_/Q bupb_b1
 intg_rise 2.2135
 intg_fall 2.1995
+electrical 0 2 1
 """
 
 POWER = """\
@@ -131,6 +132,7 @@ def test_read_timing_takes_the_worse_of_setup_and_hold():
     assert timing["slack_ns"] == pytest.approx(0.2891)
     assert timing["setup"] == (0.421, "f_mid[6]$_DFFE_PN1P_/Q", "fmid_e6")
     assert timing["window_ns"] == pytest.approx(9.986)
+    assert timing["electrical"] == 3
     swapped = flow.read_timing(TIMING.replace("worst_max 0.4210", "worst_max -0.1000"))
     assert swapped["slack_ns"] == pytest.approx(-0.1)
     late_fall = flow.read_timing(TIMING.replace("intg_fall 2.1995", "intg_fall 2.3135"))
@@ -146,6 +148,8 @@ def test_read_timing_fails_on_a_missing_or_garbled_line():
         flow.read_timing(TIMING + "worst_max 0.1000 a b\n")
     with pytest.raises(flow.FlowError, match="intg"):
         flow.read_timing(TIMING.replace("intg_fall 2.1995\n", ""))
+    with pytest.raises(flow.FlowError, match="fanout"):
+        flow.read_timing(TIMING.replace("electrical 0 2 1", "electrical 0 2"))
     with pytest.raises(flow.FlowError, match="unconstrained"):
         flow.read_timing(TIMING + "Warning: There are 3 unconstrained endpoints.\n")
     with pytest.raises(flow.FlowError):

@@ -28,6 +28,7 @@ class FlowError(Exception):
 
 WORST = re.compile(r"^worst_(max|min) (-?\d+\.\d+) (\S+) (\S+)$", re.M)
 WINDOW = re.compile(r"^intg_(rise|fall) (-?\d+\.\d+)$", re.M)
+ELECTRICAL = re.compile(r"^electrical (\d+) (\d+) (\d+)$", re.M)
 POWER = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%$", re.M)
 SETUP_WARNING = re.compile(r"^Warning: There (?:is|are) (\d+) (unconstrained endpoints?|.*)\.$", re.M)
 
@@ -40,6 +41,9 @@ def read_timing(text):
     arrivals = {edge: float(value) for edge, value in WINDOW.findall(text)}
     if set(arrivals) != {"rise", "fall"} or len(WINDOW.findall(text)) != 2:
         raise FlowError("the timing report lacks the arrivals of intg")
+    electrical = ELECTRICAL.findall(text)
+    if len(electrical) != 1:
+        raise FlowError("the timing report lacks its slew, capacitance and fanout counts")
     problems = SETUP_WARNING.findall(text)
     if problems:
         raise FlowError("check_setup: " + ", ".join(f"{count} {what}" for count, what in problems))
@@ -48,6 +52,7 @@ def read_timing(text):
         "hold": worst["min"],
         "slack_ns": min(worst["max"][0], worst["min"][0]),
         "window_ns": PERIOD_NS + arrivals["fall"] - arrivals["rise"],
+        "electrical": sum(int(count) for count in electrical[0]),
     }
 
 
@@ -158,6 +163,8 @@ def main():
         for check, (slack, start, end) in (("setup", timing["setup"]), ("hold", timing["hold"])):
             print(f"{corner} {check}: {slack:.3f} ns from {start} to {end}")
     print(f"routing violations {route}, KLayout DRC items {drc}")
+    print(f"slew, capacitance and fanout violations: slow {figures['slow']['electrical']}, "
+          f"fast {figures['fast']['electrical']}")
     print(f"wall {time.time() - started:.0f} s, CPU {spent.children_user - before.children_user:.0f} s")
     print(f"violations = {route + drc}")
     print(f"slack_slow_ns = {figures['slow']['slack_ns']:.3f}")
