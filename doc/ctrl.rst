@@ -239,8 +239,12 @@ frame document and from the merge above. The model takes the same clock, reset a
 inputs, keeps the cycle, the conversion count and the decisions as integers, and gives every
 output of every cycle and the saturated merge ``16 * sum(d_i w_i) + sum(b_j v_j)``. The bench
 compares all 111 outputs with the model 0.2 ns after every rising and every falling edge, and
-0.1 ns after every assertion of reset. Each mismatch, each unknown comparator value at a sampling
-edge and each coverage bin that no conversion reaches counts as one failure.
+0.1 ns after every assertion of reset. At the same instants it checks rules that hold whatever
+the model says: no group up and down or at ``VCM`` and a reference at once, no group floating, no
+input switch with a reference, no pair on both top plates, no pair shorted away from the FE top
+plates, and ``preb`` low while ``intg`` is high. Each mismatch, each broken rule, each unknown
+comparator value at a sampling edge and each coverage bin that no conversion reaches counts as one
+failure.
 
 It runs in two parts:
 
@@ -310,7 +314,7 @@ It runs in two parts:
      - 0
      - saturated at +1023 and -1024
 
-The bench made 570337 checks with no failure and reached every bin (``signoff sim
+The bench made 792511 checks with no failure and reached every bin (``signoff sim
 signoff/tinshade.toml rtl``, 4 s of CPU, Icarus). The planted fault ``rotation_modulo_eight`` lets
 the rotation wrap modulo 8. The reset value 6 then steps to 7, which decodes like rotation 0, so
 from conversion 1 on every conversion starts step 1 one element late. The bench reports 43196

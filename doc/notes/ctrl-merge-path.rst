@@ -10,5 +10,5 @@ BE groups in the one cycle before ``k19``, although the FE groups hold their dec
 Fix: with every group decided, the merged code is ``32 U + 2 B - 1071``, where ``U`` counts the
 FE units that went up and ``B`` reads the BE decisions as a binary number. ``U`` is registered at
 ``k11`` from the FE groups, and the edge of ``k19`` only adds ``B`` and saturates. The codes are
-the same in every conversion (the self-checking bench, 570337 checks, no failure), and the ports
+the same in every conversion (the self-checking bench, no failure), and the ports
 and the ``d_cosim`` files did not change.

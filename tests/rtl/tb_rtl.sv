@@ -142,12 +142,27 @@ module tb_rtl;
     compare("dvalid", dvalid, m_dvalid);
   endtask
 
+  // These hold whatever the frame model says, so a slip shared by the model and ctrl still shows.
+  task automatic check_rules;
+    check((f_up & f_dn) == 0 && (f_mid & (f_up | f_dn)) == 0, "FE group in two states");
+    check((b_up & b_dn) == 0 && (b_mid & (b_up | b_dn)) == 0, "BE group in two states");
+    check((f_up | f_dn | f_mid | (trk ? 11'h3ff : 11'h000)) == 11'h7ff, "FE group floating");
+    check((b_up | b_dn | b_mid) == 5'h1f, "BE group floating");
+    check(!(trk && ((f_up | f_dn | f_mid) & 11'h3ff) != 0), "FE input switch with a reference");
+    check(!(trk && fmid_d), "dummy on the input and VCM");
+    check((k_fe & k_be) == 0, "pair enabled on both top plates");
+    check((k_sh & ~k_fe) == 0, "pair shorted away from the FE top plates");
+    check(!(intg && preb), "window without preb low");
+  endtask
+
   logic started = 1'b0;
 
   always @(clk) begin
     #0.2;
-    if (started)
+    if (started) begin
       compare_all();
+      check_rules();
+    end
   end
 
   // COVERAGE
