@@ -189,8 +189,8 @@ the registers that reset high become ``dfrtp`` flip-flops with an inverter on ea
 Outputs from set flip-flops too slow at the slow corner). The stock DRC deck asks for four threads,
 so the script runs a copy of it with two.
 
-The figures below are from ``python3 -m tinshade.flow`` on commit 8d168d2, from the routed layout
-with extracted parasitics. The run took 233 s of wall time and 244 s of CPU.
+The figures below are from ``signoff sim signoff/tinshade.toml flow`` on commit aaf5fea, from the
+routed layout with extracted parasitics. The run took 183 s of wall time and 227 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +315,7 @@ It runs in two parts:
      - saturated at +1023 and -1024
 
 The bench made 792511 checks with no failure and reached every bin (``signoff sim
-signoff/tinshade.toml rtl``, 4 s of CPU, Icarus). The planted fault ``rotation_modulo_eight`` lets
+signoff/tinshade.toml rtl``, 5.4 s of CPU, Icarus). The planted fault ``rotation_modulo_eight`` lets
 the rotation wrap modulo 8. The reset value 6 then steps to 7, which decodes like rotation 0, so
 from conversion 1 on every conversion starts step 1 one element late. The bench reports 43196
 failures, all in the group outputs, while every code and mean of the closed loop stays right
@@ -339,7 +339,7 @@ the first assertion, every output is checked 0.1 ns after each assertion and 0.2
 It runs twice, on the RTL and on a netlist of Yosys's own gates (``synth -top ctrl``), so a register
 without a reset or an unknown that a gate passes on cannot hide behind the RTL's semantics. Each
 output that is ever unknown or high impedance counts once. Both runs made 6576 checks and found no
-unknown output (``signoff sim signoff/tinshade.toml reset``).
+unknown output (``signoff sim signoff/tinshade.toml reset``, 3.2 s of CPU).
 
 Smoke test
 ~~~~~~~~~~
