@@ -1,4 +1,3 @@
-# Timing, window and power of the routed ctrl at one Liberty corner, in a session of its own.
 set results $::env(TINSHADE_RESULTS)
 
 read_db $results/6_final.odb
