@@ -304,8 +304,6 @@ module tb_rtl;
   endtask
 
   // CLOSED LOOP
-  real errors [$];
-
   task automatic run_closed(input real vin, input real offset, input real strobe_error_units,
                             input bit saturates);
     real error_now, error_1, error_2, expected, code_value, mean, error_lsb;
