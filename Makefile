@@ -101,3 +101,12 @@ datasheet-table: setup
 
 datasheet-plots: setup
 	$(PYTHON) scripts/datasheet_plots.py dc build/dc_sweep/spec/dc doc/datasheet_dc_error.png --run "$(DC_RUN)"
+
+# CONVERSION CONTROL
+.PHONY: logic flow
+logic: setup all
+	$(PYTHON) -m tinshade.logic rtl
+	$(PYTHON) -m tinshade.logic reset
+
+flow: setup
+	$(PYTHON) -m tinshade.flow

@@ -64,13 +64,17 @@ First review
        integrator stays within 1% of its small-signal gain over +-45 mV input-referred.
      - ``tests/test_rtl.py`` converts with FE offsets of +-8 mV in the ideal model. The
        ``integ_gain`` bench prints the linearity at +24 mV on the top plates. Row ``fe_offset_planted``
-       plants +-12 mV at the FE comparator input in a copy of the converter, at tt and ss_cold.
+       plants +-12 mV at the FE comparator input in a copy of the converter, at ss_cold.
+       Row ``logic_bench`` turns front-end decisions by +-2.5 units and checks that the redundancy
+       corrects them.
    * - R7
      - minor
      - A bipolar BE search leaves every result at ``k + 1/2`` LSB, a fixed 0.1% of full scale if
        the half bit is dropped.
      - ``DOUT`` carries the half LSB as its bit 0.
-     - ``tests/test_rtl.py`` checks bit 0 and the mean code. Rows ``dc_typ`` and ``dc_all``.
+     - ``tests/test_rtl.py`` checks bit 0 and the mean code. Rows ``dc_typ`` and ``dc_all``. Row
+       ``logic_bench`` checks every merged code against the frame model, with saturation at both
+       ends.
    * - R8
      - minor
      - After reset the empty pairs lack their common-mode charge, so the first conversions start
@@ -78,7 +82,9 @@ First review
      - During reset the pairs sit on the precharged BE top plates. ``DVALID`` stays low for
        conversions 0 and 1.
      - ``tests/test_rtl.py`` checks the reset state and ``DVALID``. The ``dc`` bench holds reset for
-       two clock periods and counts 22 codes.
+       two clock periods and counts 22 codes. Row ``logic_reset`` (RTL and gates) and row
+       ``logic_bench``, which resets in each of the 20 cycles and checks the reset state and
+       ``DVALID``.
    * - R9
      - minor
      - A 3 uW divider cannot hold ``VCM`` to a quarter LSB against the array's kick.
@@ -106,8 +112,12 @@ Second review
      - Each half period is divided between comparator, logic and DAC (Conversion frame and block
        interfaces, section Timing budget). The whole-circuit runs apply the logic's output delay in
        ``d_cosim``. The flow's constraints are to use the same input and output delays.
-     - The whole-circuit rows run with the output delay. The flow and its slack rows are not built
-       yet and stand on the pending list with this rule.
+     - The whole-circuit rows run with the output delay. The ``flow`` bench constrains ``ctrl``
+       with input delays of 7.5 ns and output delays of 8.5 ns from the mean clock arrival at its
+       registers, with a 5% derate, and rows ``flow_slack_slow`` and ``flow_slack_fast`` hold its
+       slack (0.093 and 0.288 ns, ``signoff sim signoff/tinshade.toml flow`` at commit aaf5fea,
+       routed layout). Counting from the mean clock arrival leaves the clock's insertion delay
+       (about 0.9 ns at the slow corner) outside the analog decks, which is on the pending list.
    * - S2
      - serious
      - With the pairs' outer plates left undefined, a pair that stores ``BP - VCM`` near 1 V at

@@ -82,6 +82,10 @@ the wall time of one thread while seven others ran beside it. That run took 128 
      - 0.2
      - 0.5
 
+The logic's command benches were timed alone (commit aaf5fea): ``rtl`` (Icarus, one run) takes
+5.4 s of CPU, ``reset`` (Yosys and two Icarus runs) 3.2 s, and ``flow`` (the stock OpenROAD flow
+on two threads, one run) 227 to 244 s of CPU and 183 to 233 s of wall time.
+
 The configuration of the drawn core (``signoff/fe_core.toml``) adds about 20 s of CPU, and the
 planted fault of the start-up bench reruns its row at the four corners (about 1 minute).
 

@@ -66,7 +66,12 @@ list. The run took 109 minutes of CPU and 16 minutes of wall time on 8 cores.
 | fe_offset_planted (project): DC error with +-12 mV planted at the FE comparator | at most 0.5% | 0.513% | ss_cold, -1.05 V, -12 mV | missed (pending) |
 | dc_common_mode (project): DC error at an input common mode of 0.55 and 0.65 V | at most 0.5% | 0.879% | ss_cold, -1.05 V, 0.65 V | missed (pending) |
 | sndr, sndr_typ, agree | | not built | | pending |
-| logic_bench, logic_reset, flow rows | | not built | | pending |
+| logic_bench: mismatches of the self-checking bench of ctrl (Icarus) | 0 | 0 of 792,511 checks | | met (commit aaf5fea) |
+| logic_reset: unknown outputs after reset, RTL and gates (Icarus) | 0 | 0 | | met (commit aaf5fea) |
+| flow_violations: routing and DRC violations of the stock OpenROAD flow | 0 | 0 | | met (commit aaf5fea) |
+| flow_slack_slow: worst slack at ss_n40C_1v60, 5% derate | at least 0 ns | 0.093 ns | `preb` register to port | met (commit aaf5fea) |
+| flow_slack_fast: worst slack at ff_n40C_1v95, 5% derate | at least 0 ns | 0.288 ns (hold) | `f_dnb[9]` to port `fdnb_g1` | met (commit aaf5fea) |
+| logic_power: reported by the flow at 100 MHz, tt_025C_1v80 | reported | 1390 uW | | reported (pending: logic_power_high) |
 
 The drawn core (`signoff/fe_core.toml`, extracted layout):
 
@@ -78,7 +83,7 @@ The drawn core (`signoff/fe_core.toml`, extracted layout):
 | area | | 13,626 um2 (186.4 x 73.1 um) | | |
 
 The planted fault `startup_gate_tied` (the start-up pull-down's gate tied to VSS) makes the startup
-row fail at every corner, and the layout fault `strip_row` (the top-plate strips start one row too high, so the
+row fail at every corner, the logic fault `rotation_modulo_eight` (the element rotation wraps modulo 8) makes `logic_bench` fail with 43,196 mismatches, and the layout fault `strip_row` (the top-plate strips start one row too high, so the
 bottom unit of each array column floats) makes LVS fail, as they must. The core_coupling figures are from `signoff run
 signoff/fe_core.toml` in the same CI run.
 
@@ -98,7 +103,8 @@ shortest bench at the crossed corners (doc/crossed.rst). The CPU time of every b
 doc/simulation_cost.rst.
 
 The project needs `ngspice` (45, with XSPICE and `d_cosim`), Icarus Verilog (`iverilog`, `vvp`),
-Yosys with `read_slang` for one logic test, KLayout (0.28 or later, with its Python module) for the
+Yosys with `read_slang` for the logic tests, OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD
+for the flow of the logic, KLayout (0.28 or later, with its Python module) for the
 drawn core, Python 3 with the packages of `requirements.txt`, the
 SKY130 PDK under `PDK_ROOT`, and the sign-off command `signoff`. Only a `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
