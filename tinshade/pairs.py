@@ -1,9 +1,9 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -25,6 +25,8 @@ TRIM_CONDITIONS = {"vdd": 1.8, "temp": 27}
 # Input of both plans. It lies on the 2-unit grid, so the residue of conversion 0 sits on a D7
 # threshold and swings from +U to -U when D7 is inverted.
 VIN = 12 * UNIT
+# Input of the path plan, on the other half of the grid, so that conversion 0 sits at -2U.
+VIN_PATH = 11 * UNIT
 
 
 class PathError(RuntimeError):
@@ -83,67 +85,61 @@ def flip(decisions, step):
     return flipped
 
 
-def path_plan():
-    """Decisions of run A and of run B for the path measurement, three conversions.
+def plain(vin, conversions, fe_target=None):
+    """The next conversion of a plain search, which leaves a small error, or one that lands on the
+    FE estimate given."""
+    _, errors = loop(vin, conversions + [([1] * 7, [1] * 5)])
+    total = vin + (2 * errors[-2] if len(errors) > 1 else 0) - (errors[-3] if len(errors) > 2 else 0)
+    fe = search(fe_target if fe_target is not None else nearest_odd(total / UNIT), FE_WEIGHTS)
+    be = search(be_target(0.0, total - estimate(fe, FE_WEIGHTS) * UNIT), BE_HALVES)
+    return fe, be
 
-    Run B inverts D7 of conversion 0, cancels the change of the injection in conversion 1 with a
-    2-unit group, and inverts B1 of conversion 2. The BE decisions of run A are chosen so that its
-    residues are near +U, +2U and -2U for coupling gains from 0.8 to 1, which puts the
-    integrator's input at five levels between -2U and +2U over the two runs."""
-    first = search(11, FE_WEIGHTS)
-    best = None
-    for first_halves in range(-31, 32, 2):
-        for second_halves in range(-31, 32, 2):
-            first_be, second_be = search(first_halves, BE_HALVES), search(second_halves, BE_HALVES)
-            _, errors = loop(VIN, [(first, first_be)])
-            second = search(nearest_odd((VIN + 2 * errors[0] - 2 * UNIT) / UNIT), FE_WEIGHTS)
-            # B's injection in conversion 1 moves by 4 units against D7 of conversion 0
-            cancel = next((step for step in (6, 5) if second[step - 1] == -first[6]), None)
+
+def path_plan():
+    """Decisions of run A and of run B for the path measurement, five conversions.
+
+    Conversions 0 and 1 put the integrator's input near -2U and +2U in both runs. Conversion 2 is
+    the first in which every pair has been stored once, so it carries the inverted D7 of run B, the
+    cancelling 2-unit group follows in conversion 3 and the inverted B1 in conversion 4. Run A
+    converts plainly from conversion 2 on, with its residue at +U or -U in conversion 2, as the
+    coupling bench finds it in a converter run."""
+    vin = VIN_PATH
+    first = (search(13, FE_WEIGHTS), search(-31, BE_HALVES))
+    second_fe = search(9, FE_WEIGHTS)
+    # the smallest error of conversion 1 that serves, so that the coupling gains move conversion 2 least
+    second_residue = loop(vin, [first, (second_fe, [1] * 5)])[0][1]
+    for halves in sorted(range(-31, 32, 2), key=lambda halves: abs(second_residue - halves * LSB / 2)):
+        second = (second_fe, search(halves, BE_HALVES))
+        _, errors = loop(vin, [first, second])
+        third_input = vin + 2 * errors[1] - errors[0]
+        # the residue of conversion 2 must swing evenly about zero when D7 is inverted
+        if abs(third_input / (2 * UNIT) - round(third_input / (2 * UNIT))) * 2 * UNIT > 0.25 * UNIT:
+            continue
+        for side in (-1, 1):
+            third = plain(vin, [first, second], round(third_input / UNIT) + side)
+            fourth = plain(vin, [first, second, third])
+            cancel = next((step for step in (6, 5) if fourth[0][step - 1] == -third[0][6]), None)
             if cancel is None:
                 continue
-            _, errors = loop(VIN, [(first, first_be), (second, second_be)])
-            third = search(nearest_odd((VIN + 2 * errors[1] - errors[0] + 2 * UNIT) / UNIT), FE_WEIGHTS)
-            third_halves = nearest_odd(estimate(third, FE_WEIGHTS) * 0)  # placeholder, set below
-            miss = 0.0
-            for gain in (0.8, 1.0):
-                residues, errors = loop(VIN, [(first, first_be), (second, second_be), (third, [1] * 5)], gain, gain)
-                miss = max(miss, abs(residues[1] - 2 * UNIT), abs(residues[2] + 2 * UNIT))
-            if best is None or miss < best[0] - 1e-12:
-                best = (miss, first_be, second, second_be, third, cancel)
-    if best is None:
-        raise PathError("no plan leaves a 2-unit group to cancel with in conversion 1")
-    _, first_be, second, second_be, third, cancel = best
-    residues, _ = loop(VIN, [(first, first_be), (second, second_be), (third, [1] * 5)], 0.9, 0.9)
-    third_be = search(be_target(0.0, residues[2]), BE_HALVES)
-
-    recorded = [(first, first_be), (second, second_be), (third, third_be)]
-    replayed = [(flip(first, 7), first_be), (flip(second, cancel), second_be), (third, flip(third_be, 1))]
-    return {"recorded": recorded, "replayed": replayed, "cancel": cancel}
-
-
-def plain_plan():
-    """Run A with every error small, as a converter makes it, and run B as in path_plan."""
-    conversions = []
-    for _ in range(3):
-        residues, errors = loop(VIN, conversions + [([1] * 7, [1] * 5)])
-        total = VIN + (2 * errors[-2] if len(errors) > 1 else 0) - (errors[-3] if len(errors) > 2 else 0)
-        target = 11 if not conversions else nearest_odd(total / UNIT)
-        fe = search(target, FE_WEIGHTS)
-        be = search(be_target(0.0, total - estimate(fe, FE_WEIGHTS) * UNIT), BE_HALVES)
-        conversions.append((fe, be))
-    first, second, third = conversions
-    cancel = next((step for step in (6, 5) if second[0][step - 1] == -first[0][6]), None)
-    if cancel is None:
-        raise PathError("no cancelling group")
-    replayed = [(flip(first[0], 7), first[1]), (flip(second[0], cancel), second[1]), (third[0], flip(third[1], 1))]
-    return {"recorded": conversions, "replayed": replayed, "cancel": cancel}
+            # run B's residue in conversion 4 lies 2U below run A's for D7 = +1, so A's is set near +U
+            _, errors = loop(vin, [first, second, third, fourth])
+            fifth_input = vin + 2 * errors[3] - errors[2]
+            fifth = plain(vin, [first, second, third, fourth], nearest_odd((fifth_input - third[0][6] * UNIT) / UNIT))
+            recorded = [first, second, third, fourth, fifth]
+            replayed = recorded[:2] + [(flip(third[0], 7), third[1]), (flip(fourth[0], cancel), fourth[1]),
+                                       (fifth[0], flip(fifth[1], 1))]
+            worst = max(abs(level) for gain in (0.8, 1.0) for plan in (recorded, replayed)
+                        for level in loop(vin, plan, gain, gain)[0][2:])
+            if worst < 2.5 * UNIT:
+                return {"recorded": recorded, "replayed": replayed, "cancel": cancel, "first": 2, "vin": vin}
+    raise PathError("no path plan keeps every residue in range")
 
 
 def ratio_plan():
     """Run A and run B for the interstage ratio: one conversion, D7 and B1 inverted in B."""
     first = search(11, FE_WEIGHTS)
     first_be = search(be_target(UNIT / 2, VIN - 11 * UNIT), BE_HALVES)
-    return {"recorded": [(first, first_be)], "replayed": [(flip(first, 7), flip(first_be, 1))]}
+    return {"recorded": [(first, first_be)], "replayed": [(flip(first, 7), flip(first_be, 1))], "vin": VIN}
 
 
 def trace(conversions):
@@ -236,7 +232,7 @@ def pwl(points):
 
 # RUNS
 
-def deck(folder, conditions, code, plans, stop, levels):
+def deck(folder, conditions, code, plans, stop, levels, vin):
     """The analog part of the converter, its controls from sources, run to stop once for each plan
     in one ngspice session. The mismatch draw is that of the one circuit."""
     edges = int(np.ceil((stop - coupling.edge(0)) / PERIOD)) + 1
@@ -267,8 +263,8 @@ vdd VDD 0 {{vdd}}
 vrefs vref_src 0 {{vref}}
 rref vref_src VREF 10
 cref VREF 0 10n
-vinp inp_src 0 {0.6 + VIN / 2}
-vinn inn_src 0 {0.6 - VIN / 2}
+vinp inp_src 0 {0.6 + vin / 2}
+vinn inn_src 0 {0.6 - vin / 2}
 rinp inp_src VINP 100
 rinn inn_src VINN 100
 vclk clk_src 0 pulse(0 {{vdd}} 5n 150p 150p 4.85n 10n)
@@ -292,7 +288,8 @@ def pair_of_runs(folder, conditions, code, plan, stop):
     try:
         levels = coupling.warm_up(folder / "warm", conditions, code)
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(deck(folder, conditions, code, [plan["recorded"], plan["replayed"]], stop, levels))
+        (folder / "run.sp").write_text(deck(folder, conditions, code, [plan["recorded"], plan["replayed"]], stop, levels,
+                                                plan["vin"]))
         coupling.run_ngspice(folder)
     except coupling.BenchError as error:
         raise PathError(str(error)) from None
@@ -384,27 +381,18 @@ def fit_curvature(inputs, outputs, alpha):
     return -alpha * square / linear, alpha ** 2 * cubic / linear, worst
 
 
-def settled(count):
-    """count conversions of a plain search that leave the loop with nearly no error."""
-    conversions = []
-    for _ in range(count):
-        residues, errors = loop(VIN, conversions + [([1] * 7, [1] * 5)])
-        total = VIN + (2 * errors[-2] if len(errors) > 1 else 0) - (errors[-3] if len(errors) > 2 else 0)
-        fe = search(nearest_odd(total / UNIT), FE_WEIGHTS)
-        be = search(be_target(0.0, total - estimate(fe, FE_WEIGHTS) * UNIT), BE_HALVES)
-        conversions.append((fe, be))
-    return conversions
-
-
-def path(folder, conditions, code, first_conversion=0):
+def path(folder, conditions, code):
     """Coupling gains, interstage ratio, integrator gain and curvature and BE LSB at a trim code."""
     folder = pathlib.Path(folder)
-    plan = plain_plan() if os.environ.get("SIGNOFF_PLAIN") else path_plan()
-    if first_conversion:
-        prefix = settled(first_conversion)
-        plan = {key: prefix + plan[key] for key in ("recorded", "replayed")}
-    first, second = pair_of_runs(folder / "path", conditions, code, plan, stored_time(first_conversion + 2))
-    n = first_conversion
+    plan = path_plan()
+    extra = round(float(os.environ.get("SIGNOFF_PREFIX", "0")))
+    if extra:
+        prefix = []
+        for _ in range(extra):
+            prefix.append(plain(plan["vin"], prefix))
+        plan = dict(plan, recorded=prefix + plan["recorded"], replayed=prefix + plan["replayed"], first=plan["first"] + extra)
+    n = plan["first"]
+    first, second = pair_of_runs(folder / "path", conditions, code, plan, stored_time(n + 2))
     fe0, _ = plan["recorded"][n]
     _, be2 = plan["recorded"][n + 2]
 
@@ -421,7 +409,9 @@ def path(folder, conditions, code, first_conversion=0):
 
     # alpha from the 2-unit residue step of D7
     alpha = -residue0 / (2 * UNIT * fe0[6])
-    levels = [(at(run, FE, window_time(conversion)), at(run, BE, integrated_time(conversion))) for run in (first, second) for conversion in range(n, n + 3)]
+    # run B repeats run A before conversion n
+    reads = [(first, conversion) for conversion in range(n + 3)] + [(second, conversion) for conversion in range(n, n + 3)]
+    levels = [(at(run, FE, window_time(conversion)), at(run, BE, integrated_time(conversion))) for run, conversion in reads]
     k2, k3, worst = fit_curvature([x for x, _ in levels], [y for _, y in levels], alpha)
     return {
         "g2": gain2, "g1": gain1, "ratio": interstage, "a_int": a_int,
@@ -628,25 +618,40 @@ def noise(folder, conditions):
     return figures
 
 
+def cpu_seconds():
+    """User time of this process and of the simulations it has waited for."""
+    return resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     conditions = coupling.corner_conditions()
-    started = time.process_time()
-    code = round(float(os.environ["SIGNOFF_TRIM"])) if "SIGNOFF_TRIM" in os.environ else None
-    if code is None:
+    started = cpu_seconds()
+    if "SIGNOFF_TRIM" in os.environ:
+        code = round(float(os.environ["SIGNOFF_TRIM"]))
+    else:
         code, ratios = trim_code(folder / "trim")
         for tried, value in sorted(ratios.items()):
             print(f"trim_ratio_code{tried} = {value:.5f}")
+        print(f"cpu_trim_s = {cpu_seconds() - started:.1f}")
     print(f"trim_code = {code}")
-    figures = path(folder, conditions, code, round(float(os.environ.get("SIGNOFF_FIRST", "0"))))
+    if "SIGNOFF_ONLY" in os.environ:
+        return
+
+    started = cpu_seconds()
+    figures = path(folder, conditions, code)
+    print(f"cpu_path_s = {cpu_seconds() - started:.1f}")
     for name in ("g2", "g1", "ratio", "a_int", "be_lsb_v", "alpha", "curvature_k2_per_v", "curvature_k3_per_v2",
                  "gain_change_45mv_pct", "curvature_fit_worst_v"):
         print(f"{name} = {figures[name]:.6g}")
+    print("residues_mv: " + " ".join(f"{value:.2f}" for value in figures["residues_mv"]))
+    print("steps_mv: " + " ".join(f"{1000 * value:.4f}" for value in figures["steps_v"]))
+
+    started = cpu_seconds()
     for name, value in noise(folder, conditions).items():
         if name != "method":
             print(f"{name} = {value:.6g}")
-    print("residues_mv: " + " ".join(f"{value:.2f}" for value in figures["residues_mv"]))
-    print("steps_mv: " + " ".join(f"{1000 * value:.4f}" for value in figures["steps_v"]))
+    print(f"cpu_noise_s = {cpu_seconds() - started:.1f}")
 
 
 if __name__ == "__main__":
