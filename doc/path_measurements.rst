@@ -47,8 +47,18 @@ converter, but their outputs go nowhere.
 Because the decisions are planned, the bench never needs a recorded run. Run A takes the plan and
 run B the same plan with chosen decisions inverted. Both runs are two transient analyses of one
 ngspice session, the second set up by altering the values of the PWL sources whose levels differ,
-so they share the mismatch draw of the sample. The bias and the VCM divider start from the levels
-of the coupling bench's warm-up run at the same conditions and code.
+so they share the mismatch draw of the sample.
+
+The bias and the VCM divider start from warmed-up levels. With mismatch the warm-up is the same
+converter deck held in reset for 2 us, with the integrator's precharge and window pulsed every
+200 ns, because a deck of the bias alone draws other mismatch and a bias warmed with another draw
+was still settling in conversion 2 (the integrator gain read 4% to 6% apart). Without mismatch the
+coupling bench's warm-up of the bias, integrator and VCM divider alone serves and costs a sixth.
+
+The trim code belongs to the process, not to the die, so ``trim_code`` runs without mismatch
+(``MC_MM_SWITCH`` set to 0 in its copy of the header) and gives every sample of a process the
+same code, as the coupling bench's trim search does. ``path`` and ``noise`` run with the sample's
+mismatch.
 
 Plans
 -----
@@ -268,15 +278,18 @@ User time on this machine with three to four other simulations running (load ave
    * - ``trim_code``
      - two or three warm-ups and pairs of 225 ns runs
      - 44 (ss, three codes) to 55 (tt, two codes)
-   * - ``path``
-     - one warm-up and a pair of 1025 ns runs
+   * - ``path``, no mismatch
+     - one warm-up of the bias alone and a pair of 1025 ns runs
      - 47 at tt (deck 43.0, warm-up 3.7), 56 to 109 under heavier load
+   * - ``path``, a mismatch sample
+     - one warm-up of the converter in reset and a pair of 1025 ns runs
+     - 66 at tt (warm-up 23.3), 100 with two samples side by side
    * - ``noise``
      - one deck
      - 0.7 to 1.0
    * - all three
      -
-     - about 95 to 165
+     - about 95 (no mismatch) to 120 (a sample) at typical load, up to 210 under heavy load
 
 The coupling command takes about 12 minutes of CPU a corner, and its gain runs alone at one code
 took 297 s. Each 100 ns of the five-conversion deck costs about 2 s of CPU, and the expansion of
@@ -286,3 +299,41 @@ the netlist about 3 s a session. What is left on the table:
   from a saved state of run A would cut ``path`` by about a quarter.
 - The trim search repeats the same two or three codes in every sample of a process. Its warm-ups
   alone are 11 s of the 44 s.
+- The warm-up of a sample costs 23 s because it runs the whole converter. A bias that started
+  from the nominal levels would need about 2 us of converter run to reach its own.
+
+Mismatch
+--------
+
+With mismatch the integrator gain moves far more than the trim step (note Integrator gain spread
+by the bias's mismatch). Two samples at tt, code 17, read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - ``a_int``
+     - ``g2``
+     - ``g1``
+     - ``ratio``
+     - ``k3`` (1/V^2)
+   * - none
+     - 7.477
+     - 0.878
+     - 0.876
+     - 0.999
+     - -3.3
+   * - 1
+     - 8.351
+     - 0.980
+     - 0.978
+     - 1.116
+     - -2.6
+   * - 2
+     - 5.233
+     - 0.616
+     - 0.607
+     - 0.703
+     - -6.4
+
+The BE LSB (8.82 to 8.85 mV), ``alpha`` (0.4986 to 0.4998) and the noise figures hardly move.

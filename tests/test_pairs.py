@@ -236,3 +236,36 @@ def test_printed_figure_must_appear_once():
         pairs.printed(log, "c_k2")
     with pytest.raises(pairs.PathError):
         pairs.printed(log, "c_k1")
+
+
+# MISMATCH
+
+HEADER = """* tt
+.param MC_MM_SWITCH=1
+.param MC_PR_SWITCH=0
+.option seed=3
+.temp 27
+.param vdd=1.8
+"""
+
+
+def test_trim_header_drops_the_mismatch_and_keeps_the_seed(tmp_path, monkeypatch):
+    path = tmp_path / "header.spice"
+    path.write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(path))
+    assert pairs.has_mismatch()
+    nominal = pairs.header({"vdd": 1.8, "temp": 27}, False)
+    assert ".param MC_MM_SWITCH=0" in nominal and "MC_MM_SWITCH=1" not in nominal
+    assert ".option seed=3" in nominal
+    sample = pairs.header({"vdd": 1.62, "temp": -40}, True)
+    assert ".param MC_MM_SWITCH=1" in sample and ".param vdd=1.62" in sample and ".temp -40" in sample
+    path.write_text(HEADER.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0"))
+    assert not pairs.has_mismatch()
+
+
+def test_a_header_without_its_mismatch_switch_fails(tmp_path, monkeypatch):
+    path = tmp_path / "header.spice"
+    path.write_text(HEADER.replace(".param MC_MM_SWITCH=1\n", ""))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(path))
+    with pytest.raises(pairs.PathError):
+        pairs.has_mismatch()

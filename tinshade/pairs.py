@@ -232,29 +232,29 @@ def pwl(points):
 
 # RUNS
 
-def deck(folder, conditions, code, plans, stop, levels, vin):
-    """The analog part of the converter, its controls from sources, run to stop once for each plan
-    in one ngspice session. The mismatch draw is that of the one circuit."""
-    edges = int(np.ceil((stop - coupling.edge(0)) / PERIOD)) + 1
-    runs = []
-    for index, conversions in enumerate(plans):
-        names, rows = frame(folder / f"frame{index}", conversions, edges)
-        runs.append(rows)
-    controls, values = control_sources(names, runs, conditions["vdd"])
+def header(conditions, mismatch):
+    """signoff's header at the conditions, with the sample's mismatch or without any."""
+    text = coupling.header(conditions)
+    if not mismatch:
+        text = re.sub(r"(?m)^\.param MC_MM_SWITCH=\S+\s*$", ".param MC_MM_SWITCH=0", text)
+    return text
+
+
+def has_mismatch():
+    text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    switches = re.findall(r"(?m)^\.param MC_MM_SWITCH=(\S+)\s*$", text)
+    if len(switches) != 1:
+        raise PathError("the header sets MC_MM_SWITCH other than once")
+    return float(switches[0]) != 0
+
+
+def converter(folder, conditions, code, vin, sources, controls, initial, control, mismatch):
+    """The analog part of the converter with its supplies, clock, trim and input, its controls from
+    the sources given. Every deck of one sample lists the same devices in the same order, so they
+    share the mismatch draw."""
     (folder / "analog.spice").write_text(analog_netlist() + "\n")
-    initial = ".ic " + " ".join(f"v(xanalog.{node})={value:.6f}" for node, value in levels.items())
-    plates = "v(xanalog.TP) v(xanalog.TN) v(xanalog.BP) v(xanalog.BN)"
-    sources = "\n".join(f"v_{name.lower()} {name} 0 pwl({pwl(values[name][0])})" for name in controls)
-    analyses = []
-    for index in range(len(plans)):
-        if index:
-            analyses.append("destroy all")
-            analyses += [f"alter @v_{name.lower()}[pwl] = [ {pwl(values[name][index])} ]"
-                         for name in controls if values[name][index] != values[name][index - 1]]
-        analyses += [f"tran 0.5n {stop * 1e9:.3f}n", f"wrdata plates{index}.txt {plates}"]
-    analyses = "\n".join(analyses)
     return f"""* path bench run
-{coupling.header(conditions)}
+{header(conditions, mismatch)}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include analog.spice
 {initial}
@@ -272,24 +272,86 @@ rclk clk_src CLK 50
 {coupling.trim_sources(code)}
 {sources}
 xanalog VDD 0 VREF VINP VINN CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FCMP BCMP {' '.join(controls)} tinshade_analog
-.save {plates}
 .control
 set num_threads=1
-{analyses}
+{control}
 .endc
 .end
 """
 
 
-def pair_of_runs(folder, conditions, code, plan, stop):
-    """Runs A and B of a plan in one session, the bias and VCM warm-started. Returns each as
-    (time, TP - TN, BP - BN)."""
+def warm_up(folder, conditions, code, vin):
+    """Bias and VCM levels after 2 us of the converter held in reset, with the integrator's
+    precharge and window pulsed once every 200 ns. The converter runs of a mismatch sample start
+    from them.
+
+    The warm-up of a sample is the converter deck itself, because a deck of the bias alone draws
+    other mismatch, and a bias warmed with another draw is still settling in conversion 2 (the
+    integrator gain read 4% to 6% apart)."""
     folder = pathlib.Path(folder)
+    names, rows = frame(folder, [], 1)
+    controls, values = control_sources(names, [rows[:1]], conditions["vdd"])
+    vdd = conditions["vdd"]
+    pulsed = {"PREB": f"pulse({vdd} 0 115n 150p 150p 19.85n 200n)", "INTG": f"pulse(0 {vdd} 125n 150p 150p 9.85n 200n)"}
+    sources = "\n".join(f"v_{name.lower()} {name} 0 {pulsed.get(name, values[name][0][1])}" for name in controls)
+    nodes = " ".join(f"v(xanalog.{node})" for node in coupling.WARM_UP_NODES)
+    control = f"save {nodes}\ntran 0.5n {coupling.WARM_UP_STOP * 1e9:.1f}n\nwrdata levels.txt {nodes}"
+    (folder / "run.sp").write_text(converter(folder, conditions, code, vin, sources, controls, "", control, True))
+    coupling.run_ngspice(folder)
+    time_points, waves = measure.read_wrdata(folder / "levels.txt", len(coupling.WARM_UP_NODES))
+    return {node: measure.value_at(time_points, wave, coupling.WARM_UP_SAMPLE)
+            for node, wave in zip(coupling.WARM_UP_NODES, waves)}
+
+
+def nominal_warm_up(folder, conditions, code):
+    """The coupling bench's warm-up of the bias, integrator and VCM divider alone, without mismatch."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    nominal = folder / "header.spice"
+    nominal.write_text(header({}, False))
+    saved = os.environ["SIGNOFF_HEADER"]
+    os.environ["SIGNOFF_HEADER"] = str(nominal)
     try:
-        levels = coupling.warm_up(folder / "warm", conditions, code)
+        return coupling.warm_up(folder, conditions, code)
+    finally:
+        os.environ["SIGNOFF_HEADER"] = saved
+
+
+def deck(folder, conditions, code, plans, stop, levels, vin, mismatch):
+    """The converter run to stop once for each plan in one ngspice session, the later plans set up
+    by altering the sources whose values differ."""
+    edges = int(np.ceil((stop - coupling.edge(0)) / PERIOD)) + 1
+    runs = []
+    for index, conversions in enumerate(plans):
+        names, rows = frame(folder / f"frame{index}", conversions, edges)
+        runs.append(rows)
+    controls, values = control_sources(names, runs, conditions["vdd"])
+    initial = ".ic " + " ".join(f"v(xanalog.{node})={value:.6f}" for node, value in levels.items())
+    plates = "v(xanalog.TP) v(xanalog.TN) v(xanalog.BP) v(xanalog.BN)"
+    sources = "\n".join(f"v_{name.lower()} {name} 0 pwl({pwl(values[name][0])})" for name in controls)
+    analyses = [f"save {plates}"]
+    for index in range(len(plans)):
+        if index:
+            analyses.append("destroy all")
+            analyses += [f"alter @v_{name.lower()}[pwl] = [ {pwl(values[name][index])} ]"
+                         for name in controls if values[name][index] != values[name][index - 1]]
+        analyses += [f"tran 0.5n {stop * 1e9:.3f}n", f"wrdata plates{index}.txt {plates}"]
+    return converter(folder, conditions, code, vin, sources, controls, initial, "\n".join(analyses), mismatch)
+
+
+def pair_of_runs(folder, conditions, code, plan, stop, mismatch):
+    """Runs A and B of a plan in one session, the bias and VCM warm-started, with the sample's
+    mismatch or without any. Returns each as (time, TP - TN, BP - BN)."""
+    folder = pathlib.Path(folder)
+    mismatch = mismatch and has_mismatch()
+    try:
+        if mismatch:
+            levels = warm_up(folder / "warm", conditions, code, plan["vin"])
+        else:
+            levels = nominal_warm_up(folder / "warm", conditions, code)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(deck(folder, conditions, code, [plan["recorded"], plan["replayed"]], stop, levels,
-                                                plan["vin"]))
+                                                plan["vin"], mismatch))
         coupling.run_ngspice(folder)
     except coupling.BenchError as error:
         raise PathError(str(error)) from None
@@ -341,9 +403,10 @@ def ratio_from_steps(fe_step, d7, be_step, b1):
 
 
 def ratio(folder, conditions, code):
-    """Interstage ratio at a trim code from one conversion of runs A and B."""
+    """Interstage ratio at a trim code from one conversion of runs A and B, without mismatch, since
+    the code belongs to the process and not to the sample."""
     plan = ratio_plan()
-    first, second = pair_of_runs(folder, conditions, code, plan, stored_time(0))
+    first, second = pair_of_runs(folder, conditions, code, plan, stored_time(0), False)
     fe, be = plan["recorded"][0]
     integrated = step(first, second, BE, integrated_time(0))
     be_step = step(first, second, BE, stored_time(0)) - step(first, second, BE, be_before_time(0))
@@ -392,7 +455,7 @@ def path(folder, conditions, code):
             prefix.append(plain(plan["vin"], prefix))
         plan = dict(plan, recorded=prefix + plan["recorded"], replayed=prefix + plan["replayed"], first=plan["first"] + extra)
     n = plan["first"]
-    first, second = pair_of_runs(folder / "path", conditions, code, plan, stored_time(n + 2))
+    first, second = pair_of_runs(folder / "path", conditions, code, plan, stored_time(n + 2), True)
     fe0, _ = plan["recorded"][n]
     _, be2 = plan["recorded"][n + 2]
 
