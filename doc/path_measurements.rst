@@ -266,8 +266,9 @@ measured slope, about 1.005. At ff both benches pick 11.
 Simulation cost
 ---------------
 
-User time on this machine with three to four other simulations running (load average 2.4 to
-3.7), one thread a run:
+User time on this machine with two to four other simulations running (load average 2.4 to 4),
+one thread a run. The last full run at tt (``signoff sim signoff/tinshade.toml path --corner
+tt``, load 2.8) took 79.6 s: 24.5 s of trim, 52.7 s of path and 0.6 s of noise.
 
 .. list-table::
    :header-rows: 1
@@ -277,19 +278,19 @@ User time on this machine with three to four other simulations running (load ave
      - CPU (s)
    * - ``trim_code``
      - two or three warm-ups and pairs of 225 ns runs
-     - 44 (ss, three codes) to 55 (tt, two codes)
+     - 24.5 (tt, two codes) to 46 (ss, three codes)
    * - ``path``, no mismatch
      - one warm-up of the bias alone and a pair of 1025 ns runs
-     - 47 at tt (deck 43.0, warm-up 3.7), 56 to 109 under heavier load
+     - 47 to 53 at tt (deck 43.0, warm-up 3.7), up to 109 under heavier load
    * - ``path``, a mismatch sample
      - one warm-up of the converter in reset and a pair of 1025 ns runs
      - 66 at tt (warm-up 23.3), 100 with two samples side by side
    * - ``noise``
      - one deck
-     - 0.7 to 1.0
+     - 0.6 to 1.0
    * - all three
      -
-     - about 95 (no mismatch) to 120 (a sample) at typical load, up to 210 under heavy load
+     - about 80 without mismatch and 100 with it at typical load
 
 The coupling command takes about 12 minutes of CPU a corner, and its gain runs alone at one code
 took 297 s. Each 100 ns of the five-conversion deck costs about 2 s of CPU, and the expansion of

@@ -22,7 +22,7 @@ EDGE_TIME = 150e-12  # rise and fall of the logic's bridges
 TRACE_LINES = 4096  # depth of the replaying logic's record
 TRIM_CONDITIONS = {"vdd": 1.8, "temp": 27}
 
-# Input of both plans. It lies on the 2-unit grid, so the residue of conversion 0 sits on a D7
+# Input of the trim plan. It lies on the 2-unit grid, so the residue of conversion 0 sits on a D7
 # threshold and swings from +U to -U when D7 is inverted.
 VIN = 12 * UNIT
 # Input of the path plan, on the other half of the grid, so that conversion 0 sits at -2U.
