@@ -269,3 +269,19 @@ def test_a_header_without_its_mismatch_switch_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(path))
     with pytest.raises(pairs.PathError):
         pairs.has_mismatch()
+
+
+def test_frame_follows_the_conversion_table(tmp_path):
+    plan = pairs.ratio_plan()
+    names, rows = pairs.frame(tmp_path, plan["recorded"], 22)
+    high = {name: [cycle for cycle in range(20) if rows[cycle + 1][names.index(name)] == "1"]
+            for name in ("trk", "topb", "intg", "preb", "fen", "ben", "kfe_k2", "kbe_k2", "ksh_k2")}
+    assert high["trk"] == [0, 1, 2]
+    assert high["topb"] == list(range(2, 20))
+    assert high["intg"] == [12]
+    assert high["preb"] == [0] + list(range(2, 11)) + list(range(13, 20))
+    assert high["fen"] == list(range(3, 10)) and high["ben"] == list(range(13, 18))
+    assert high["kfe_k2"] == list(range(0, 11)) and high["kbe_k2"] == list(range(11, 20))
+    assert high["ksh_k2"] == list(range(3, 11))
+    # D7 of run A is -1, so g1 is at DN from k10 on
+    assert rows[11][names.index("fdn_g1")] == "1" and rows[10][names.index("fdn_g1")] == "0"
