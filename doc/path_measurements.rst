@@ -52,7 +52,7 @@ so they share the mismatch draw of the sample.
 The bias and the VCM divider start from warmed-up levels. With mismatch the warm-up is the same
 converter deck held in reset for 2 us, with the integrator's precharge and window pulsed every
 200 ns, because a deck of the bias alone draws other mismatch and a bias warmed with another draw
-was still settling in conversion 2 (the integrator gain read 4% to 6% apart). Without mismatch the
+was still settling in conversion 2 (the integrator gain read 3% to 6% apart in two samples). Without mismatch the
 coupling bench's warm-up of the bias, integrator and VCM divider alone serves and costs a sixth.
 
 The trim code belongs to the process, not to the die, so ``trim_code`` runs without mismatch
@@ -113,8 +113,10 @@ Figures
 
 The model applies the curvature to the residue that the back end converts. The fit's worst
 residual says how far the integrator is from a cubic. At tt it is 0.4 mV on ``BP - BN``, which is
-the scatter of the offset from one conversion to the next, so ``k3`` is known to about 50%. At
-ss_cold the pairs leave the BE load at large residues and the residual reaches 6 mV.
+the scatter of the offset from one conversion to the next. An earlier plan with residues out to
+48 mV read ``k3`` = -5.7 /V^2 at tt, code 18, where this plan reads -3.3 /V^2, so ``k3`` is
+uncertain by about half its value. At ss_cold the pairs leave the BE load at large residues and
+the residual reaches 6 mV.
 
 Noise
 -----
@@ -212,7 +214,11 @@ signoff/tinshade.toml coupling --corner tt --at trim=18`` on this branch (``G2``
      -
      -
 
-``g1`` agrees within 0.3% at all three corners. ``g2`` reads 1.3% (tt), 1.9% (ss_cold) and 1.0%
+A full run at ss_hot (``signoff sim signoff/tinshade.toml path --corner ss_hot``), whose trim
+picks code 25, read ``g2`` 0.8870, ``g1`` 0.8730 and a ratio of 0.9414. The coupling bench read
+0.888 and 0.875 there at code 26.
+
+``g1`` agrees within 0.3% at all three corners of the table. ``g2`` reads 1.3% (tt), 1.9% (ss_cold) and 1.0%
 (ff_hot) above the coupling bench, against the 0.5% aimed at, and the ratio reads 0.45% above the
 coupling bench's trim figure at tt. Two causes were separated at tt, code 18 (note Path bench
 against the coupling bench):
