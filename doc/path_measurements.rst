@@ -269,6 +269,61 @@ wherever two codes lie about equally far from 1. At tt the coupling bench's code
 about 0.995 and 1.0048, and at ss the trim bench's codes 25 and 26 read 0.9966 and, by the
 measured slope, about 1.005. At ff both benches pick 11.
 
+Full runs
+---------
+
+``signoff sim signoff/tinshade.toml path --corner NAME`` runs the trim search, the path at the
+code found and the noise, without mismatch (schematic cells, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - ``g2``
+     - ``g1``
+     - ``ratio``
+     - ``a_int``
+     - ``be_lsb_v`` (mV)
+     - ``gain_change_45mv_pct``
+     - CPU (s)
+   * - tt
+     - 17
+     - 0.8780
+     - 0.8760
+     - 0.9990
+     - 7.477
+     - 8.842
+     - -0.67
+     - 79.6
+   * - ss_cold
+     - 25
+     - 0.9117
+     - 0.8618
+     - 1.0457
+     - 8.268
+     - 9.499
+     - +7.6 (fit residual 5.8 mV)
+     - 125.6
+   * - ss_hot
+     - 25
+     - 0.8870
+     - 0.8730
+     - 0.9414
+     - 7.519
+     - 9.455
+     - -0.76
+     - 106.2
+   * - ff_hot
+     - 11
+     - 0.7736
+     - 0.7704
+     - 0.9845
+     - 7.117
+     - 8.068
+     - -0.80
+     - 110.2
+
 Simulation cost
 ---------------
 
