@@ -236,3 +236,11 @@ capacitor ratios, and that at ss_cold the pairs fell partly or wholly out of the
        whole-converter runs a corner in sequence, 18 minutes on the critical path of CI.
      - Every run is on one thread (95 s at tt), and the coupling bench runs on the short bench.
      - Simulation cost of each bench (doc, section Simulation cost).
+   * - T10
+     - serious
+     - With mismatch the integrator gain read 4.97 to 10.84 in four samples of ``integ_gain`` at
+       tt, code 17 (8.56 nominal), and 5.23 and 8.35 in two samples of the ``path`` bench (7.48
+       nominal), so the per-process trim cannot hold the interstage ratio or the coupling gains on
+       a die.
+     - Under way in the bias (note Integrator gain spread by the bias's mismatch).
+     - The ``path`` bench reads every mismatch sample of the model bench with its own draw.

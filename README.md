@@ -96,7 +96,9 @@ Two commands do all the set-up on a fresh machine (Python packages, the compiled
 
 `make run VIN=-1.05` converts another input. `make signoff` runs the sign-off of
 `signoff/tinshade.toml`, and `make interstage` writes the interstage ratio over the corners.
-`make layout` builds `build/gds/fe_core.gds` (plain `make` does too) and `make layout-image`
+`signoff sim signoff/tinshade.toml path --corner NAME` runs the measurements that feed the model
+(trim code, coupling gains, interstage ratio, integrator curvature, noise), and `make logic` and
+`make flow` run the conversion control's bench, reset test and flow alone. `make layout` builds `build/gds/fe_core.gds` (plain `make` does too) and `make layout-image`
 redraws `doc/fe_core_layout.png`. Two records stay out of CI: `make sine` converts a sine on the
 transistors at ss_cold, ff_hot and tt (doc/sine.rst), and `make crossed` runs each block's
 shortest bench at the crossed corners (doc/crossed.rst). The CPU time of every bench is in
