@@ -82,3 +82,11 @@ crossed: setup all
 	-$(SIGNOFF) sim $(CROSSED) integ_gain --corner ss_27_1v8_rclow,ff_27_1v8_rchigh -j 2 --out build/crossed/trim
 	-$(SIGNOFF) sim $(CROSSED) dc --corner $(CROSSED_CORNERS) --at vin=-1.05 -j 2 --out build/crossed/converter
 	-$(SIGNOFF) sim $(CROSSED) settle --corner $(CROSSED_CORNERS) -j 2 --out build/crossed/settle
+
+# MODEL SWEEP
+# Not run in CI. SNDR of the model from -80 to 0 dBFS and its spectrum at -6 dBFS, at tt, from one
+# set of block simulations. Both tables are written to build/sweep.
+.PHONY: sweep
+sweep: setup all
+	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --out build/sweep
+	cp $$(find build/sweep/spec -name sweep.csv) $$(find build/sweep/spec -name spectrum.csv) build/sweep/

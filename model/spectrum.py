@@ -22,6 +22,17 @@ def power_spectrum(values):
     return np.abs(np.fft.rfft(values * window)) ** 2
 
 
+def scale(length):
+    """From a bin's |X|^2 under the window to the power of a tone that it holds."""
+    return 2 / (length * np.sum(scipy_signal.get_window("hann", length) ** 2))
+
+
+def levels_dbfs(values, full_scale):
+    """Each bin's power against a full-scale sine, in dB."""
+    spectrum = power_spectrum(values) * scale(len(values))
+    return 10 * np.log10(np.maximum(spectrum, 1e-30) / (full_scale ** 2 / 2))
+
+
 def in_band(values, signal_bin, osr=OSR):
     """Signal power and in-band noise power (both in the record's unit squared).
 
@@ -33,11 +44,9 @@ def in_band(values, signal_bin, osr=OSR):
     edge = band_bins(length, osr)
     if not DC_BINS + SIGNAL_SIDE <= signal_bin <= edge - SIGNAL_SIDE:
         raise ModelError(f"bin {signal_bin} is not inside the band of bins {DC_BINS} to {edge}")
-    window = scipy_signal.get_window("hann", length)
-    scale = 2 / (length * np.sum(window ** 2))
     tone = slice(signal_bin - SIGNAL_SIDE, signal_bin + SIGNAL_SIDE + 1)
-    signal_power = spectrum[tone].sum() * scale
-    noise_power = (spectrum[DC_BINS:edge + 1].sum() - spectrum[tone].sum()) * scale
+    signal_power = spectrum[tone].sum() * scale(length)
+    noise_power = (spectrum[DC_BINS:edge + 1].sum() - spectrum[tone].sum()) * scale(length)
     return float(signal_power), float(noise_power)
 
 

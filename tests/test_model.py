@@ -116,8 +116,9 @@ def test_g2_error_moves_the_ntf_zero_to_its_angle():
     assert found == pytest.approx(notch, abs=2 * converter.RATE / 1024)
 
 
-def test_straight_k1_loses_the_shaping():
+def test_straight_k1_or_crossed_k2_loses_the_shaping():
     assert runs.sine_sndr(Parameters(g1a=-1.0, g1b=-1.0), seed=1) < 70
+    assert runs.sine_sndr(Parameters(g2=-1.0), seed=1) < 60
 
 
 def test_white_sampling_noise_lands_in_band_over_osr():
@@ -213,3 +214,9 @@ def test_parameters_refuse_a_missing_weight_or_a_nan():
         converter.convert([0.1], Parameters(fe_units=units))
     with pytest.raises(converter.ModelError):
         converter.convert([0.1], Parameters(g2=float("nan")))
+
+
+def test_spectrum_level_of_a_full_scale_tone_is_zero_dbfs():
+    values = converter.FULL_SCALE * np.sin(2 * np.pi * 64 * np.arange(4096) / 4096)
+    levels = spectrum.levels_dbfs(values, converter.FULL_SCALE)
+    assert 10 * np.log10(np.sum(10 ** (levels[63:66] / 10))) == pytest.approx(0, abs=0.01)

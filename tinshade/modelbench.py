@@ -194,12 +194,9 @@ def describe(parameters):
 
 # BENCHES
 
-def sndr():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    conditions = coupling.corner_conditions()
-    seed = int(os.environ["SIGNOFF_SEED"])
+def corner_parameters(folder, conditions):
+    """Every model parameter at this corner and sample, after the per-process trim."""
     pairs = pairs_module()
-
     found = blocks(folder / "blocks", conditions)
     code = trim(pairs, folder / "trim")
     print(f"trim_code = {code}")
@@ -207,6 +204,13 @@ def sndr():
     found.update(noise_parameters(pairs.noise(folder / "noise", conditions)))
     parameters = converter.Parameters(**found)
     describe(parameters)
+    return parameters
+
+
+def sndr():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    seed = int(os.environ["SIGNOFF_SEED"])
+    parameters = corner_parameters(folder, coupling.corner_conditions())
 
     started = time.process_time()
     record = runs.sine_record(parameters, seed)
@@ -216,6 +220,31 @@ def sndr():
     for name, value in term_noise(parameters, seed).items():
         print(f"term_{name}_uv = {value:.2f}")
     print(f"model_cpu_s = {time.process_time() - started:.2f}")
+
+
+SWEEP_LEVELS = range(-80, 1, 5)  # dBFS
+
+
+def sweep():
+    """SNDR against input level and the spectrum at -6 dBFS, written beside the log."""
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    # the sweep has no mismatch samples, so its noise draw is fixed here
+    seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+    parameters = corner_parameters(folder, coupling.corner_conditions())
+
+    rows = ["level_dbfs,sndr_db"]
+    for level, value in zip(SWEEP_LEVELS, runs.sweep(parameters, seed, SWEEP_LEVELS)):
+        print(f"sndr_at_{'m' if level < 0 else ''}{abs(level)}dbfs = {value:.2f}")
+        rows.append(f"{level},{value:.3f}")
+    (folder / "sweep.csv").write_text("\n".join(rows) + "\n")
+
+    record = runs.sine_record(parameters, seed)
+    level = spectrum.levels_dbfs(record, converter.FULL_SCALE)
+    frequency = np.arange(len(level)) * converter.RATE / len(record)
+    (folder / "spectrum.csv").write_text(
+        "frequency_hz,level_dbfs\n" + "".join(f"{f:.1f},{v:.2f}\n" for f, v in zip(frequency, level)))
+    print(f"sndr_db = {spectrum.sndr_db(record, runs.CYCLES):.3f}")
+    print(f"input_hz = {runs.input_frequency():.1f}")
 
 
 def dc_deck(folder, vin):
@@ -278,7 +307,7 @@ def agree():
     print(f"err_pct = {agreement_pct(model_v, transistor_v):.4f}")
 
 
-BENCHES = {"sndr": sndr, "agree": agree}
+BENCHES = {"sndr": sndr, "agree": agree, "sweep": sweep}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -1,0 +1,102 @@
+Model of errors and noise
+=========================
+
+The model in ``model/`` converts one sample a conversion with the equations of the loop, from
+reset, and carries the SNDR rows that the transistors cannot reach in CI time. Every parameter
+comes from a block simulation at the corner and sample of the run, so a sample of the ``sndr`` row
+is the converter of that sample with its own mismatch. ngspice devices make no noise in transient,
+so every noise term is an estimate from a ``.noise`` run and is marked as such below.
+
+Equations
+---------
+
+All quantities are differential volts referred to the input. ``U`` is one FE unit (18.75 mV),
+``L`` one LSB_10 (2.344 mV), and ``q[n]`` the error that the BE top plates hold after B5 of
+conversion ``n``, stored on ``K2`` and on the active ``K1`` pair.
+
+#. Sample and injection. ``v[n] = x[n] + s[n] + (2 G2 q[n-1] - G1 q[n-2]) / rho``, where ``s`` is
+   the sampling noise of the array and of the pairs, ``rho`` the interstage ratio and ``G1`` that
+   of the ``K1`` pair active in ``n`` (``K1a`` in even conversions). ``G2`` and ``G1`` are path
+   gains from the FE residue to the injection, as the coupling bench reads them, so they carry
+   ``rho`` once and the model divides it out.
+#. FE search. Step ``i`` uses the groups that the rotation gives it in conversion ``n`` (step 1 on
+   elements ``n`` to ``n+3`` modulo 7, step 2 on ``n+4`` and ``n+5``, step 3 on ``n+6``, then
+   ``g4``, ``g2``, ``r2``, ``g1``) with their measured weights ``W_i`` in units. The decision is
+   ``d_i = +1`` when ``v - U sum(d_k W_k, k < i) >= -(o_F + n_F) / alpha``, where ``o_F`` and
+   ``n_F`` are the comparator's offset and noise at its inputs and ``alpha`` the FE top-plate
+   attenuation.
+#. Residue and integrator. ``r = v - U sum(d_i W_i)`` and ``y = rho (r (1 + k2 r + k3 r^2) + n_I)``,
+   with ``n_I`` the integrator noise referred to the input.
+#. BE search. Starting from ``q = y``, ``b_j = +1`` when ``q >= -(o_B + n_B) L / V_B``, then
+   ``q = q - b_j v_j L / 2`` with ``v = 16, 8, 4, 2, 1``. ``V_B`` is the BE LSB on the BE top
+   plates (9.375 mV nominal), so a BE offset of one ``V_B`` is one LSB_10 at the input.
+#. Merge. ``DOUT = 16 sum(d_i w_i) + sum(b_j v_j)`` with the nominal ``w = 32, 16, 8, 4, 2, 2, 1``,
+   saturated to -1024 and +1023, exactly as ``rtl/ctrl.sv`` does it.
+
+With every parameter nominal, ``DOUT L/2 = x - (1 - z^-1)^2 q``. An interstage ratio off 1 adds
+``-(1 - rho) r`` unshaped, and FE weight errors add ``U sum(d_i (W_i - w_i))``, which the rotation
+moves towards ``k fs/7 +- f_in``. Comparator offsets and noise only move ``q``, so the loop shapes
+them as long as the residue stays inside the BE range of +-37.5 mV.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Simulation
+     - Kind
+   * - ``W`` of ``e0`` to ``e6``, ``g4``, ``g2``, ``g1``, ``r2``
+     - the ``feweights`` deck, behind the run's header (mismatch of the sample)
+     - AC analysis of ``fe_core``
+   * - ``o_F``
+     - the ``fecomp`` deck, bisection of the trip point
+     - transient, mismatch of the sample
+   * - ``o_B``
+     - the ``beoffset`` deck, bisection of the trip point
+     - transient, mismatch of the sample
+   * - trim code
+     - ``tinshade.pairs.trim_code``, chosen at the corner's process, 1.8 V and 27 C
+     - short converter bench
+   * - ``G2``, ``G1``, ``rho``, ``A_int``, ``k2``, ``k3``, ``V_B``, ``alpha``
+     - ``tinshade.pairs.path`` at the corner and the trim code
+     - short converter bench, pairs of runs
+   * - ``n_F``, ``n_B``, ``s``
+     - ``tinshade.pairs.noise`` at the corner
+     - ``.noise`` estimates and capacitances
+
+Where ``path`` gives no ``alpha``, the model takes ``alpha = rho V_B / (L A_int)``, because one
+input volt moves the BE top plates by ``A_int alpha`` and by ``rho V_B / L`` alike. The path bench
+reads ``G1`` on ``K1a`` only, and the model gives ``K1b`` the same gain. The BE weights are
+nominal, because no bench reads the BE array's mismatch yet. Their error would add
+``L/2 sum(b_j (V_j - v_j))`` unshaped.
+
+Benches
+-------
+
+``model`` (``python3 -m tinshade.modelbench sndr``) runs the three decks, the trim, the path and
+the noise estimate, then converts 64 conversions from reset and a record of 2^14 conversions of a
+-6 dBFS sine of 39.06 kHz (128 periods, coherent). The record is taken under a periodic Hann
+window, so a tone leaks into one bin each side only. The signal is bins 127 to 129, and the noise
+is bins 2 to 512 less those, the band of 156.25 kHz. The noise is drawn from ``SIGNOFF_SEED``. It
+prints ``sndr_db`` and ``in_band_uv``, every parameter, and the in-band noise of each group of
+terms alone on an otherwise ideal converter (``term_<group>_uv``), which shows the term that
+dominates at a corner.
+
+``agree`` (``python3 -m tinshade.modelbench agree``) takes the parameters at trim code 16, the code
+of the ``dc`` bench, converts 24 conversions of ``{vin}`` from reset with every noise term off, and
+compares the mean of the last 16 codes with that of its own whole-converter run. That run is the
+deck of ``benches/dc.sp`` written into the run folder. ``err_pct`` is the difference in % of 1.2 V.
+
+``sweep`` (``make sweep``, not in CI) measures the parameters once at tt and writes the SNDR at
+every 5 dB from -80 to 0 dBFS and the spectrum at -6 dBFS into its run folder.
+
+Planted fault
+-------------
+
+``k2_landed_crossed`` copies the join switches of the ``K1`` blocks in ``fe_switch`` for ``K2``,
+so ``K2`` lands crossed. The path bench then reads ``G2`` near -1, the noise transfer becomes
+``1 + 2 z^-1 - z^-2``, and the ``sndr`` row must fail. With that noise transfer and nothing else
+the model gives 54.3 dB (``tests/test_model.py`` holds it below 60 dB, and a straight ``K1`` below
+70 dB).
