@@ -38,6 +38,12 @@ def test_offset_without_a_trip_point_fails():
         modelbench.offset_v({}, "fecomp")
 
 
+def test_blocks_refuse_to_run_without_signoffs_init_file(monkeypatch, tmp_path):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.blocks(tmp_path, {})
+
+
 # PATH AND NOISE
 
 def test_alpha_follows_from_the_ratio_the_be_lsb_and_a_int():

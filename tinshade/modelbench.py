@@ -70,6 +70,10 @@ def offset_v(values, bench):
 
 def blocks(folder, conditions):
     """FE weights and both comparator offsets of this corner and sample."""
+    # Without signoff's init file ngspice runs without the kit's compatibility mode, and the MOS
+    # mismatch of a sample does not act (note Mismatch decks outside signoff).
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        raise BenchError("SPICE_USERINIT_DIR is not set, so the decks would run without signoff's init file")
     found = {name: run_block(folder, name, conditions) for name in BLOCK_BENCHES}
     return {"fe_units": front_end_weights(found["feweights"]),
             "fe_offset_v": offset_v(found["fecomp"], "fecomp"),
