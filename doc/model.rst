@@ -14,11 +14,12 @@ All quantities are differential volts referred to the input. ``U`` is one FE uni
 ``L`` one LSB_10 (2.344 mV), and ``q[n]`` the error that the BE top plates hold after B5 of
 conversion ``n``, stored on ``K2`` and on the active ``K1`` pair.
 
-#. Sample and injection. ``v[n] = x[n] + s[n] + (2 G2 q[n-1] - G1 q[n-2]) / rho``, where ``s`` is
-   the sampling noise of the array and of the pairs, ``rho`` the interstage ratio and ``G1`` that
-   of the ``K1`` pair active in ``n`` (``K1a`` in even conversions). ``G2`` and ``G1`` are path
-   gains from the FE residue to the injection, as the coupling bench reads them, so they carry
-   ``rho`` once and the model divides it out.
+#. Sample and injection. ``v[n] = x[n] + s[n] + (2 G2 (q[n-1] + p2[n-1]) - G1 (q[n-2] + p1[n-2])) / rho``,
+   where ``s`` is the kT/C noise of the array, ``p2`` and ``p1`` that of ``K2`` and ``K1`` as an
+   error on the charge they store, ``rho`` the interstage ratio and ``G1`` that of the ``K1`` pair
+   active in ``n`` (``K1a`` in even conversions). ``G2`` and ``G1`` are path gains from the FE
+   residue to the injection, as the coupling bench reads them, so they carry ``rho`` once and the
+   model divides it out.
 #. FE search. Step ``i`` uses the groups that the rotation gives it in conversion ``n`` (step 1 on
    elements ``n`` to ``n+3`` modulo 7, step 2 on ``n+4`` and ``n+5``, step 3 on ``n+6``, then
    ``g4``, ``g2``, ``r2``, ``g1``) with their measured weights ``W_i`` in units. The decision is
@@ -62,13 +63,15 @@ Parameters
    * - ``G2``, ``G1``, ``rho``, ``A_int``, ``k2``, ``k3``, ``V_B``, ``alpha``
      - ``tinshade.pairs.path`` at the corner and the trim code
      - short converter bench, pairs of runs
-   * - ``n_F``, ``n_B``, ``s``
+   * - ``n_F``, ``n_B``, ``s``, ``p2``, ``p1``
      - ``tinshade.pairs.noise`` at the corner
-     - ``.noise`` estimates and capacitances
+     - ``.noise`` of each comparator held in its first integration phase, kT/C from the
+       capacitances of ``fe_core`` in an AC run
 
 Where ``path`` gives no ``alpha``, the model takes ``alpha = rho V_B / (L A_int)``, because one
 input volt moves the BE top plates by ``A_int alpha`` and by ``rho V_B / L`` alike. The path bench
-reads ``G1`` on ``K1a`` only, and the model gives ``K1b`` the same gain. The BE weights are
+reads ``G1`` on ``K1a`` only, and the model gives ``K1b`` the same gain. No integrator noise
+estimate is taken yet, so ``n_I`` is zero unless the noise run gives ``integ_noise_v``. The BE weights are
 nominal, because no bench reads the BE array's mismatch yet. Their error would add
 ``L/2 sum(b_j (V_j - v_j))`` unshaped.
 

@@ -40,7 +40,8 @@ class Parameters:
 
     Offsets and comparator noise sit at the comparator's own inputs. The path gains g2, g1a and g1b
     run from the FE residue to the next injections, as the coupling bench reads them, so they carry
-    the interstage ratio. The other noise terms are input-referred rms values per conversion."""
+    the interstage ratio. The other noise terms are input-referred rms values per conversion, the
+    pairs' own as an error on the charge that each pair stores."""
 
     fe_units: dict = dataclasses.field(default_factory=lambda: dict(NOMINAL_UNITS))
     be_counts: tuple = BE_COUNTS  # B1 is 16 by the definition of the ratio
@@ -57,7 +58,8 @@ class Parameters:
     be_noise_v: float = 0.0
     integ_noise_v: float = 0.0
     array_noise_v: float = 0.0
-    pair_noise_v: float = 0.0
+    k2_noise_v: float = 0.0
+    k1_noise_v: float = 0.0
     rotate: bool = True
 
     def check(self):
@@ -66,20 +68,23 @@ class Parameters:
             raise ModelError(f"no weight for {', '.join(sorted(missing))}")
         numbers = [*self.fe_units.values(), *self.be_counts, self.alpha, self.ratio, *self.curvature,
                    self.g2, self.g1a, self.g1b, self.be_lsb_v, self.fe_offset_v, self.be_offset_v,
-                   self.fe_noise_v, self.be_noise_v, self.integ_noise_v, self.array_noise_v,
-                   self.pair_noise_v]
+                   *self.noise_terms()]
         if not np.all(np.isfinite(np.array(numbers, dtype=float))):
             raise ModelError("a parameter is not a finite number")
         if len(self.be_counts) != len(BE_COUNTS):
             raise ModelError(f"{len(self.be_counts)} BE weights, {len(BE_COUNTS)} expected")
         if self.alpha <= 0 or self.ratio <= 0 or self.be_lsb_v <= 0:
             raise ModelError("alpha, the ratio and the BE LSB must be positive")
-        if min(self.fe_noise_v, self.be_noise_v, self.integ_noise_v, self.array_noise_v, self.pair_noise_v) < 0:
+        if min(self.noise_terms()) < 0:
             raise ModelError("a noise term is negative")
 
+    NOISE = ("fe_noise_v", "be_noise_v", "integ_noise_v", "array_noise_v", "k2_noise_v", "k1_noise_v")
+
+    def noise_terms(self):
+        return [getattr(self, name) for name in self.NOISE]
+
     def noiseless(self):
-        return dataclasses.replace(self, fe_noise_v=0.0, be_noise_v=0.0, integ_noise_v=0.0,
-                                   array_noise_v=0.0, pair_noise_v=0.0)
+        return dataclasses.replace(self, **{name: 0.0 for name in self.NOISE})
 
 
 def step_groups(rotation):
@@ -117,8 +122,10 @@ def convert(inputs, parameters, rng=None):
             return np.zeros(shape)
         return sigma * rng.standard_normal(shape)
 
-    sampled = inputs + draw(p.array_noise_v, count) + draw(p.pair_noise_v, count)
+    sampled = inputs + draw(p.array_noise_v, count)
     integrated = draw(p.integ_noise_v, count)
+    pair2 = draw(p.k2_noise_v, count)
+    pair1 = draw(p.k1_noise_v, count)
 
     # Thresholds at the input. The comparators give 1 for d = -1, and the FE top plates carry
     # -alpha times the input (the BE top plates -be_lsb_v/LSB times it), so a positive offset
@@ -177,8 +184,8 @@ def convert(inputs, parameters, rng=None):
 
         codes[n] = merge(fe, be)
         stored[n] = held
-        held2 = held
-        held1[pair] = held
+        held2 = held + pair2[n]
+        held1[pair] = held + pair1[n]
     return Record(codes, stored, residues, signals)
 
 

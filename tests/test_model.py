@@ -127,9 +127,11 @@ def test_white_sampling_noise_lands_in_band_over_osr():
     assert sndr == pytest.approx(expected, abs=0.5)
 
 
-def test_pair_noise_is_not_shaped_either():
-    sndr = runs.sine_sndr(Parameters(pair_noise_v=200e-6), seed=7)
-    expected = 10 * math.log10(runs.AMPLITUDE ** 2 / 2 / (200e-6 ** 2 / OSR))
+@pytest.mark.parametrize("k2, k1", [(100e-6, 0.0), (0.0, 200e-6)])
+def test_pair_noise_reaches_the_output_through_its_injection_weight(k2, k1):
+    # K2 injects twice its stored noise and K1 once, and neither is shaped
+    sndr = runs.sine_sndr(Parameters(k2_noise_v=k2, k1_noise_v=k1), seed=7)
+    expected = 10 * math.log10(runs.AMPLITUDE ** 2 / 2 / ((4 * k2 ** 2 + k1 ** 2) / OSR))
     assert sndr == pytest.approx(expected, abs=0.5)
 
 

@@ -8,7 +8,8 @@ from tinshade import modelbench
 
 PATH = {"g2": 0.95, "g1": 0.9, "ratio": 1.0, "a_int": 7.5, "be_lsb_v": 9.375e-3,
         "curvature_k2_per_v": 0.1, "curvature_k3_per_v2": -5.0}
-NOISE = {"fe_comp_noise_v": 0.5e-3, "be_comp_noise_v": 1e-3, "array_noise_v": 60e-6, "pair_noise_v": 50e-6}
+NOISE = {"fe_comp_noise_v": 0.5e-3, "be_comp_noise_v": 1e-3, "array_sampling_noise_v": 60e-6,
+         "k2_sampling_noise_v": 20e-6, "k1_sampling_noise_v": 30e-6, "method": "estimates from .noise"}
 
 
 # LOGS
@@ -72,14 +73,17 @@ def test_path_refuses_a_missing_figure():
         modelbench.path_parameters({name: value for name, value in PATH.items() if name != "g1"})
 
 
-def test_noise_needs_every_term_once():
-    assert modelbench.noise_parameters(NOISE)["pair_noise_v"] == 50e-6
+def test_noise_needs_every_term():
+    found = modelbench.noise_parameters(NOISE)
+    assert (found["k2_noise_v"], found["k1_noise_v"], found["array_noise_v"]) == (20e-6, 30e-6, 60e-6)
+    assert "integ_noise_v" not in found
+    assert modelbench.noise_parameters({**NOISE, "integ_noise_v": 40e-6})["integ_noise_v"] == 40e-6
     with pytest.raises(modelbench.BenchError):
-        modelbench.noise_parameters({name: value for name, value in NOISE.items() if name != "array_noise_v"})
-    with pytest.raises(modelbench.BenchError):
-        modelbench.noise_parameters({**NOISE, "ktc_array_v": 60e-6})
+        modelbench.noise_parameters({name: value for name, value in NOISE.items() if name != "k1_sampling_noise_v"})
     with pytest.raises(modelbench.BenchError):
         modelbench.noise_parameters({**NOISE, "be_comp_noise_v": -1e-3})
+    with pytest.raises(modelbench.BenchError):
+        modelbench.noise_parameters({**NOISE, "fe_comp_noise_v": float("inf")})
 
 
 def test_trim_takes_the_code_of_a_search_result(monkeypatch, tmp_path):
@@ -140,13 +144,13 @@ def test_sndr_bench_prints_the_figure_from_its_parameters(monkeypatch, tmp_path,
     monkeypatch.delenv("SIGNOFF_TRIM", raising=False)
     blocks = {"fe_units": dict(converter.NOMINAL_UNITS), "fe_offset_v": 2e-3, "be_offset_v": -4e-3}
     fake = types.SimpleNamespace(trim_code=lambda folder: (17, {}), path=lambda folder, conditions, code: dict(PATH),
-                                 noise=lambda folder, conditions: {**NOISE, "array_noise_v": 200e-6})
+                                 noise=lambda folder, conditions: {**NOISE, "array_sampling_noise_v": 200e-6})
     monkeypatch.setattr(modelbench, "blocks", lambda folder, conditions: blocks)
     monkeypatch.setattr(modelbench, "pairs_module", lambda: fake)
     modelbench.sndr()
     out = capsys.readouterr().out
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", out))
     assert figures["trim_code"] == "17"
-    # 200 uV of array noise and 50 uV of pair noise, unshaped, dominate: 51.5 uV in band, 78.3 dB
+    # 200 uV of array noise and 50 uV of injected pair noise, unshaped, dominate: 51.5 uV in band, 78.3 dB
     assert float(figures["sndr_db"]) == pytest.approx(78.3, abs=1.0)
     assert float(figures["term_sampling_uv"]) == pytest.approx(51.5, rel=0.1)

@@ -122,21 +122,17 @@ def path_parameters(path):
 
 
 NOISE_KEYS = {
-    "fe_noise_v": ("fe_comp_noise_v",),
-    "be_noise_v": ("be_comp_noise_v",),
-    "array_noise_v": ("array_noise_v", "ktc_array_v"),
-    "pair_noise_v": ("pair_noise_v", "ktc_pairs_v"),
+    "fe_noise_v": "fe_comp_noise_v",
+    "be_noise_v": "be_comp_noise_v",
+    "array_noise_v": "array_sampling_noise_v",
+    "k2_noise_v": "k2_sampling_noise_v",
+    "k1_noise_v": "k1_sampling_noise_v",
 }
 
 
 def noise_parameters(noise):
     """Model noise terms from the dict of tinshade.pairs.noise. Integrator noise is optional."""
-    found = {}
-    for parameter, names in NOISE_KEYS.items():
-        present = [name for name in names if name in noise]
-        if len(present) != 1:
-            raise BenchError(f"the noise estimate gives {len(present)} of {', '.join(names)}, one is needed")
-        found[parameter] = number(noise, present[0])
+    found = {parameter: number(noise, name) for parameter, name in NOISE_KEYS.items()}
     if "integ_noise_v" in noise:
         found["integ_noise_v"] = number(noise, "integ_noise_v")
     if min(found.values()) < 0:
@@ -157,7 +153,7 @@ def trim(pairs, folder):
 # TERMS
 # Each group alone on an ideal converter, for the in-band noise that it adds.
 TERMS = {
-    "sampling": ("array_noise_v", "pair_noise_v"),
+    "sampling": ("array_noise_v", "k2_noise_v", "k1_noise_v"),
     "integrator_noise": ("integ_noise_v",),
     "comparators": ("fe_noise_v", "be_noise_v", "fe_offset_v", "be_offset_v"),
     "mismatch": ("fe_units",),
@@ -191,7 +187,7 @@ def describe(parameters):
     units = parameters.fe_units
     print("fe_units: " + " ".join(f"{group} {units[group]:.5f}" for group in converter.GROUPS))
     for field in ("alpha", "ratio", "g2", "g1a", "g1b", "be_lsb_v", "fe_offset_v", "be_offset_v", "fe_noise_v",
-                  "be_noise_v", "integ_noise_v", "array_noise_v", "pair_noise_v"):
+                  "be_noise_v", "integ_noise_v", "array_noise_v", "k2_noise_v", "k1_noise_v"):
         print(f"{field} = {getattr(parameters, field):.6g}")
     print("curvature: " + " ".join(f"{value:.6g}" for value in parameters.curvature))
 
