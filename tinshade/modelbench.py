@@ -145,6 +145,9 @@ def trim(pairs, folder):
         return round(float(os.environ["SIGNOFF_TRIM"]))
     chosen = pairs.trim_code(folder)
     code = chosen[0] if isinstance(chosen, tuple) else chosen
+    if isinstance(chosen, tuple):
+        for tried, ratio in sorted(chosen[1].items()):
+            print(f"trim_ratio_code{tried} = {ratio:.5f}")
     if not (isinstance(code, (int, np.integer)) and 0 <= code <= 31):
         raise BenchError(f"trim code {code!r} is not a code")
     return int(code)
