@@ -103,6 +103,16 @@ def test_missing_path_module_fails(monkeypatch):
         modelbench.pairs_module()
 
 
+def test_terms_split_the_ratio_from_the_couplings():
+    parameters = converter.Parameters(ratio=1.1, g2=0.99, g1a=0.88, g1b=1.1, curvature=(0.1, 5.0))
+    alone = modelbench.terms_alone(parameters)
+    assert (alone["ratio"].ratio, alone["ratio"].g2, alone["ratio"].g1b) == (1.1, 1.1, 1.1)
+    assert alone["coupling"].ratio == 1.0
+    assert (alone["coupling"].g2, alone["coupling"].g1a, alone["coupling"].g1b) == pytest.approx((0.9, 0.8, 1.0))
+    assert alone["curvature"].ratio == 1.0 and alone["curvature"].curvature == (0.1, 5.0)
+    assert alone["mismatch"].g2 == 1.0 and alone["sampling"].fe_units == converter.NOMINAL_UNITS
+
+
 # AGREEMENT
 
 def test_agreement_is_the_same_in_both_orders():

@@ -154,16 +154,24 @@ def trim(pairs, folder):
 
 
 # TERMS
-# Each group alone on an ideal converter, for the in-band noise that it adds.
-TERMS = {
-    "sampling": ("array_noise_v", "k2_noise_v", "k1_noise_v"),
-    "integrator_noise": ("integ_noise_v",),
-    "comparators": ("fe_noise_v", "be_noise_v", "fe_offset_v", "be_offset_v"),
-    "mismatch": ("fe_units",),
-    "ratio": ("ratio", "be_lsb_v", "alpha"),
-    "curvature": ("curvature", "ratio", "be_lsb_v", "alpha"),
-    "coupling": ("g2", "g1a", "g1b", "ratio"),
-}
+
+def terms_alone(parameters):
+    """Each group of terms alone on an otherwise ideal converter. The ratio's own leak is taken
+    with the pairs' couplings at nominal (G = rho), and the couplings with the ratio at 1."""
+    p, ideal = parameters, converter.Parameters()
+    coupling = {"g2": p.g2 / p.ratio, "g1a": p.g1a / p.ratio, "g1b": p.g1b / p.ratio}
+    return {
+        "sampling": dataclasses.replace(ideal, array_noise_v=p.array_noise_v, k2_noise_v=p.k2_noise_v,
+                                        k1_noise_v=p.k1_noise_v),
+        "integrator_noise": dataclasses.replace(ideal, integ_noise_v=p.integ_noise_v),
+        "comparators": dataclasses.replace(ideal, fe_offset_v=p.fe_offset_v, be_offset_v=p.be_offset_v,
+                                           fe_noise_v=p.fe_noise_v, be_noise_v=p.be_noise_v, alpha=p.alpha,
+                                           be_lsb_v=p.be_lsb_v),
+        "mismatch": dataclasses.replace(ideal, fe_units=p.fe_units),
+        "ratio": dataclasses.replace(ideal, ratio=p.ratio, g2=p.ratio, g1a=p.ratio, g1b=p.ratio),
+        "curvature": dataclasses.replace(ideal, curvature=p.curvature),
+        "coupling": dataclasses.replace(ideal, **coupling),
+    }
 
 
 def in_band_uv(parameters, seed):
@@ -173,15 +181,10 @@ def in_band_uv(parameters, seed):
 
 
 def term_noise(parameters, seed):
-    """In-band noise in uV of each term alone, and of the quantization of the ideal loop."""
-    ideal = converter.Parameters()
-    ideal_power = in_band_uv(ideal, seed) ** 2
+    """In-band noise in uV of each group alone, over the quantization of the ideal loop."""
+    ideal_power = in_band_uv(converter.Parameters(), seed) ** 2
     terms = {"quantization": math.sqrt(ideal_power)}
-    for name, fields in TERMS.items():
-        alone = dataclasses.replace(ideal, **{field: getattr(parameters, field) for field in fields})
-        if name == "curvature":
-            # the curvature is judged with the ratio and coupling at nominal
-            alone = dataclasses.replace(alone, g2=alone.ratio, g1a=alone.ratio, g1b=alone.ratio)
+    for name, alone in terms_alone(parameters).items():
         terms[name] = math.sqrt(max(0.0, in_band_uv(alone, seed) ** 2 - ideal_power))
     return terms
 
