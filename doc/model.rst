@@ -75,6 +75,12 @@ estimate is taken yet, so ``n_I`` is zero unless the noise run gives ``integ_noi
 nominal, because no bench reads the BE array's mismatch yet. Their error would add
 ``L/2 sum(b_j (V_j - v_j))`` unshaped.
 
+Each deck draws its own devices from the sample's seed, in the order of its own netlist, so a
+sample of the model is not one die. The ``fecomp`` and ``beoffset`` copies read the same offsets as
+the rows of those benches for the same sample, and, because both comparators are drawn from one
+seed in decks of the same shape, the BE offset of a sample is close to twice its FE offset. The
+loop shapes both, and the comparator terms stay below 2 uV in band, so this costs nothing here.
+
 Benches
 -------
 
@@ -103,3 +109,54 @@ so ``K2`` lands crossed. The path bench then reads ``G2`` near -1, the noise tra
 ``1 + 2 z^-1 - z^-2``, and the ``sndr`` row must fail. With that noise transfer and nothing else
 the model gives 54.3 dB (``tests/test_model.py`` holds it below 60 dB, and a straight ``K1`` below
 70 dB).
+
+Results
+-------
+
+The figures below come from the model with the path figures of ``tinshade.pairs``, with
+``fe_core`` extracted and every other block schematic. Each corner was run with
+``signoff sim signoff/tinshade.toml model --corner CORNER`` (``--samples 2`` where the table
+says so). The terms are each group alone on an otherwise ideal model, in uV in band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - SNDR (dB)
+     - Below 72 dB
+     - Largest terms
+   * - tt
+     - 30
+     - 58.4 to 78.3, median 72.5
+     - 15
+     - ratio after trim at the end of the trim range, integrator curvature, FE group weights
+   * - ss_cold
+     - 2
+     - 58.7, 60.5
+     - 2
+     - ratio 1.24 and 1.28 after trim (316 and 349 uV), curvature (387 uV in sample 1)
+   * - ff_hot
+     - 2
+     - 71.7, 75.3
+     - 1
+     - FE weights (80 and 62 uV), curvature (41 and 17 uV), couplings (29 and 21 uV)
+
+The notes Front-end group weights in the model's noise floor, SNDR at tt from the ratio spread and
+the trim range, and SNDR at ss_cold from the interstage ratio after trim give the causes. The
+model is not tuned to them.
+
+The ``agree`` bench at tt and vin 0.013 read a model mean of 0.012891 V against 0.013037 V on
+the transistors, 0.0122% of full scale against 0.1% (``signoff sim signoff/tinshade.toml agree
+--corner tt --at vin=0.013``). Its other inputs and corners were not run.
+
+With the planted fault ``k2_landed_crossed`` the path bench read ``G2`` as -0.874 and -0.878 and
+the model 53.6 and 57.0 dB at tt (``--samples 2``, on a patched copy).
+
+Cost
+----
+
+At tt one model bench run took 85 to 166 s of CPU, of which the trim search, the path and the
+noise runs take nearly all, the three mismatch decks about 3 s, and the model 0.8 to 1.5 s for
+the record and its eight term runs. The 30 samples at tt took 54.5 minutes of CPU. The ``agree``
+run at tt took 175 s of CPU with its whole-converter run.

@@ -235,7 +235,7 @@ def sweep():
     """SNDR against input level and the spectrum at -6 dBFS, written beside the log."""
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     # the sweep has no mismatch samples, so its noise draw is fixed here
-    seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+    seed = int(os.environ.get("SIGNOFF_SEED") or "1")
     parameters = corner_parameters(folder, coupling.corner_conditions())
 
     rows = ["level_dbfs,sndr_db"]
