@@ -141,6 +141,11 @@ says so). The terms are each group alone on an otherwise ideal model, in uV in b
      - 71.7, 75.3
      - 1
      - FE weights (80 and 62 uV), curvature (41 and 17 uV), couplings (29 and 21 uV)
+   * - ss_hot
+     - 2
+     - 76.3, 69.3
+     - 1
+     - ratio 0.945 and 0.918 after trim at codes 28 and 31 (69 and 87 uV), FE weights (61 and 43 uV)
 
 The notes Front-end group weights in the model's noise floor, SNDR at tt from the ratio spread and
 the trim range, and SNDR at ss_cold from the interstage ratio after trim give the causes. The
@@ -153,10 +158,69 @@ the transistors, 0.0122% of full scale against 0.1% (``signoff sim signoff/tinsh
 With the planted fault ``k2_landed_crossed`` the path bench read ``G2`` as -0.874 and -0.878 and
 the model 53.6 and 57.0 dB at tt (``--samples 2``, on a patched copy).
 
+Sweep at tt
+-----------
+
+``make sweep`` ran ``signoff sim signoff/tinshade.toml sweep --corner tt``, which has no
+mismatch, with the noise drawn from seed 1 (model, ``fe_core`` extracted and every other block
+schematic). The trim chose code 17 (ratio 1.000), and the path bench read ``G2`` 0.878 and ``G1``
+0.877.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input (dBFS)
+     - SNDR (dB)
+     - Input (dBFS)
+     - SNDR (dB)
+   * - -80
+     - 3.5
+     - -35
+     - 48.6
+   * - -75
+     - 9.2
+     - -30
+     - 49.7
+   * - -70
+     - 15.0
+     - -25
+     - 56.4
+   * - -65
+     - 19.4
+     - -20
+     - 65.2
+   * - -60
+     - 24.4
+     - -15
+     - 61.9
+   * - -55
+     - 30.8
+     - -10
+     - 75.6
+   * - -50
+     - 36.1
+     - -5
+     - 82.5
+   * - -45
+     - 39.9
+     - 0
+     - 84.3
+   * - -40
+     - 44.0
+     - -6 (the row's input)
+     - 76.6
+
+In the spectrum at -6 dBFS the third harmonic stands at -84.0 dBFS and the in-band floor at about
+-117 dBFS a bin. The harmonic comes from the drawn core's group weights: on an otherwise ideal
+model those weights alone give it at -83.5 dBFS and the integrator's curvature alone at
+-123.8 dBFS. The group weights alone also give the flat step at -30 dBFS and the dip at -15 dBFS
+(49.8 and 62.2 dB on an otherwise ideal model). The two tables are written to ``build/sweep`` and
+are not committed.
+
 Cost
 ----
 
 At tt one model bench run took 85 to 166 s of CPU, of which the trim search, the path and the
 noise runs take nearly all, the three mismatch decks about 3 s, and the model 0.8 to 1.5 s for
 the record and its eight term runs. The 30 samples at tt took 54.5 minutes of CPU. The ``agree``
-run at tt took 175 s of CPU with its whole-converter run.
+run at tt took 175 s of CPU with its whole-converter run, and the sweep 78 s.
