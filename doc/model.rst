@@ -153,7 +153,9 @@ model is not tuned to them.
 
 The ``agree`` bench at tt and vin 0.013 read a model mean of 0.012891 V against 0.013037 V on
 the transistors, 0.0122% of full scale against 0.1% (``signoff sim signoff/tinshade.toml agree
---corner tt --at vin=0.013``). Its other inputs and corners were not run.
+--corner tt --at vin=0.013``). At -1.05 V it missed at tt (0.281%), ss_cold (0.281%) and ff_hot
+(0.635%), because the transistors carry a DC error there that the model lacks (note Model against
+the transistors at -1.05 V). The other inputs and ss_hot were not run.
 
 With the planted fault ``k2_landed_crossed`` the path bench read ``G2`` as -0.874 and -0.878 and
 the model 53.6 and 57.0 dB at tt (``--samples 2``, on a patched copy).
