@@ -110,3 +110,11 @@ logic: setup all
 
 flow: setup
 	$(PYTHON) -m tinshade.flow
+
+# MODEL SWEEP
+# Not run in CI. SNDR of the model from -80 to 0 dBFS and its spectrum at -6 dBFS, at tt, from one
+# set of block simulations. Both tables are written to build/sweep.
+.PHONY: sweep
+sweep: setup all
+	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --out build/sweep
+	cp $$(find build/sweep/spec -name sweep.csv) $$(find build/sweep/spec -name spectrum.csv) build/sweep/
