@@ -99,8 +99,12 @@ dc-sweep: setup all
 datasheet-table: setup
 	$(PYTHON) -m tinshade.datasheet $(VALUES) "$(RUN)" doc/datasheet_table.rst
 
+SWEEP_RUN ?= make sweep, tt, model
+
 datasheet-plots: setup
 	$(PYTHON) scripts/datasheet_plots.py dc build/dc_sweep/spec/dc doc/datasheet_dc_error.png --run "$(DC_RUN)"
+	$(PYTHON) scripts/datasheet_plots.py spectrum build/sweep/spectrum.csv doc/datasheet_spectrum.png --run "$(SWEEP_RUN)"
+	$(PYTHON) scripts/datasheet_plots.py sndr build/sweep/sweep.csv doc/datasheet_sndr.png --run "$(SWEEP_RUN)"
 
 # CONVERSION CONTROL
 .PHONY: logic flow

@@ -12,6 +12,7 @@ from tinshade import datasheet  # noqa: E402
 
 FULL_SCALE = 1.2
 LIMIT_PCT = 0.5
+BAND_HZ = 156.25e3
 
 
 def small_figure():
@@ -36,15 +37,41 @@ def dc_error(folder, output, run):
     figure.savefig(output)
 
 
+def spectrum(path, output, run):
+    frequency, level = datasheet.read_columns(path, ("frequency_hz", "level_dbfs"))
+    figure, axes = small_figure()
+    axes.semilogx([f / 1e3 for f in frequency[1:]], level[1:], linewidth=0.6)
+    axes.axvline(BAND_HZ / 1e3, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("frequency (kHz)")
+    axes.set_ylabel("level (dBFS)")
+    axes.set_title(f"Output spectrum, -6 dBFS, {run}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def sndr(path, output, run):
+    level, value = datasheet.read_columns(path, ("level_dbfs", "sndr_db"))
+    figure, axes = small_figure()
+    axes.plot(level, value, "o-", markersize=3)
+    axes.set_xlabel("input level (dBFS)")
+    axes.set_ylabel("in-band SNDR (dB)")
+    axes.set_title(f"SNDR against input level, {run}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+PLOTS = {"dc": dc_error, "spectrum": spectrum, "sndr": sndr}
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("plot", choices=["dc"])
+    parser.add_argument("plot", choices=sorted(PLOTS))
     parser.add_argument("source")
     parser.add_argument("output")
     parser.add_argument("--run", required=True)
     arguments = parser.parse_args()
     try:
-        dc_error(arguments.source, arguments.output, arguments.run)
+        PLOTS[arguments.plot](arguments.source, arguments.output, arguments.run)
     except (datasheet.DatasheetError, OSError) as error:
         sys.exit(f"error: {error}")
 

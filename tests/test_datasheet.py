@@ -65,3 +65,14 @@ def test_dc_sweep_fails_on_a_garbled_or_empty_folder(tmp_path):
         datasheet.dc_sweep(CASES / "dc_sweep_garbled")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.dc_sweep(tmp_path)
+
+
+def test_sweep_columns_read_in_order():
+    level, value = datasheet.read_columns(CASES / "datasheet_sweep.csv", ("level_dbfs", "sndr_db"))
+    assert level == [-80.0, -6.0] and value == [3.5, 76.6]
+
+
+def test_sweep_with_other_columns_or_a_bad_number_fails():
+    for name in ("datasheet_sweep_columns.csv", "datasheet_sweep_nan.csv"):
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.read_columns(CASES / name, ("level_dbfs", "sndr_db"))

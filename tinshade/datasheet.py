@@ -80,6 +80,27 @@ def dc_sweep(folder):
     return sorted(points)
 
 
+def read_columns(path, names):
+    """Columns of a two-column CSV table written by the model's sweep, as lists of floats."""
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames != list(names):
+            raise DatasheetError(f"{path}: columns {reader.fieldnames} where {list(names)} were expected")
+        columns = [[] for _ in names]
+        for number, line in enumerate(reader, 2):
+            try:
+                values = [float(line[name]) for name in names]
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}:{number}: not a number") from None
+            if not all(math.isfinite(value) for value in values):
+                raise DatasheetError(f"{path}:{number}: not finite")
+            for column, value in zip(columns, values):
+                column.append(value)
+    if len(columns[0]) < 2:
+        raise DatasheetError(f"{path}: fewer than two rows")
+    return columns
+
+
 def corner_of(where):
     return where.split(",")[0].strip()
 
