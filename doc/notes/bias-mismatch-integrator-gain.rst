@@ -13,15 +13,62 @@ warm-up was 0.689 V in one sample and 0.651 V in the other.
 Cause
 -----
 
-Every device of the constant-gm core that sets the gm ratio is a 0.5 x 0.5 um unit repeated with
-``m``. In ngspice all copies made with ``m`` share one mismatch draw (Tool notes, section
-ngspice), so each of these devices carries the threshold mismatch of a single 0.25 um2 unit,
-about 6.7 mV for ``nfet_01v8`` and 11.7 mV for ``pfet_01v8``, rather than that of all its units
-as the comment in ``cells/bias.spice`` expects. In a constant-gm core the threshold difference
-of ``M1`` and ``M2`` adds to the voltage across the switched-capacitor resistor, which is only
-about 67 mV at tt (``SRC`` after the warm-up), so a few millivolts move the current, and the gain
-with it, by tens of percent. We did not run the bias alone to separate the core from the output
-leg and the integrator's own pair.
+A device repeated with ``m`` is one instance with one draw, but the kit's wrapper divides its
+threshold term by ``sqrt(l w mult)``, and ``cells/bias.spice`` passes ``mult`` with ``m``. ``M2``,
+the tail and the pair therefore carry the spread of all their units. ``M1`` and ``M5``, however,
+were single 0.5/0.5 um units. The wrapper also multiplies the mismatch term of ``nfet_01v8`` by
+the same width and length factors that it applies to the corner shift, which come to 1.99 for
+this unit. One unit therefore carries 13.4 mV sigma of threshold, not the 6.7 mV that the
+3.36 mV um coefficient alone gives. ``pfet_01v8`` has no such factor (1.04 mV for an 8/4 um unit).
+
+We planted a 2 mV gate shift on one device at a time in a copy of the bench without mismatch
+(tt, code 16, nominal ``a_int`` 8.483) and read the change of ``a_int``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Units
+     - Change per mV
+     - Threshold sigma
+     - Share of the gain sigma
+   * - ``M1``
+     - 1
+     - -1.05%
+     - 13.4 mV
+     - 14.1%
+   * - ``M5``
+     - 1
+     - -1.14%
+     - 13.4 mV
+     - 15.3%
+   * - ``M2``
+     - 12
+     - +1.03%
+     - 3.9 mV
+     - 4.0%
+   * - tail ``MT``
+     - 162
+     - +1.15%
+     - 1.05 mV
+     - 1.2%
+   * - ``M3``, ``M4``, ``M6`` (PMOS)
+     - 6, 2, 2
+     - +2.05%, -1.00%, -1.09%
+     - 0.42, 0.73, 0.73 mV
+     - 1.4% together
+   * - cascodes, pair, ``MU5``, ``MU6``
+     -
+     - below 0.04%
+     -
+     - negligible
+
+The shares add to 21.3% in quadrature. Thirty fixed-seed samples read a sigma/mean of
+``a_int`` of 20.6% at tt (mean 8.13) and 24.2% at ss_cold (mean 7.90), with ``drop_v`` between
+0.25 and 0.78 V (``signoff sim signoff/tinshade.toml integ_gain --corner tt --samples 30`` and
+the same at ss_cold, code 16, schematic). The core and the output leg are therefore about equal
+causes, through the 60 mV across the switched-capacitor resistor and the 162:1 mirror of ``M5``
+into the tail.
 
 Fix
 ---
