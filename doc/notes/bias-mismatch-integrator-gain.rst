@@ -73,8 +73,14 @@ into the tail.
 Fix
 ---
 
-None in this part, which does not own the bias. The devices of the core must be separate
-instances (or larger), and the spread checked with mismatch samples on the ``integ_gain`` bench.
-The per-process trim cannot remove a spread of this size from one die to the next, so the
-``coupling`` row and the model's SNDR will show it once they run with mismatch. The path bench
-already reads every sample with its own draw.
+No fix has landed. Every device that sets the ratio would need hundreds to thousands of units
+for 0.7%, because each carries about 1% of gain per millivolt, and the units must stay 0.5/0.5 um
+and at their current densities. We built the larger devices as series-parallel composites of
+the unit (``s`` in series, each of ``p`` units in parallel), which keeps the ratio of widths to
+lengths and the current. They did not track the single units that they are ratioed to, as the
+note on stacked composites moving with temperature gives. The tail cannot grow either, because
+its gate charge kicks ``NBIAS`` at every window (the note on the tail gate charge), and at 162
+units it alone leaves 1.2%.
+
+The ``integ_gain_spread`` row holds ``sigma/mean`` of ``a_int`` to 0.007 over 30 samples at tt
+and ss_cold, and reads 0.206 and 0.242 with the cells as they are.
