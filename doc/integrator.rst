@@ -264,8 +264,8 @@ before each change.
 Linearity, drop and hold
 ------------------------
 
-At code 16 on the sign-off corners (``signoff sim signoff/tinshade.toml integ_gain -j 1
---corner tt,ss_cold,ss_hot,ff_hot``, schematic, 33 s of CPU for the four runs):
+At code 16 on the sign-off corners (``signoff sim signoff/tinshade.toml integ_gain --corner NAME``
+for each corner, schematic, 9.5 to 10.5 s of CPU a run):
 
 .. list-table::
    :header-rows: 1
@@ -276,32 +276,33 @@ At code 16 on the sign-off corners (``signoff sim signoff/tinshade.toml integ_ga
      - drop_v
      - hold_pct
    * - tt
-     - 8.291
-     - -1.10
-     - 0.518
-     - -0.003
+     - 8.483
+     - -1.07
+     - 0.537
+     - -0.002
    * - ss_cold
-     - 8.193
-     - -1.56
-     - 0.464
-     - -0.003
+     - 8.370
+     - -1.53
+     - 0.479
+     - -0.002
    * - ss_hot
-     - 7.852
-     - -0.63
-     - 0.671
-     - -0.248
+     - 7.989
+     - -0.62
+     - 0.692
+     - -0.424
    * - ff_hot
-     - 8.511
-     - -0.74
-     - 0.604
+     - 8.722
+     - -0.73
+     - 0.627
      - -0.004
 
-Code 16 is now 71 units of 4.9 fF (the 1.42 um unit of these runs), so the gain and the drop are higher than at the first cut's
-code 16. ``lin_pct`` is within 1% only when hot. The pair runs at gm/Id near 18 at 27 C and above
+Code 16 is now 71 units of the 1.45 um BE unit (5.1 fF), so the gain and the drop are higher than
+at the first cut's code 16. With the 1.42 um unit the same runs read 8.291, 8.193, 7.852 and
+8.511. ``lin_pct`` is within 1% only when hot. The pair runs at gm/Id near 18 at 27 C and above
 20 when cold, and its transconductance is already compressed by 1% to 2% at 24 mV. A lower density
-would help the linearity but raise the drop. At ss_hot the held difference now droops by 0.25%
-before the store edge, where the first cut read 0.03%, because its plates sit 0.67 V below ``VDD``
-and the precharge devices leak more when hot.
+would help the linearity but raise the drop. At ss_hot the held difference now droops by 0.42%
+before the store edge (0.25% with the 1.42 um unit), where the first cut read 0.03%, because its
+plates sit 0.69 V below ``VDD`` and the precharge devices leak more when hot.
 
 We did not reach 1% and give instead what the curvature costs. The chord gain falls as
 ``c r^2`` with the input-referred residue ``r``, so the integrator adds ``-c r^3`` to the residue
@@ -313,14 +314,44 @@ against 107 uV allowed in band at 72 dB. Even a residue spread over the whole BE
 would give 49 uV in band. The mean compression over the same spread, about 0.1% of gain, adds to
 the interstage gain error and is trimmed with it.
 
-The held difference now moves by about 0.03% at most (ss_hot) between the first BE strobe and the store
-edge, against 1.1% in the first cut.
-
 The pair's gate-drain capacitance couples any step of the BE top plates into the FE plates. When
 the BE array was reset at ``k11``, while the FE plates held the next residue, a held difference of
 180 mV left 1.2 mV on ``INP - INN``, so about 5% of the previous error was added to the next
 residue. The BE array is now reset and precharged in cycle 1, while the top-plate switches hold
 the FE plates, and the note on the back-end reset gives the figures.
+
+Mismatch
+--------
+
+``M1`` and ``M5`` are single units, and every device that sets the ratio moves ``a_int`` by 1% to
+2% a millivolt of threshold. The note on the integrator gain spread by the bias's mismatch gives
+each device's share, and the note on stacked composites moving with temperature gives the larger
+devices that we tried and why they were not kept. Thirty fixed-seed samples at code 16
+(``signoff sim signoff/tinshade.toml integ_gain --corner NAME --samples 30 -j 2``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean a_int
+     - sigma/mean
+     - Range of a_int
+     - Range of drop_v (V)
+     - CPU
+   * - tt
+     - 8.133
+     - 20.6%
+     - 4.91 to 10.76
+     - 0.25 to 0.78
+     - 212 s
+   * - ss_cold
+     - 7.900
+     - 24.2%
+     - 4.29 to 10.85
+     - 0.19 to 0.72
+     - 251 s
+
+The ``integ_gain_spread`` row holds this figure to 0.007 at both corners.
 
 Noise and power
 ---------------
@@ -331,9 +362,10 @@ precharge divided by ``A_int^2``, gives 37 uV rms on ``INP - INN`` at 27 C (43 u
 is 69 uV (81 uV) referred to the input.
 
 The integrator draws ``2 C_L drop_v`` from ``VDD`` once a conversion: 9.0 uW at tt (1.16 pF,
-0.433 V, 1.8 V, 5 MS/s). The bias draws 5.45 uA at tt (``final_ua`` of the start-up bench),
-9.8 uW. Of this, 1.84 uA is the phase generator, 1.7 uA the ``M2`` branch, 0.57 uA each the
-``M1`` branch and the leg, 0.35 uA ``M7`` and 0.4 uA ``MU5``.
+0.433 V, 1.8 V, 5 MS/s). The bias draws 6.44 uA at tt (``final_ua`` of the start-up bench),
+11.6 uW. An earlier run of the same bench read 5.45 uA (9.8 uW), of which 1.84 uA was the phase
+generator, 1.7 uA the ``M2`` branch, 0.57 uA each the ``M1`` branch and the leg, 0.35 uA ``M7``
+and 0.4 uA ``MU5``. We did not split the present current by branch.
 
 Start-up
 --------
@@ -346,7 +378,8 @@ core near its operating point with ``.ic``. Its final current is the reference, 
 reads ``time_ns = nan`` unless it ends within 3% of it. The measurement is in
 ``tinshade/startup.py``.
 
-From ``signoff sim signoff/tinshade.toml startup --corner NAME``:
+From ``signoff sim signoff/tinshade.toml startup --corner NAME`` (schematic, about 16 s of CPU a
+run):
 
 .. list-table::
    :header-rows: 1
@@ -357,25 +390,29 @@ From ``signoff sim signoff/tinshade.toml startup --corner NAME``:
      - reference_ua
      - nbias_time_ns
    * - tt
-     - 160
-     - 5.451
-     - 5.449
-     - 1200
+     - 120
+     - 6.440
+     - 6.441
+     - 1000
    * - ss_cold
-     - 410
-     - 5.494
-     - 5.496
-     - 200
+     - 360
+     - 6.475
+     - 6.475
+     - 600
    * - ss_hot
      - 180
-     - 7.778
-     - 7.762
-     - 1000
+     - 9.194
+     - 9.196
+     - 800
    * - ff_hot
-     - 240
-     - 5.808
-     - 5.819
-     - 1200
+     - 90
+     - 6.727
+     - 6.728
+     - 1000
+
+The bench's BE load is still the 1.365 um unit. An earlier run of the bench read 5.451, 5.494,
+7.778 and 5.808 uA, and the figures in the text below (``NBIAS`` overshoot, runs without the
+start-up devices, settling from a plain operating point) are from that earlier run.
 
 ``nbias_time_ns`` is the time after the ramp until ``NBIAS``, averaged over each conversion, stays
 within 1.5 mV of its final value. ``NBIAS`` overshoots while the start-up pulls ``DRN`` down (at
@@ -396,8 +433,8 @@ What misses
 - Linearity misses 1% except when hot: -1.23% at tt and 27 C, -1.84% at -40 C, -1.97% at
   1.98 V and -40 C, -1.79% at ss_cold. No change that keeps the drop below 0.6 V at ss_hot was
   found in this pass.
-- The bias draws 9.8 uW against about 6 uW. The switched-capacitor branch alone needs
-  ``V_SRC f C_sc``, 1.7 uA with the larger BE-unit ``C_sc``, and the phase generator 1.84 uA.
+- The switched-capacitor branch alone needs ``V_SRC f C_sc``, 1.7 uA with the larger BE-unit
+  ``C_sc``, and the phase generator 1.84 uA, so the bias cannot reach its 6 uW budget as drawn.
 - The ratio does not follow the cap corner exactly. It reads -7.2% at ss and +8.5% at ff at
   code 16, because the tail's gate charge lifts ``NBIAS`` by about 6 mV during the window. The
   tail then carries 18% more than its unit ratio at tt and less at higher current, so ``A_int``
@@ -409,4 +446,7 @@ What misses
   supply ramp, to come within 1.5 mV.
 - Noise is a hand estimate, not a ``.noise`` result.
 - Supply and temperature were swept at tt only. ss and ff were run at their sign-off corners and
-  at 1.8 V and 27 C, and no mismatch run was made on these cells.
+  at 1.8 V and 27 C.
+- The gain spreads by 20.6% (tt) and 24.2% (ss_cold) sigma/mean under mismatch, against 0.7%
+  (section Mismatch).
+- The bias draws 11.6 uW against about 6 uW.

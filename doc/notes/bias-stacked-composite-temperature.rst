@@ -6,7 +6,8 @@ we built ``M1``, ``M2``, ``M5`` and ``MU6`` as series-parallel composites of the
 A composite of ``s`` units in series, each made of ``s`` units in parallel, keeps the unit's ratio
 of width to length and its current, and divides the threshold sigma by ``s``. Each run below is
 the ``integ_gain`` deck of ``signoff sim`` at that corner, run with ngspice on a copy of the cells,
-nominal, code 16, schematic.
+nominal, code 16, schematic. The gains at ss_hot above 8.6 are compressed, because the
+common-mode drop then reaches 0.8 to 0.95 V and the pair leaves saturation.
 
 .. list-table::
    :header-rows: 1
@@ -31,18 +32,28 @@ nominal, code 16, schematic.
      - 8.893 (+6.2%)
      - 8.830 (+10.5%)
      - 9.188 (+5.3%)
+   * - ``M1`` 4 x 4, ``M2`` 2 in series of 24, ``M5`` 4 x 4
+     - 9.269 (+9.3%)
+     - 9.103 (+8.8%)
+     - 8.966 (+12.2%)
+     - 9.553 (+9.5%)
    * - ``M1`` 8 x 8, ``M2`` 8 in series of 96, ``M5`` 16 x 16, ``MU6`` 4 x 4
      - 9.569
      - did not start
      - 8.680
      - 9.840
 
-A composite is a long device, so its lower units work at a few tens of millivolts of drain
-voltage and lose the threshold lowering by drain voltage that a single unit at 0.3 to 0.5 V keeps.
-The offset between a composite and the units that it is ratioed to is largest at ss_hot. ``M5``
-alone as a composite moved ``NBIAS`` by 2.8 mV at tt and by 13 mV at ss_hot, so the gain spread over
-the corners grew by 6% where the budget is 2%. A shift that is the same at every corner would be
-trimmed, this one is not.
+The core composite moves the current most. With ``M1`` as 8 x 8 and ``M2`` as it is, ``SRC`` read
+63.3, 55.7, 96.0 and 75.9 mV against 59.7, 52.4, 80.4 and 72.1 mV (+6%, +6%, +19% and +5%), and
+at tt and 125 C the gain rose by 14% where it rose by 8% at 27 C. On its own, at 0.57 uA and a
+drain at 0.46 V, an 8 x 8 composite needs only 3.3 mV more gate voltage than one unit at tt and
+4.1 mV at ss_hot (a DC sweep of both). In the loop at ss_hot, however, ``NCORE`` rose by 30 mV.
+The loop sets the current where the gate voltages of ``M1`` and ``M2`` differ by the 50 to 80 mV
+across the resistor, so any difference in how a composite and a unit follow current and
+temperature moves the operating point, and the composite follows them differently when hot.
+``M5`` alone as 32 x 32 raised ``NBIAS`` by 2.8 mV at tt and by 13 mV at ss_hot. A shift that is
+the same at every corner would be trimmed, these are not, and they exceed the 2% that the gain
+may drift over supply and temperature.
 
 Other results of the same runs:
 
