@@ -59,18 +59,20 @@ Other results of the same runs:
 
 - With ``M1`` and ``M2`` together above about 800 units, the core did not start from a plain operating
   point within 3.8 us at ss_cold or ss_hot (``SRC`` 0.4 and 6 mV against 52 and 80 mV). The
-  composites put about 2 pF on ``NCORE``, which ``M4`` charges from a fraction of a microampere,
-  and ``KICK`` reads only 0.16 V in that state. The start-up bench with its supply ramp still
+  composites put about 2 pF of gate on ``NCORE``, which ``M4`` charges from a fraction of a
+  microampere, and ``KICK`` read only 0.16 V at 1 us and 0.04 V at 3.8 us. The start-up bench with its supply ramp still
   started in 460 to 470 ns (tt and ss_hot, against 120 and 180 ns).
-- The PMOS mirror built of four units in series cut its share of the gain sigma from 1.4% to 0.4%,
-  but quadrupled the capacitance on ``DRN``, and the core then settled so slowly that ``NBIAS``
-  still moved by 2.6 mV (tt) and 6.6 mV (ss_cold) over the four conversions, which read as a
-  ``lin_pct`` of -2.0% and -4.1%.
-- A tail of two units in series, each of 324 units, raised the gain by 7.7% at tt through the
-  larger gate charge that it releases into ``NBIAS`` at each window.
+- The PMOS mirror built of four units in series cut its share of the gain sigma from 1.4% to 0.4%
+  (from planted shifts as in the note on the gain spread), but quadrupled the capacitance on
+  ``DRN``. Alone it moved ``lin_pct`` from -1.07% to -1.44% at tt. Together with ``M1`` and ``M5``
+  as 24 x 24 and ``M2`` as 6 in series of 72, the core settled so slowly that ``NBIAS`` still moved
+  by 2.6 mV (tt) and 6.6 mV (ss_cold) over the four conversions, which read as a ``lin_pct`` of
+  -2.0% and -4.1%.
+- A tail of two units in series, each of 324 units, raised the gain by 7.7% at tt. We put this
+  down to the four times larger gate charge that it releases into ``NBIAS`` at each window.
 - One ``integ_gain`` run took 9.5 to 10.5 s of CPU before and 15 to 26 s with the composites,
   because every series unit is a device that is evaluated at every time point.
 
 Fix: none yet. Matching composites would need the units that they are ratioed to (the tail, the
-pair and ``M2``) built at the same depth, which multiplies the tail's gate area, or a tail that does not release its
-charge into ``NBIAS``.
+pair and ``M2``) built at the same depth, which multiplies the tail's gate area, or a tail that
+does not release its charge into ``NBIAS``.
