@@ -242,5 +242,10 @@ capacitor ratios, and that at ss_cold the pairs fell partly or wholly out of the
        tt, code 17 (8.56 nominal), and 5.23 and 8.35 in two samples of the ``path`` bench (7.48
        nominal), so the per-process trim cannot hold the interstage ratio or the coupling gains on
        a die.
-     - Under way in the bias (note Integrator gain spread by the bias's mismatch).
-     - The ``path`` bench reads every mismatch sample of the model bench with its own draw.
+     - None yet. Single-unit ``M1`` and ``M5`` carry 13.4 mV of threshold sigma and every ratio
+       device moves the gain by 1 to 2% a mV (note Integrator gain spread by the bias's
+       mismatch). Larger composites moved the gain with temperature (note Stacked composites
+       moving with temperature). A gain held to 0.7% needs a change of the bias or a trim for
+       each die, which is an architecture change for its own review.
+     - Row ``integ_gain_spread`` (30 samples at tt and ss_cold). The ``path`` bench reads every
+       mismatch sample of the model bench with its own draw.
