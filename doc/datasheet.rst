@@ -105,6 +105,25 @@ the 30 fixed-seed mismatch samples. Typ is the value at tt, the worst of its inp
 has several. A row of the sign-off table that its run did not measure is listed as such, and every
 row that is not met stands in the project's pending list with its reason.
 
+Spectrum and SNDR against input level
+-------------------------------------
+
+These two curves come from the model of errors and noise at tt without mismatch, with its
+parameters from block simulations of the same run (``make sweep`` at commit e861608, trim code
+17, ``fe_core`` extracted, other cells schematic, 156 s of CPU). A -6 dBFS, 39.06 kHz sine gives
+76.6 dB in band. The noise rises at 40 dB a decade above the band, as the second-order shaping
+expects. The flat step at -30 dBFS and the dip at -15 dBFS come from the front-end group weights,
+which the element rotation does not reach (note Front-end group weights in the model's noise
+floor). The
+spread over mismatch samples is in the table above (row sndr) and is set by the integrator
+gain, see Known limits.
+
+.. image:: datasheet_spectrum.png
+   :width: 500
+
+.. image:: datasheet_sndr.png
+   :width: 500
+
 DC error against input
 ----------------------
 
