@@ -147,9 +147,13 @@ ratio by about 0.8 to 1.0%. Code 16 (``10000``) is the untrimmed value.
 Power and area
 --------------
 
-Power is drawn from ``VDD`` and ``VREF`` (the power row above). The logic power comes from the
-OpenROAD flow (row logic_power). The drawn front-end core measures 186.4 x 73.1 um (13,626 um2,
-from ``signoff run signoff/fe_core.toml``, extracted layout).
+The analog blocks draw 65.4 uW from ``VDD`` and ``VREF`` at tt, 1.8 V and 5 MS/s (row power,
+transistors). The conversion control, placed and routed by the stock OpenROAD flow on sky130hd,
+reports 1390 uW at tt_025C_1v80 with the tool's default activity (row logic_power), most of it in
+the clock tree and the clock pins of its 145 flip-flops. Both figures come from the CI run named in
+the table. The drawn front-end core measures 186.4 x 73.1 um (13,626 um2, ``signoff run
+signoff/fe_core.toml`` in the same run, extracted layout), and the routed logic 8285 um2 of
+cells (``signoff sim signoff/tinshade.toml flow`` at commit aaf5fea).
 
 .. image:: fe_core_layout.png
    :width: 500
@@ -157,5 +161,22 @@ from ``signoff run signoff/fe_core.toml``, extracted layout).
 Known limits
 ------------
 
-The pending list of the sign-off configuration names every row that is not met and every part not
-yet built, each with its best figure and reason. The table above shows them as misses.
+The pending list of the sign-off configuration names every row that is not met, each with its best
+figure and reason. The main ones, from the run named in the table:
+
+- The integrator gain spreads by 20.6% (tt) to 24.2% (ss_cold) sigma over mismatch samples (row
+  integ_gain_spread, limit 0.7%). One trim code a process cannot hold the interstage ratio on a
+  die, so the model's SNDR over 30 samples reads 39.1 to 82.2 dB (worst ss_cold, medians 59.3 dB
+  at ss_cold, 62.9 dB at tt, 64.1 dB at ss_hot, 62.2 dB at ff_hot) against 72 dB. Without
+  mismatch the model reads 76.6 dB at tt. A trim code chosen for each part at test would not
+  cover it either, because the trim range (-19% to +16% of gain) is narrower than three sigma of
+  the spread.
+- The coupling gains at ff_hot are 23.4% short (limit 15%), and the DC error reaches 0.635% of
+  full scale at ff_hot and 0.513% at ss_cold for -1.05 V (limit 0.5%).
+- One front-end unit reads 19.018 mV at ff_hot (limit 18.656 to 18.844 mV), and the drawn core
+  leaves the weights of two groups up to 0.72% off in the worst mismatch sample (limit 0.5%).
+- After a 1.6 V overload, array nodes go 0.379 V beyond the rails at ss_cold (limit 0.3 V). The
+  codes recover within two conversions.
+- The model agrees with the transistors within 0.1% of full scale only near mid-scale. At
+  -1.05 V the transistors carry a DC error that the model has no term for (0.635% at ff_hot).
+- The logic power (1390 uW) is about 20 times the analog power.

@@ -1,6 +1,55 @@
 Simulation cost
 ===============
 
+The CI run of commit 05f4a5f (``bash .ci/run`` on a clean clone, both configurations) took 616
+minutes of CPU and 79 minutes of wall time on 8 cores, against the aim of 30 minutes and the 150
+minutes of CPU that the work on the model was given. The model rows make most of the rise. Each run
+below is the wall time of one thread in its run folder while seven others ran beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Kind
+     - Runs
+     - Time a run (s)
+     - Total (min)
+   * - ``model``
+     - block simulations (trim, path, noise, mismatch decks) and the model, 30 samples a corner
+     - 120
+     - 190
+     - 382
+   * - ``coupling``
+     - trim search and gains on the short converter bench
+     - 4
+     - 1239
+     - 82.6
+   * - ``dc``
+     - whole converter, 24 conversions
+     - 12
+     - 303
+     - 60.6
+   * - ``agree``
+     - whole converter, untrimmed path and the noise-free model
+     - 12
+     - 333
+     - 66.6
+   * - ``integ_gain``
+     - bias and integrator, 30 samples at two corners
+     - 60
+     - 8
+     - 8.5
+   * - ``flow``
+     - stock OpenROAD flow of the conversion control, two threads
+     - 1
+     - 185
+     - 3.1
+
+Nearly all of a ``model`` run is the trim search (the same code for every sample of a process)
+and the path measurement of ``tinshade.pairs``. The model itself takes 0.8 to 1.5 s.
+
+The table below is from the earlier sign-off run before the model and the logic benches.
+
 Every bench runs on one ngspice thread, and signoff runs the corners, samples and benches side by
 side. The table gives the time of each run and the total of each bench in one whole sign-off run
 of ``signoff/tinshade.toml`` on this machine (8 cores, every core busy, the drawn core extracted).

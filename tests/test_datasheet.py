@@ -13,7 +13,7 @@ def summary(name, path):
 def test_max_row_gives_least_typical_worst_and_greatest():
     least, typ, greatest, source = summary("dc_all", CASES / "datasheet_values.csv")
     assert (least, typ, greatest) == (0.1, 0.3, 0.5)
-    assert source == "extracted core, other cells schematic"
+    assert source == "transistors, fe_core extracted, other cells schematic"
 
 
 def test_min_row_takes_the_lower_value_in_either_order():
@@ -25,13 +25,19 @@ def test_min_row_takes_the_lower_value_in_either_order():
 
 def test_typical_is_the_tt_value():
     least, typ, greatest, source = summary("fe_offset", CASES / "datasheet_values.csv")
-    assert (least, typ, greatest, source) == (1.6, 1.6, 1.9, "schematic")
+    assert (least, typ, greatest, source) == (1.6, 1.6, 1.9, "transistors, schematic")
 
 
 def test_model_rows_say_model():
     entries = [("tt", 75.0, "dB", "schematic")]
     assert datasheet.summary(ROWS["sndr"], entries)[3].startswith("model")
-    assert datasheet.summary(ROWS["agree"], entries)[3] == "model against schematic"
+    assert datasheet.summary(ROWS["agree"], entries)[3] == "model against transistors"
+    assert datasheet.summary(ROWS["flow_slack_slow"], entries)[3] == "routed logic (OpenROAD)"
+
+
+def test_a_row_whose_bench_is_missing_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source_of({"name": "x", "figure": "nobench.figure"})
 
 
 def test_table_lists_every_row_and_marks_those_not_run():

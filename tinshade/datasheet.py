@@ -3,15 +3,17 @@
 import csv
 import math
 import pathlib
+import re
 import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "tinshade.toml"
 TYPICAL = "tt"
-SOURCES = {"schematic": "schematic", "layout": "extracted core, other cells schematic"}
-MODEL_FIGURES = ("model.",)
-BOTH_FIGURES = ("agree.",)
+DRAWN = "fe_core"
+LOGIC_BENCHES = {"rtl": "logic (Icarus)", "reset": "logic (Icarus)", "flow": "routed logic (OpenROAD)"}
+MODEL_BENCHES = {"model": "model, parameters from block simulations", "agree": "model against transistors"}
+INCLUDE = re.compile(r"^\.include\s+(\S+)", re.M | re.I)
 
 
 class DatasheetError(ValueError):
@@ -102,7 +104,7 @@ def read_columns(path, names):
 
 
 def corner_of(where):
-    return where.split(",")[0].strip()
+    return re.split(r"[ ,]", where.strip(), maxsplit=1)[0]
 
 
 def summary(row, entries):
@@ -115,16 +117,39 @@ def summary(row, entries):
         typ = min(typical) if typical else None
     else:
         typ = typical[0] if len(typical) == 1 else None
-    netlists = {netlist for _, _, _, netlist in entries}
-    figure = row["figure"]
-    if figure.startswith(MODEL_FIGURES):
-        source = "model, parameters from block simulations"
-    else:
-        kinds = sorted(SOURCES.get(netlist, netlist) for netlist in netlists)
-        source = " and ".join(kinds)
-        if figure.startswith(BOTH_FIGURES):
-            source = "model against " + source
-    return min(numbers), typ, max(numbers), source
+    return min(numbers), typ, max(numbers), source_of(row)
+
+
+def benches(config=CONFIG):
+    with open(config, "rb") as stream:
+        return {bench["name"]: bench for bench in tomllib.load(stream).get("bench", [])}
+
+
+def mentions_drawn(path, seen=None):
+    """Whether a deck or a file it includes from the project instantiates the drawn core."""
+    seen = set() if seen is None else seen
+    path = path.resolve()
+    if path in seen or not path.exists():
+        return False
+    seen.add(path)
+    text = path.read_text()
+    if DRAWN in text:
+        return True
+    return any(mentions_drawn(path.parent / name, seen) for name in INCLUDE.findall(text))
+
+
+def source_of(row, config=CONFIG):
+    """Where a row's figure comes from: the model, the logic, or transistors with or without the drawn core."""
+    name = row["figure"].split(".")[0]
+    if name in MODEL_BENCHES:
+        return MODEL_BENCHES[name]
+    if name in LOGIC_BENCHES:
+        return LOGIC_BENCHES[name]
+    bench = benches(config).get(name)
+    if bench is None:
+        raise DatasheetError(f"row {row['name']} names bench {name}, which the configuration lacks")
+    drawn = DRAWN in bench.get("cell", []) if "command" in bench else mentions_drawn(ROOT / bench["deck"])
+    return "transistors, fe_core extracted, other cells schematic" if drawn else "transistors, schematic"
 
 
 def limit_text(row):
@@ -134,8 +159,9 @@ def limit_text(row):
         parts.append(f"at least {row['min']:g}")
     if "max" in row:
         parts.append(f"at most {row['max']:g}")
-    text = " and ".join(parts) or "reported"
-    return f"{text} {unit}".strip()
+    if not parts:
+        return "reported"
+    return f"{' and '.join(parts)} {unit}".strip()
 
 
 def number(value):

@@ -39,53 +39,44 @@ TRIM[4:0] -> bias (interstage gain trim, 10000 untrimmed)
 
 ## Results
 
-Every figure below comes from one run: the CI run of commit f2cc2a1 (`bash .ci/run` on a clean
-clone, which runs `signoff run` on both configurations). `fe_core` is simulated from its extracted
-layout, and every other cell from its schematic. `signoff/fe_core.toml` signs off with
-`SIGNOFF PASS`, and `signoff/tinshade.toml` ends `SIGNOFF OPEN`, with every miss on the pending
-list. The run took 109 minutes of CPU and 16 minutes of wall time on 8 cores.
+The datasheet (doc/datasheet.rst) gives every row with its least, typical and greatest value over
+the corners, inputs and mismatch samples, the curves and the known limits. The table below holds
+the main rows. Every figure comes from the CI run of commit 05f4a5f (`bash .ci/run` on a clean
+clone, which runs `signoff run` on both configurations): 79 minutes of wall time and 616 minutes
+of CPU on 8 cores. `fe_core` is simulated from its extracted layout and every other cell from its
+schematic. `signoff/fe_core.toml` signs off with `SIGNOFF PASS`, and `signoff/tinshade.toml` ends
+`SIGNOFF OPEN`, with every miss on the pending list.
 
-| Row | Limit | Result | Worst at | Status |
-|---|---|---|---|---|
-| dc_typ: DC error, typical | at most 0.5% of FS | 0.281% | tt, -1.05 V | met |
-| dc_all: DC error, every corner | at most 0.5% of FS | 0.635% | ff_hot, -1.05 V (ss_cold 0.513%) | missed (pending) |
-| settle: stored residue settled before the store edge | at least 10 ns | 19.48 ns | ss_hot | met |
-| coupling: worse of the weight-2 and weight-1 gains off nominal | at most 15% | 23.4% (G2 0.766, G1 0.772) | ff_hot (tt 12.4%, ss_cold 13.3%, ss_hot 12.5%) | missed (pending) |
-| fe_offset: FE comparator offset, sigma of 30 samples | at most 4 mV | 1.89 mV | ss_hot | met |
-| power: VDD and VREF at 5 MS/s | at most 150 uW | 65.4 uW | tt | met |
-| startup: bias current settled after a 1 us supply ramp | at most 1000 ns | 360 ns | ss_cold | met |
-| fe_unit (project): one FE unit against the sampled input | 18.75 mV +- 0.5% | 19.018 mV | ff_hot (tt 18.765) | missed (pending) |
-| k_outer_low (project): lowest outer-plate level | at least 0 V | 0.878 V | ff_hot | met |
-| k_outer_headroom (project): VDD less the highest outer-plate level | at least 0 V | 0.085 V | ss_hot | met |
-| pair_join_hold (project): a pair's join gate inside its join, output delay 0.5 to 2.5 ns, skew +-0.5 ns | at most 10% of VDD | 0.77% | tt | met |
-| precharge_hold (project): dip of the precharge gate after the window opens | at most 20% of VDD | 6.8% | tt | met |
-| be_offset (project): BE comparator offset, sigma of 30 samples | at most 10 mV | 3.82 mV | ff_hot | met |
-| fe_weights (project): worst FE weight error in every one of 30 samples | at most 0.005 | 0.0072 | ff_hot | missed (pending) |
-| overload_recovery (project): conversions to recover from +-1.6 V | at most 3 | 2 | ss_cold | met |
-| overload_excursion (project): nodes beyond the rails in an overload | at most 0.3 V | 0.379 V | ss_cold | missed (pending) |
-| fe_offset_planted (project): DC error with +-12 mV planted at the FE comparator | at most 0.5% | 0.513% | ss_cold, -1.05 V, -12 mV | missed (pending) |
-| dc_common_mode (project): DC error at an input common mode of 0.55 and 0.65 V | at most 0.5% | 0.879% | ss_cold, -1.05 V, 0.65 V | missed (pending) |
-| sndr, sndr_typ, agree | | not built | | pending |
-| logic_bench: mismatches of the self-checking bench of ctrl (Icarus) | 0 | 0 of 792,511 checks | | met (commit aaf5fea) |
-| logic_reset: unknown outputs after reset, RTL and gates (Icarus) | 0 | 0 | | met (commit aaf5fea) |
-| flow_violations: routing and DRC violations of the stock OpenROAD flow | 0 | 0 | | met (commit aaf5fea) |
-| flow_slack_slow: worst slack at ss_n40C_1v60, 5% derate | at least 0 ns | 0.093 ns | `preb` register to port | met (commit aaf5fea) |
-| flow_slack_fast: worst slack at ff_n40C_1v95, 5% derate | at least 0 ns | 0.288 ns (hold) | `f_dnb[9]` to port `fdnb_g1` | met (commit aaf5fea) |
-| logic_power: reported by the flow at 100 MHz, tt_025C_1v80 | reported | 1390 uW | | reported (pending: logic_power_high) |
+| Row | Limit | Result | Worst at | Source | Status |
+|---|---|---|---|---|---|
+| dc_typ: DC error, typical | at most 0.5% of FS | 0.281% | tt, -1.05 V | transistors | met |
+| dc_all: DC error, every corner | at most 0.5% of FS | 0.635% | ff_hot, -1.05 V (ss_cold 0.513%) | transistors | missed (pending) |
+| settle: stored residue settled before the store edge | at least 10 ns | 19.48 ns | ss_hot | transistors | met |
+| coupling: worse of the weight-2 and weight-1 gains off nominal | at most 15% | 23.4% | ff_hot (tt 12.4%) | transistors | missed (pending) |
+| fe_offset: FE comparator offset, sigma of 30 samples | at most 4 mV | 1.89 mV | ss_hot | transistors | met |
+| power: VDD and VREF at 5 MS/s | at most 150 uW | 65.4 uW | tt | transistors | met |
+| startup: bias settled after a 1 us supply ramp | at most 1000 ns | 360 ns | ss_cold | transistors | met |
+| sndr: in-band SNDR, -6 dBFS, 30 samples a corner | at least 72 dB | 39.1 dB (medians 59.3 to 64.1 dB) | ss_cold | model | missed (pending) |
+| sndr_typ: as sndr, typical (stretch) | at least 78 dB | 50.3 dB (median 62.9 dB) | tt | model | missed (pending) |
+| agree: noise-free model against the transistors | at most 0.1% of FS | 0.635% | ff_hot, -1.05 V (tt 0.013 V: 0.012%) | model and transistors | missed (pending) |
+| logic_bench: mismatches of the self-checking bench of ctrl | 0 | 0 | | logic (Icarus) | met |
+| logic_reset: unknown outputs after reset, RTL and gates | 0 | 0 | | logic (Icarus) | met |
+| flow_violations: routing and DRC violations of the stock flow | 0 | 0 | | routed logic | met |
+| flow_slack_slow, flow_slack_fast: worst slack, 5% derate | at least 0 ns | 0.093 ns, 0.288 ns | ss_n40C_1v60, ff_n40C_1v95 | routed logic | met |
+| logic_power: reported by the flow at 100 MHz | reported | 1390 uW | tt_025C_1v80 | routed logic | reported |
+| integ_gain_spread (project): integrator gain sigma/mean over 30 samples | at most 0.7% | 24.2% | ss_cold (tt 20.6%) | transistors | missed (pending) |
 
-The drawn core (`signoff/fe_core.toml`, extracted layout):
-
-| Row | Limit | Result | Worst at | Status |
-|---|---|---|---|---|
-| core_coupling: K2, K1a and K1b of the core alone against 32 or 16 sampling units | at most 15% | 11.70% (K2 0.916, K1a 0.883, K1b 0.885) | ff_hot | met |
-| DRC (KLayout deck and Magic full rules) | no error | none | | met |
-| LVS | match | 260 devices and 39 ports | | met |
-| area | | 13,626 um2 (186.4 x 73.1 um) | | |
+The project rows on the front-end unit, the outer-plate levels, the joins, the BE offset, the
+array weights, the overload, the planted offset and the input common mode are in the datasheet's
+table. The drawn core alone (`signoff/fe_core.toml`, extracted layout): core_coupling 11.70% at
+ff_hot against 15%, DRC clean, LVS 260 devices and 39 ports, area 13,626 um2 (186.4 x 73.1 um).
 
 The planted fault `startup_gate_tied` (the start-up pull-down's gate tied to VSS) makes the startup
-row fail at every corner, the logic fault `rotation_modulo_eight` (the element rotation wraps modulo 8) makes `logic_bench` fail with 43,196 mismatches, and the layout fault `strip_row` (the top-plate strips start one row too high, so the
-bottom unit of each array column floats) makes LVS fail, as they must. The core_coupling figures are from `signoff run
-signoff/fe_core.toml` in the same CI run.
+row fail at every corner, the logic fault `rotation_modulo_eight` (the element rotation wraps
+modulo 8) makes `logic_bench` fail, and the layout fault `strip_row` (the top-plate strips start
+one row too high, so the bottom unit of each array column floats) makes LVS fail, as they must.
+The circuit fault for the model, `k2_landed_crossed`, is on the pending list, because the clean
+`sndr` row misses already.
 
 ## Commands
 
@@ -98,7 +89,10 @@ Two commands do all the set-up on a fresh machine (Python packages, the compiled
 `signoff/tinshade.toml`, and `make interstage` writes the interstage ratio over the corners.
 `signoff sim signoff/tinshade.toml path --corner NAME` runs the measurements that feed the model
 (trim code, coupling gains, interstage ratio, integrator curvature, noise), and `make logic` and
-`make flow` run the conversion control's bench, reset test and flow alone. `make layout` builds `build/gds/fe_core.gds` (plain `make` does too) and `make layout-image`
+`make flow` run the conversion control's bench, reset test and flow alone. `make sweep` records the model's SNDR from -80 to 0 dBFS and its spectrum at tt, `make dc-sweep`
+converts nine DC inputs at tt on the transistors, and `make datasheet-table` and
+`make datasheet-plots` rebuild the datasheet's table and curves from those runs and a sign-off
+run. `make layout` builds `build/gds/fe_core.gds` (plain `make` does too) and `make layout-image`
 redraws `doc/fe_core_layout.png`. Two records stay out of CI: `make sine` converts a sine on the
 transistors at ss_cold, ff_hot and tt (doc/sine.rst), and `make crossed` runs each block's
 shortest bench at the crossed corners (doc/crossed.rst). The CPU time of every bench is in
@@ -121,6 +115,8 @@ SKY130 PDK under `PDK_ROOT`, and the sign-off command `signoff`. Only a `SIGNOFF
 | `rtl/` | the conversion control and its `d_cosim` wrapper and bridges |
 | `benches/` | ngspice benches and the coupling bench's replay logic |
 | `tinshade/` | measurement code of the benches |
+| `model/` | the Python model of errors and noise |
+| `flow/` | the OpenROAD flow's configuration and constraints for the conversion control |
 | `scripts/` | generators of the array netlist and the `d_cosim` files |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, the review table, notes on design failures |
