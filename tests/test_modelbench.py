@@ -138,7 +138,7 @@ def test_dc_deck_reads_the_converter_from_the_project(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", "/some/cells.spice")
     monkeypatch.setattr(modelbench.coupling, "link_logic", lambda folder, compiled: None)
-    deck = modelbench.dc_deck(tmp_path, -1.05)
+    deck = modelbench.coupling.dc_deck(tmp_path, -1.05, "whole converter")
     assert f".include {modelbench.ROOT / 'top' / 'tinshade.spice'}" in deck
     assert "../" not in deck
     assert "vinp inp_src 0 0.075" in deck and "vinn inn_src 0 1.125" in deck

@@ -227,6 +227,33 @@ def link_logic(folder, compiled, delay=OUTPUT_DELAY, skew=0.0):
     link.symlink_to(ROOT / "build" / "rtl" / compiled)
 
 
+def dc_deck(folder, vin, title, top=ROOT / "top" / "tinshade.spice"):
+    """The dc bench's whole-converter run with a DC input, for a command bench's own folder: the
+    logic linked there and the frame of benches/converter.inc with its includes made absolute."""
+    link_logic(folder, "ctrl.vvp")
+    frame = (ROOT / "benches" / "converter.inc").read_text()
+    for old, new in ((".include ../top/tinshade.spice", f".include {top}"),
+                     (".include ../rtl/ctrl_cosim.spice", ".include ctrl_cosim.spice")):
+        if old not in frame:
+            raise BenchError(f"benches/converter.inc has no line '{old}'")
+        frame = frame.replace(old, new)
+    codes = " ".join(["v(DVALID)"] + [f"v(DOUT{bit})" for bit in range(10, -1, -1)])
+    return f"""* {title}
+{header({})}
+.include {os.environ['SIGNOFF_NETLIST']}
+{frame}
+vinp inp_src 0 {0.6 + vin / 2:.6g}
+vinn inn_src 0 {0.6 - vin / 2:.6g}
+.save {codes}
+.control
+set num_threads=1
+tran 0.5n 4825n
+wrdata dc_codes.txt {codes}
+.endc
+.end
+"""
+
+
 def converter(conditions, code, levels, inputs):
     """The whole converter with its supplies, clock, reset and trim, its logic in ctrl_cosim.spice
     beside the deck. inputs holds the sources of inp_src and inn_src, and levels the warm-up

@@ -253,35 +253,9 @@ def sweep():
     print(f"input_hz = {runs.input_frequency():.1f}")
 
 
-def dc_deck(folder, vin):
-    """The dc bench's whole-converter run, its includes made absolute for the run folder."""
-    coupling.link_logic(folder, "ctrl.vvp")
-    frame = (ROOT / "benches" / "converter.inc").read_text()
-    for old, new in ((".include ../top/tinshade.spice", f".include {ROOT / 'top' / 'tinshade.spice'}"),
-                     (".include ../rtl/ctrl_cosim.spice", ".include ctrl_cosim.spice")):
-        if old not in frame:
-            raise BenchError(f"benches/converter.inc has no line '{old}'")
-        frame = frame.replace(old, new)
-    codes = " ".join(["v(DVALID)"] + [f"v(DOUT{bit})" for bit in range(10, -1, -1)])
-    return f"""* whole converter with a DC input, against the model
-{coupling.header({})}
-.include {os.environ['SIGNOFF_NETLIST']}
-{frame}
-vinp inp_src 0 {0.6 + vin / 2:.6g}
-vinn inn_src 0 {0.6 - vin / 2:.6g}
-.save {codes}
-.control
-set num_threads=1
-tran 0.5n 4825n
-wrdata dc_codes.txt {codes}
-.endc
-.end
-"""
-
-
 def transistor_mean(folder, vin, vdd):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "dc.sp").write_text(dc_deck(folder, vin))
+    (folder / "dc.sp").write_text(coupling.dc_deck(folder, vin, "whole converter with a DC input, against the model"))
     coupling.run_ngspice(folder, "dc.sp")
     time_points, (valid, *bits) = measure.read_wrdata(folder / "dc_codes.txt", 12)
     codes = measure.codes_at_valid(time_points, valid, bits, vdd)

@@ -4,7 +4,6 @@ The copy of the converter netlist puts a voltage source between TP and the compa
 input, so the comparator trips at TP - TN = offset. The product netlist is left as it is.
 """
 
-import os
 import pathlib
 import re
 import sys
@@ -29,31 +28,9 @@ def planted_top(text, offset_v):
 
 
 def deck(folder, vin, offset_v):
-    (folder / "tinshade_planted.spice").write_text(planted_top((ROOT / "top" / "tinshade.spice").read_text(), offset_v))
-
-    coupling.link_logic(folder, "ctrl.vvp")
-
-    frame = (ROOT / "benches" / "converter.inc").read_text()
-    for old, new in ((".include ../top/tinshade.spice", ".include tinshade_planted.spice"),
-                     (".include ../rtl/ctrl_cosim.spice", ".include ctrl_cosim.spice")):
-        if old not in frame:
-            raise BenchError(f"benches/converter.inc has no line '{old}'")
-        frame = frame.replace(old, new)
-    codes = " ".join(["v(DVALID)"] + [f"v(DOUT{bit})" for bit in range(10, -1, -1)])
-    return f"""* whole converter with a planted front-end comparator offset
-{coupling.header({})}
-.include {os.environ['SIGNOFF_NETLIST']}
-{frame}
-vinp inp_src 0 {0.6 + vin / 2}
-vinn inn_src 0 {0.6 - vin / 2}
-.save {codes}
-.control
-set num_threads=1
-tran 0.5n 4825n
-wrdata dc_codes.txt {codes}
-.endc
-.end
-"""
+    top = folder / "tinshade_planted.spice"
+    top.write_text(planted_top((ROOT / "top" / "tinshade.spice").read_text(), offset_v))
+    return coupling.dc_deck(folder, vin, "whole converter with a planted front-end comparator offset", top)
 
 
 def main():
