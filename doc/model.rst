@@ -113,7 +113,63 @@ the model gives 54.3 dB (``tests/test_model.py`` holds it below 60 dB, and a str
 Results
 -------
 
-The figures below come from the model with the path figures of ``tinshade.pairs``, with
+The CI run of commit 05f4a5f ran the ``sndr`` row in full, 30 samples at each corner, with the
+path figures of every sample read with its own mismatch draw and the trim chosen without mismatch
+(codes tt 17, ss 25, ff 11). The terms are medians over the samples, each group alone on an
+otherwise ideal model, in uV in band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR worst, median, best (dB)
+     - At 72 dB or more
+     - Ratio after trim
+     - Ratio term
+     - FE weights term
+     - Curvature term
+     - Largest term in
+   * - tt
+     - 50.3, 62.9, 79.9
+     - 7 of 30
+     - 0.37 to 1.45
+     - 199
+     - 50
+     - 2.8
+     - ratio 26, weights 4
+   * - ss_cold
+     - 39.1, 59.3, 77.0
+     - 2 of 30
+     - 0.44 to 1.99
+     - 306
+     - 42
+     - 31
+     - ratio 25, curvature 3, weights 2
+   * - ss_hot
+     - 49.8, 64.1, 82.2
+     - 5 of 30
+     - 0.49 to 1.01
+     - 114
+     - 42
+     - 2.8
+     - ratio 26, weights 3, sampling 1
+   * - ff_hot
+     - 53.4, 62.2, 77.1
+     - 6 of 30
+     - 0.44 to 1.34
+     - 179
+     - 61
+     - 2.4
+     - ratio 24, weights 6
+
+The interstage ratio after the per-process trim spreads as the integrator gain does under
+mismatch (row ``integ_gain_spread``, 20.6% sigma at tt and 24.2% at ss_cold), and its leak of the
+FE residue is the largest term in 101 of the 120 samples. The worst sample (ss_cold, sample 28)
+has a ratio of 1.21 and a curvature term of 3216 uV, where its integrator leaves the cubic that
+the path bench fits.
+
+The earlier runs below were made before the path bench drew each sample's warm-up with its own
+mismatch. The figures below come from the model with the path figures of ``tinshade.pairs``, with
 ``fe_core`` extracted and every other block schematic. Each corner was run with
 ``signoff sim signoff/tinshade.toml model --corner CORNER`` (``--samples 2`` where the table
 says so). The terms are each group alone on an otherwise ideal model, in uV in band.
