@@ -82,3 +82,10 @@ def test_sweep_with_other_columns_or_a_bad_number_fails():
     for name in ("datasheet_sweep_columns.csv", "datasheet_sweep_nan.csv"):
         with pytest.raises(datasheet.DatasheetError):
             datasheet.read_columns(CASES / name, ("level_dbfs", "sndr_db"))
+
+
+def test_a_deck_with_a_missing_include_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.mentions_drawn(CASES / "datasheet_deck_missing_include.sp")
+    assert datasheet.mentions_drawn(datasheet.ROOT / "benches" / "dc.sp")
+    assert not datasheet.mentions_drawn(datasheet.ROOT / "benches" / "fecomp.sp")

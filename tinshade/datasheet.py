@@ -1,6 +1,7 @@
 """Figures of the datasheet, from the values table of one sign-off run."""
 
 import csv
+import functools
 import math
 import pathlib
 import re
@@ -120,6 +121,7 @@ def summary(row, entries):
     return min(numbers), typ, max(numbers), source_of(row)
 
 
+@functools.lru_cache(maxsize=None)
 def benches(config=CONFIG):
     with open(config, "rb") as stream:
         return {bench["name"]: bench for bench in tomllib.load(stream).get("bench", [])}
@@ -129,8 +131,10 @@ def mentions_drawn(path, seen=None):
     """Whether a deck or a file it includes from the project instantiates the drawn core."""
     seen = set() if seen is None else seen
     path = path.resolve()
-    if path in seen or not path.exists():
+    if path in seen:
         return False
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing")
     seen.add(path)
     text = path.read_text()
     if DRAWN in text:

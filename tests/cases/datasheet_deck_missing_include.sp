@@ -1,0 +1,3 @@
+missing include
+.include nothere.inc
+.end
