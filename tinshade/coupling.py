@@ -254,6 +254,21 @@ wrdata dc_codes.txt {codes}
 """
 
 
+def bench_sources(inputs):
+    """Supply, reference, input and clock of a converter deck. inputs holds the sources of inp_src
+    and inn_src."""
+    return f""".param vref=1.2
+vdd VDD 0 {{vdd}}
+vrefs vref_src 0 {{vref}}
+rref vref_src VREF 10
+cref VREF 0 10n
+{inputs}
+rinp inp_src VINP 100
+rinn inn_src VINN 100
+vclk clk_src 0 pulse(0 {{vdd}} 5n 150p 150p 4.85n 10n)
+rclk clk_src CLK 50"""
+
+
 def converter(conditions, code, levels, inputs):
     """The whole converter with its supplies, clock, reset and trim, its logic in ctrl_cosim.spice
     beside the deck. inputs holds the sources of inp_src and inn_src, and levels the warm-up
@@ -266,16 +281,7 @@ def converter(conditions, code, levels, inputs):
 .include {ROOT / 'top' / 'tinshade.spice'}
 .include ctrl_cosim.spice
 {initial}
-.param vref=1.2
-vdd VDD 0 {{vdd}}
-vrefs vref_src 0 {{vref}}
-rref vref_src VREF 10
-cref VREF 0 10n
-{inputs}
-rinp inp_src VINP 100
-rinn inn_src VINN 100
-vclk clk_src 0 pulse(0 {{vdd}} 5n 150p 150p 4.85n 10n)
-rclk clk_src CLK 50
+{bench_sources(inputs)}
 vrst RST_N 0 pwl(0 0 22n 0 22.15n {{vdd}})
 {trim_sources(code)}
 xdut VDD 0 VREF VINP VINN CLK RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0

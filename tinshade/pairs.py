@@ -253,22 +253,13 @@ def converter(folder, conditions, code, vin, sources, controls, initial, control
     the sources given. Every deck of one sample lists the same devices in the same order, so they
     share the mismatch draw."""
     (folder / "analog.spice").write_text(analog_netlist() + "\n")
+    inputs = f"vinp inp_src 0 {0.6 + vin / 2}\nvinn inn_src 0 {0.6 - vin / 2}"
     return f"""* path bench run
 {header(conditions, mismatch)}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include analog.spice
 {initial}
-.param vref=1.2
-vdd VDD 0 {{vdd}}
-vrefs vref_src 0 {{vref}}
-rref vref_src VREF 10
-cref VREF 0 10n
-vinp inp_src 0 {0.6 + vin / 2}
-vinn inn_src 0 {0.6 - vin / 2}
-rinp inp_src VINP 100
-rinn inn_src VINN 100
-vclk clk_src 0 pulse(0 {{vdd}} 5n 150p 150p 4.85n 10n)
-rclk clk_src CLK 50
+{coupling.bench_sources(inputs)}
 {coupling.trim_sources(code)}
 {sources}
 xanalog VDD 0 VREF VINP VINN CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FCMP BCMP {' '.join(controls)} tinshade_analog
