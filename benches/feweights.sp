@@ -9,9 +9,15 @@ Front-end element and group weights against the sampled input
 
 * ARRAY AND TOP-PLATE LOADS
 xcore TP TN PE0 PE1 PE2 PE3 PE4 PE5 PE6 PG4 PG2 PG1 PR2 PD NE0 NE1 NE2 NE3 NE4 NE5 NE6 NG4 NG2 NG1 NR2 ND
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 fe_core
++ TP K2O TN K2O TN K1AO TP K1AO K1BPI K1BPO K1BNI K1BNO 0 fe_core
 rleak_p TP top_bias 1G
 rleak_n TN top_bias 1G
+rleak_k2 K2O top_bias 1G
+rleak_k1a K1AO top_bias 1G
+rleak_k1bpi K1BPI top_bias 1G
+rleak_k1bpo K1BPO top_bias 1G
+rleak_k1bni K1BNI top_bias 1G
+rleak_k1bno K1BNO top_bias 1G
 vtop top_bias 0 {vref}
 
 * BOTTOM PLATES

@@ -1,0 +1,24 @@
+Front-end weights read with the coupling pairs grounded
+=======================================================
+
+The ``feweights`` deck tied every plate of the three coupling pairs to ground. In a conversion,
+``K2`` and the active ``K1`` pair are joined to the top plates during the search (``K2`` straight,
+``K1`` crossed) with their outer plates shorted p to n, and the holding ``K1`` pair floats. With
+the extracted core the grounded pairs took the coupling of some bottom-plate wiring away from the
+top plates. Without mismatch the deck read ``r2`` as 1.9939 and ``g2`` as 2.0024 at tt, a worst
+spread of 0.0043 against the row's 0.005, and 26 of 120 mismatch samples above the limit (worst
+0.0072 at ff_hot sample 20, CI run of commit 05f4a5f).
+
+Fix
+---
+
+The deck now joins ``K2`` and ``K1a`` to the top plates as a conversion does, shorts their outer
+plates, and leaves ``K1b`` floating, each floating node with a 1 Gohm leak to set its operating
+point. Without mismatch it reads ``r2`` 1.9963 and ``g2`` 2.0043 at tt (worst spread 0.0030,
+``signoff sim signoff/tinshade.toml feweights --corner tt --samples 0``). Over 30 samples at the
+four corners 10 of 120 are above 0.005, with the worst 0.0061 at ff_hot sample 6
+(``--samples 30``, about 1.6 s of CPU a sample). The schematic core reads every weight at its
+nominal.
+
+The rest is the drawn core's own wiring, which leaves ``g2`` 0.2% heavy and ``r2`` 0.2% light in
+every sample, so the row stays on the pending list until the layout balances those two groups.
