@@ -68,9 +68,10 @@ Routing
    * - Layer
      - Use
    * - met4
-     - strips over the columns. Array strips run up to the ``TP`` or ``TN`` bus above the ring.
-       Pair strips (the inner plates) run down to their buses below the array. Past the units a
-       strip narrows to 0.4 um.
+     - strips over the columns, 1 um wide over each capacitor and 0.4 um between the units and
+       past them. Array strips run up to the ``TP`` or ``TN`` bus above the ring and down over the
+       tab of their lowest unit, so every unit's tab lies under its strip. Pair strips (the inner
+       plates) run down to their buses below the array.
    * - met3
      - bottom plates. A VSS shield covers the trunk region and lies between the pair strips and
        every bottom-plate line.

@@ -230,7 +230,13 @@ def draw(target):
                 tops.setdefault(site[0], []).append(row)
         for net, rows in tops.items():
             low, high = min(rows) * PITCH + CAPM_AT, max(rows) * PITCH + CAPM_AT + UNIT_UM
-            box(cell, layers["met4"], x - STRIP / 2, low, x + STRIP / 2, high)
+            # Between the units a strip narrows to the lead, over the bottom-plate lines, and an array
+            # strip also reaches the tab of its lowest unit as it passes every other unit's tab. A full
+            # strip in the gaps, ending at the lowest capacitor, left the groups up to 0.2% apart.
+            foot = min(rows) * PITCH + TAB[0] if net in ("TP", "TN") else low
+            for row in rows:
+                box(cell, layers["met4"], x - STRIP / 2, row * PITCH + CAPM_AT, x + STRIP / 2, row * PITCH + CAPM_AT + UNIT_UM)
+            box(cell, layers["met4"], x - LEAD / 2, foot, x + LEAD / 2, high)
             if net in ("TP", "TN"):
                 box(cell, layers["met4"], x - LEAD / 2, high, x + LEAD / 2, top_bus + BUS / 2)
             else:

@@ -20,5 +20,12 @@ four corners 10 of 120 are above 0.005, with the worst 0.0061 at ff_hot sample 6
 (``--samples 30``, about 1.6 s of CPU a sample). The schematic core reads every weight at its
 nominal.
 
-The rest is the drawn core's own wiring, which leaves ``g2`` 0.2% heavy and ``r2`` 0.2% light in
-every sample, so the row stays on the pending list until the layout balances those two groups.
+The rest was the drawn core's own wiring. Each array strip started at the capacitor of its lowest
+unit, so that unit's tab, which every other unit has under the strip, coupled less to the top
+plate. ``g4`` has one of its four units at the foot of a column and ``r2`` one of two, and they
+read 0.12% and 0.19% light. The strips now reach down over that tab and narrow to 0.4 um between
+the units. Without mismatch the deck then reads ``r2`` 1.9994, ``g4`` 3.9976 and ``g2`` 2.0034 at
+tt (worst spread 0.0024), and over 30 samples at the four corners 1 of 120 is above 0.005
+(0.0053 at ff_hot sample 6, where ``g2`` reads 2.0075). ``g2`` is still 0.17% heavy and we have
+not found the wiring that does it, so the row stays on the pending list. ``signoff run
+signoff/fe_core.toml`` passes with the new strips.
