@@ -174,9 +174,9 @@ figure and reason. The main ones, from the run named in the table:
 - The coupling gains at ff_hot are 23.4% short (limit 15%), and the DC error reaches 0.635% of
   full scale at ff_hot and 0.513% at ss_cold for -1.05 V (limit 0.5%).
 - The drawn core left the weights of two groups 0.2% off without mismatch, so the worst
-  mismatch sample reads a spread of 0.0072 in that run (limit 0.005). With the coupling pairs
-  attached as in a conversion and the strips redrawn over every tab it reads 0.0053, with ``g2``
-  still 0.17% heavy (note on the front-end weights with the pairs grounded). One front-end unit read 19.018 mV at ff_hot in that run (limit 18.656 to
+  mismatch sample reads a spread of 0.0072 in that run (limit 0.005). The core has since been
+  redrawn with shielded columns, and the weights deck, with the coupling pairs attached as in a
+  conversion, reads 0.0040 (note on the front-end weights with the pairs grounded). One front-end unit read 19.018 mV at ff_hot in that run (limit 18.656 to
   18.844 mV) because its bench left the coupling pairs floating. With the pairs joined as in a
   conversion the same bench reads 18.741 mV there (note on the front-end unit at ff_hot).
 - After a 1.6 V overload, array nodes go 0.379 V beyond the rails at ss_cold (limit 0.3 V). The

@@ -71,7 +71,8 @@ Routing
      - strips over the columns, 1 um wide over each capacitor and 0.4 um between the units and
        past them. Array strips run up to the ``TP`` or ``TN`` bus above the ring and down over the
        tab of their lowest unit, so every unit's tab lies under its strip. Pair strips (the inner
-       plates) run down to their buses below the array.
+       plates) run down to their buses below the array. A 0.4 um VSS line runs between every two
+       columns and reaches VSS through the ring dummy at its foot.
    * - met3
      - bottom plates. A VSS shield covers the trunk region and lies between the pair strips and
        every bottom-plate line.

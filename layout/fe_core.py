@@ -41,6 +41,7 @@ LEAD = 0.4  # past the units, where a strip only crosses dummies and the shield
 SLOT_PITCH = 0.44
 DUMMY_SLOT = 0.76
 LINE = 0.28
+SHIELD = 0.4
 
 # ROUTING LEVELS
 SHIELD_TOP = -1.0
@@ -242,6 +243,16 @@ def draw(target):
             else:
                 box(cell, layers["met4"], x - LEAD / 2, low, x + LEAD / 2, pair_bus[net[:-2]] - BUS / 2)
             spans.setdefault(net, []).append(x)
+
+    # COLUMN SHIELDS
+    # A VSS line on met4 between every two columns. Without them an array unit coupled to the strips
+    # of the pair columns beside it, which join TP, TN or float by turns, and the groups placed
+    # between the K2 columns read up to 0.17% heavy. Each line reaches VSS through the met4 piece of
+    # the ring dummy at its foot.
+    for column in range(1, columns):
+        x = column * PITCH
+        box(cell, layers["met4"], x - SHIELD / 2, CAPM_AT + 0.8, x + SHIELD / 2, (ROWS + 1) * PITCH + CAPM_AT + UNIT_UM)
+        box(cell, layers["met4"], x - SHIELD / 2, CAPM_AT + 0.8, x + DUMMY_SLOT + 0.2, CAPM_AT + 1.2)
 
     # BUSES AND PORTS
     for net, xs in spans.items():

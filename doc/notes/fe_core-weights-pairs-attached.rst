@@ -24,8 +24,17 @@ The rest was the drawn core's own wiring. Each array strip started at the capaci
 unit, so that unit's tab, which every other unit has under the strip, coupled less to the top
 plate. ``g4`` has one of its four units at the foot of a column and ``r2`` one of two, and they
 read 0.12% and 0.19% light. The strips now reach down over that tab and narrow to 0.4 um between
-the units. Without mismatch the deck then reads ``r2`` 1.9994, ``g4`` 3.9976 and ``g2`` 2.0034 at
-tt (worst spread 0.0024), and over 30 samples at the four corners 1 of 120 is above 0.005
-(0.0053 at ff_hot sample 6, where ``g2`` reads 2.0075). ``g2`` is still 0.17% heavy and we have
-not found the wiring that does it, so the row stays on the pending list. ``signoff run
-signoff/fe_core.toml`` passes with the new strips.
+the units. Without mismatch the deck then read ``r2`` 1.9994, ``g4`` 3.9976 and ``g2`` 2.0034 at
+tt (worst spread 0.0024), and 1 of 120 samples stayed above 0.005 (0.0053 at ff_hot sample 6).
+
+``g2`` was still 0.17% heavy. Both its units sit in the two array columns that have a ``K2``
+column on each side, and the elements with most units there read heaviest (``e0`` 8.0032, with
+four of its eight units in those columns) while ``e2`` and ``e6``, with none, read lightest
+(7.9947 and 7.9950). An array unit coupled to the inner-plate strips of the pair columns beside it,
+which join ``TP``, ``TN`` or float depending on the pair and its role. A 0.4 um VSS line on met4
+now runs between every two columns. Without mismatch the deck reads every weight within 0.0014 of
+the limit's scale (``r2`` 1.9980, ``g2`` 2.0018, elements 7.9979 to 8.0014), and over 30 samples at
+the four corners the worst is 0.0040 at ff_hot sample 6, none above 0.005 (``signoff sim
+signoff/tinshade.toml feweights --corner tt,ss_cold,ss_hot,ff_hot --samples 30``). The lines add
+capacitance to the top plates, which sample 0.7% less of the input at tt (``festep``), about half a
+trim step. ``signoff run signoff/fe_core.toml`` passes with the new strips and lines.
