@@ -48,6 +48,93 @@ below is the wall time of one thread in its run folder while seven others ran be
 Nearly all of a ``model`` run is the trim search (the same code for every sample of a process)
 and the path measurement of ``tinshade.pairs``. The model itself takes 0.8 to 1.5 s.
 
+Path measurement
+----------------
+
+The path of one sample is two ngspice sessions. We reran the decks of tt sample 1 (code 17) alone
+with ``rusage`` added. The load of the machine moved the CPU time of the same deck by up to 80%
+between runs, so the time points are the figure to compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Session
+     - Simulated
+     - Time points (rejected)
+     - CPU (s)
+   * - warm-up, whole analog converter held in reset, with mismatch
+     - 2015 ns
+     - 8471 (96)
+     - 38 to 54
+   * - runs A and B, one after the other
+     - 2 x 1025.5 ns
+     - 11869 (645)
+     - 48 to 87
+
+Device evaluation takes 70% of the analysis time, factoring 13% and solving 5%. The step is held
+at 0.5 ns by ``tran 0.5n``, and the 150 ps edges of the clock and of the logic's sources add
+breakpoints, so the warm-up has 2.1 times and runs A and B 2.9 times the points that the 0.5 ns
+cap alone would give. The logic's frames (Icarus) take 0.03 s each. Run B repeats run A up to
+conversion 2 at 425 ns (2303 of its 5613 time points), so about 12% of the path is repeated
+within the sample.
+
+We tried three cuts on the same sample. None of them meets the bar of 0.1% on every model
+parameter, because the curvature's square term is small and moves with the time step, so none
+was taken.
+
+.. list-table:: Path figures of tt sample 1, code 17, decks of ``signoff sim signoff/tinshade.toml model --corner tt --samples 2`` rerun alone (model, fe_core extracted, other cells schematic)
+   :header-rows: 1
+
+   * - Deck
+     - Points
+     - g2
+     - g1
+     - ratio
+     - a_int
+     - k2 (1/V)
+     - k3 (1/V2)
+   * - as in the bench
+     - 8471 + 11869
+     - 0.979946
+     - 0.977849
+     - 1.11624
+     - 8.3514
+     - -0.0541
+     - -2.620
+   * - warm-up step up to 2 ns
+     - 6759 + 11869
+     - +0.008%
+     - +0.008%
+     - +0.009%
+     - +0.008%
+     - -0.0584
+     - -2.604
+   * - warm-up of 1 us
+     - 4304 + 11869
+     - +0.33%
+     - +0.32%
+     - +0.35%
+     - +0.34%
+     - -0.2405
+     - -1.749
+   * - runs A and B, step up to 1 ns
+     - 8471 + 10863
+     - -0.009%
+     - +0.002%
+     - -0.023%
+     - -0.066%
+     - -0.0635
+     - -2.504
+
+A warm-up with steps of up to 2 ns saves 20% of its points (about 8% of the path) and keeps the
+gains, the ratio and a_int within 0.01%, but moves k2 by 8% and k3 by 0.6%. A 1 us warm-up leaves
+the bias still settling. A step of 1 ns in runs A and B saves only 8.5% of their points. That k2
+moves by 8% to 17% with the step shows that the fit reads it close to the run's numerical error
+(it adds about 2 uV in band at tt, term_curvature_uv).
+
+Earlier sign-off run
+--------------------
+
 The table below is from the earlier sign-off run before the model and the logic benches.
 
 Every bench runs on one ngspice thread, and signoff runs the corners, samples and benches side by
