@@ -98,15 +98,15 @@ XCH SRC VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 4 C_sc, ripple on SRC near 2
 * width, so wide nf devices and single units moved apart by about 15 mV at ss and ff. mult gives
 * each device the mismatch of all its units.
 XM1 D1 NCORE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 m=27 mult=27
-XM2 D2 NCORE SRC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 m=12 mult=12  $ K = 4 at a ninth of the current of M1
-XM3 DRN DRN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6
+XM2 D2 NCORE SRC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 m=88 mult=88
+XM3 DRN DRN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 mult=11
 XM4 NCORE DRN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=54 mult=54
 
 * cascodes
 * M1 and M2 sit at the same drain voltage, set from VSS. Without them M2 followed VDD through
 * the diode M3, and the tail current rose 7% from 1.62 to 1.98 V.
 XMC1 NCORE VCG D1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=54 mult=54
-XMC2 DRN VCG D2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6
+XMC2 DRN VCG D2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=11 mult=11
 XM7 VCG DRN VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMD VCG VCG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds D1, D2 near 0.25 V at ss_cold
 
