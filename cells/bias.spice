@@ -93,19 +93,22 @@ XMT0 BIT0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XCH SRC VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 4 C_sc, ripple on SRC near 20%
 
 * CONSTANT-GM CORE
-* Every device that sets the gm ratio (M1, M2, M5, the tail and the pair) is a 0.5/0.5 um unit
-* repeated with m, never nf. The kit derives its corner shift of threshold from the instance
-* width, so wide nf devices and single units moved apart by about 15 mV at ss and ff. mult gives
-* each device the mismatch of all its units.
-XM1 D1 NCORE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 m=27 mult=27
-XM2 D2 NCORE SRC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 m=88 mult=88
+* M1 and M2 are 0.5/0.5 um units like the pair, repeated with m, never nf. The kit derives its
+* corner shift of threshold from the instance width, so wide nf devices and single units moved
+* apart by about 15 mV at ss and ff. mult gives each device the mismatch of all its units.
+* M1 is 18 units and K is 16 to keep the gain spread under mismatch low. With one unit and K = 4
+* a millivolt on M1 moved the gain by 1%, and its threshold sigma was 13 mV.
+* The PMOS units are 4/2 um. With 8/4 um units and the larger M4, DRN carried three times the
+* gate area and the bias took 1.07 us to settle after the supply ramp at ff_hot.
+XM1 D1 NCORE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 m=18 mult=18
+XM2 D2 NCORE SRC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 m=88 mult=88  $ K = 16 at 11/36 of the current of M1
 XM3 DRN DRN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 mult=11
-XM4 NCORE DRN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=54 mult=54
+XM4 NCORE DRN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=36 mult=36
 
 * cascodes
 * M1 and M2 sit at the same drain voltage, set from VSS. Without them M2 followed VDD through
 * the diode M3, and the tail current rose 7% from 1.62 to 1.98 V.
-XMC1 NCORE VCG D1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=54 mult=54
+XMC1 NCORE VCG D1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=36 mult=36
 XMC2 DRN VCG D2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=11 mult=11
 XM7 VCG DRN VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMD VCG VCG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds D1, D2 near 0.25 V at ss_cold
@@ -113,9 +116,12 @@ XMD VCG VCG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1
 * OUTPUT LEG
 * The tail gate line is kept off the core and loaded with 3 pF, because the tail's own gate
 * charge kicks it at every window.
-XM6 NBIAS DRN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=18 mult=18
-XMC5 NBIAS VCG D5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=18 mult=18
-XM5 D5 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.145 as=0.145 pd=1.29 ps=1.29 m=2 mult=2
+* M5 and the tail are 1/1 um units at 4.5 times the current density of the pair's unit, so a
+* millivolt of threshold moves the tail current less. Only the tail's current has to give the
+* pair the density of M1. The tail's 36 units carry 9 times the leg current.
+XM6 NBIAS DRN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=36 mult=36
+XMC5 NBIAS VCG D5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=36 mult=36
+XM5 D5 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.145 as=0.145 pd=1.29 ps=1.29 m=4 mult=4
 XCNB NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
 * START-UP
@@ -127,8 +133,8 @@ XMU2 KICK VCG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd
 XMU3 DRN KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT LEG PRECHARGE
-* MU5 copies 0.7 of the leg current and MU6 is a unit like M5, so FILL stays high, and MU4
-* charges NBIAS, until M5 carries 0.7 of its final current.
+* MU5 copies 0.7 of the current of one M5 unit and MU6 is one such unit, so FILL stays high,
+* and MU4 charges NBIAS, until M5 carries 0.7 of its final current.
 XMU5 FILL DRN VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=2 ad=3.654 as=3.654 pd=25.78 ps=25.78 m=2 mult=2
 XMU6 FILL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XMU4 VDD FILL NBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -7,6 +7,8 @@ XMA OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd
 XMB OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 m=81 mult=81
 
 * TAIL
+* Units of 1/1 um like M5 of the bias. Its current, not its geometry, matches the pair's density
+* to M1.
 XMS TAIL INTG SINK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.145 as=0.145 pd=1.29 ps=1.29 m=36 mult=36
 

@@ -1,0 +1,166 @@
+Larger density ratio in the bias core
+=====================================
+
+This was the third attempt at the integrator gain spread under mismatch, on top of the second
+(the note on more reference units and a low-gm/Id output leg). ``M1`` and ``M2`` move the gain
+in proportion to their threshold over ``V_SRC``, the voltage across the switched-capacitor
+resistor. ``V_SRC`` grows with the density ratio ``K``, and the current of ``M2`` grows with
+``V_SRC`` at a fixed ``C_sc``. ``M2`` can then be built of more units, and ``M4`` is made smaller
+against ``M3`` so that ``M1`` keeps its current and its density, and the pair its gm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - ``M2`` units
+     - ``M3`` : ``M4``
+     - ``V_SRC`` at tt
+   * - ``K`` = 4 (second attempt)
+     - 12
+     - 6 : 54
+     - 56 mV
+   * - ``K`` = 9
+     - 40
+     - 9 : 54
+     - 85 mV
+   * - ``K`` = 16
+     - 88
+     - 11 : 54
+     - 106 mV
+
+``MC2`` has as many copies as ``M3`` has units, so that ``D1`` and ``D2`` stay equal. ``M1`` stays
+at 27 units, the leg at 18 PMOS units and ``M5`` at two 1/1 um units.
+
+Figures are from the ``integ_gain`` bench at code 16, schematic, as in the note on the second
+attempt. Nominal ``a_int`` and its ratio to tt, with the change of that ratio against the cells
+before either attempt (tt 8.483, ss_cold 8.370, ss_hot 7.989, ff_hot 8.722):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ``K`` = 9
+     - 8.422
+     - 8.303 (-0.09%)
+     - 7.869 (-0.79%)
+     - 8.688 (+0.33%)
+   * - ``K`` = 16
+     - 8.510
+     - 8.364 (-0.38%)
+     - 7.920 (-1.18%)
+     - 8.801 (+0.59%)
+
+At tt with ``K`` = 16 the gain reads 8.395 at 1.62 V and 8.598 at 1.98 V (-1.35% and +1.04%
+against -1.28% and +1.02% before), from ``signoff sim signoff/tinshade.toml integ_gain --corner
+tt --at vdd=1.62,1.98 --samples 0``. Every ratio stays within 2% of the cells before, but the
+spread from ss_hot to ff_hot grows from 8.6% to 10.4% with ``K`` = 16 (9.7% with ``K`` = 9). With
+``K`` = 16 ``M2`` sits deeper in weak inversion than ``M1``, and we put the change down to the
+loop's product of gm and resistance, which then follows temperature a little differently.
+
+Thirty fixed-seed samples (``signoff sim signoff/tinshade.toml integ_gain --corner NAME
+--samples 30 -j 2``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Corner
+     - sigma/mean
+     - Mean
+     - Range of a_int
+     - Range of drop_v (V)
+     - CPU
+   * - ``K`` = 9
+     - tt
+     - 3.61%
+     - 8.332
+     - 7.73 to 8.82
+     - 0.47 to 0.57
+     - 279 s
+   * - ``K`` = 16
+     - tt
+     - 2.95%
+     - 8.435
+     - 7.96 to 8.85
+     - 0.49 to 0.57
+     - 302 s
+   * - ``K`` = 16
+     - ss_cold
+     - 3.41%
+     - 8.280
+     - 7.74 to 8.74
+     - 0.43 to 0.51
+     - 219 s
+
+The start-up bench reads 130, 270, 200 and 60 ns at tt, ss_cold, ss_hot and ff_hot, with
+``nbias_time_ns`` 400, 600, 600 and 400, and the kick on ``NBIAS`` is 5.4, 4.6, 5.9 and 6.7 mV.
+The larger ``M3`` current charges ``DRN`` faster than in the second attempt. The bias draws
+34.9 uA at tt (``final_ua``), 62.8 uW, and 55.6 uA at ss_hot.
+
+We kept ``K`` = 16. A 2 mV gate step planted on one device at a time (tt, code 16, no mismatch,
+nominal 8.510) gives the shares that remain. The threshold sigma is that of all units of the
+device, with the kit's width and length factor (1.99 for a 0.5/0.5 um NMOS unit, 1.35 for
+1/1 um, none for PMOS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Units
+     - Change per mV
+     - Threshold sigma
+     - Share of the gain sigma
+   * - ``M5``
+     - 2 of 1/1 um
+     - -0.71%
+     - 3.20 mV
+     - 2.27%
+   * - ``M1``
+     - 27
+     - -0.54%
+     - 2.58 mV
+     - 1.40%
+   * - ``M3``
+     - 11 of 4/2 um
+     - +1.59%
+     - 0.62 mV
+     - 0.99%
+   * - ``M2``
+     - 88
+     - +0.54%
+     - 1.43 mV
+     - 0.76%
+   * - ``M6``
+     - 18 of 4/2 um
+     - -1.12%
+     - 0.49 mV
+     - 0.55%
+   * - tail ``MT``
+     - 36 of 1/1 um
+     - +0.72%
+     - 0.75 mV
+     - 0.54%
+   * - ``M4``
+     - 54 of 4/2 um
+     - -0.52%
+     - 0.28 mV
+     - 0.15%
+   * - ``MC5``, ``MU5``
+     -
+     - below 0.03%
+     -
+     - negligible
+
+The shares add to 3.05% in quadrature, close to the 2.95% of the samples.
+
+The row's 0.7% is out of reach in this topology and power. Every share would have to fall to
+about 0.3%. ``M5`` and ``M1`` follow one over the square root of their current at a fixed
+density, so they would need about 60 and 20 times the present leg current and ``M1`` current (about 6 uA
+and 19 uA at tt, from ``V_SRC f C_sc`` and the mirror ratios), against the whole converter's
+budget of 150 uW. The tail cannot grow in area instead, because of its gate charge kick (the note on
+the tail gate charge kicking the bias line). Raising ``K`` further gains little,
+because ``V_SRC`` grows only with its logarithm, while the drift at ss_hot grows with it.
