@@ -41,10 +41,18 @@ device.
 Bias
 ----
 
-Every device that sets the gm ratio (M1, M2, M5, the tail and the pair) is a 0.5/0.5 um unit
-repeated with ``m``. The kit scales its corner shift of threshold with the instance width, so a
-device drawn with ``nf`` does not track a single unit at ss and ff. ``mult`` is passed with ``m``
-so that a mismatch run gives each device the spread of all its units.
+``M1``, ``M2`` and the pair are built of one 0.5/0.5 um unit, and ``M5`` and the tail of one
+1/1 um unit, each repeated with ``m``. The kit scales its corner shift of threshold with the
+instance width, so a device drawn with ``nf`` does not track a single unit at ss and ff, and a
+mirror tracks only between devices of the same unit. ``mult`` is passed with ``m`` so that a
+mismatch run gives each device the spread of all its units. The PMOS mirror devices are 4/2 um
+units.
+
+The unit counts are set by the gain spread under mismatch. Each device that sets a ratio moves
+``A_int`` by 0.5% to 1.6% a millivolt of threshold, so every such device has many units, ``K`` is
+16 to raise ``V_SRC`` to about 0.1 V, and ``M5`` and the tail run at 4.5 times the pair's current
+density (notes on more reference units and a low-gm/Id output leg, and on a larger density ratio
+in the bias core).
 
 .. list-table::
    :header-rows: 1
@@ -63,27 +71,29 @@ so that a mismatch run gives each device the spread of all its units.
        separate instances. The trim groups use ``m`` because the code is chosen from a
        measurement and a unit's mismatch moves a group by far less than a step
    * - Core
-     - ``M1`` (1 unit), ``M2`` (12 units), ``M3`` (6 PMOS units of 8/4 um), ``M4`` (2 units)
-     - ``M2`` carries three times the current of ``M1``, so the density ratio ``K`` is 4 while
+     - ``M1`` (18 units), ``M2`` (88 units), ``M3`` (11 PMOS units), ``M4`` (36 PMOS units)
+     - ``M2`` carries 11/36 of the current of ``M1``, so the density ratio ``K`` is 16 while
        ``M1`` runs at the pair's density
    * - Cascodes
-     - ``MC1``, ``MC2`` (2/0.5 um, 2 and 6 copies), ``M7`` (PMOS 10/4 um), ``MD`` (0.42/16 um)
+     - ``MC1``, ``MC2`` (2/0.5 um, 36 and 11 copies), ``M7`` (PMOS 10/4 um), ``MD`` (0.42/16 um)
      - ``M1`` and ``M2`` sit at equal drain voltages set from ``VSS`` (0.25 V at ss_cold, 0.46 V
        at ss_hot). ``VCG`` is the diode voltage of ``MD`` fed by ``M7``
    * - Output leg
-     - ``M6`` (2 PMOS units), ``MC5``, ``M5`` (1 unit), ``CNB`` (3 pF)
-     - copies the ``M1`` current. ``M5`` sits at the tail's drain voltage, and the line is kept
-       off the core because the tail's gate charge kicks it at every window
+     - ``M6`` (36 PMOS units), ``MC5`` (36 copies), ``M5`` (4 units of 1/1 um), ``CNB`` (3 pF)
+     - copies the ``M1`` current. The tail's 36 units carry 9 times the leg current, so the pair
+       runs at the density of ``M1``. ``M5`` sits near the tail's drain voltage, and the line is
+       kept off the core because the tail's gate charge kicks it at every window
    * - Start-up
      - ``MU1`` (PMOS 0.42/20 um), ``MU2`` (two copies of ``MD``), ``MU3``
      - ``KICK`` stays high, and ``MU3`` pulls ``DRN`` down, until ``MD`` carries current.
        ``NCORE`` cannot be watched, because it floats high behind ``MC1`` while nothing flows
    * - Output precharge
-     - ``MU5`` (0.7 of ``M6``), ``MU6`` (1 unit), ``MU4``
-     - ``MU4`` charges ``NBIAS`` from ``VDD`` until ``M5`` carries 0.7 of the leg current
+     - ``MU5`` (PMOS 12.6/2 um, 2 copies), ``MU6`` (one 1/1 um unit), ``MU4``
+     - ``MU5`` copies 0.7 of the current of one ``M5`` unit, so ``MU4`` charges ``NBIAS`` from
+       ``VDD`` until ``M5`` carries 0.7 of its final current
 
-The cell has 34 MOSFETs and 62 MIM instances. At tt the core carries 1.7 uA in ``M2`` and
-0.57 uA in ``M1`` and in the leg.
+The cell has 34 MOSFETs and 62 MIM instances. ``V_SRC`` reads 105 mV at tt, so ``M2`` carries
+about 3.8 uA (``V_SRC f C_sc``), and ``M1`` and the leg about 12.5 uA each.
 
 Integrator
 ----------
@@ -98,8 +108,8 @@ Integrator
      - 81 units of 0.5/0.5 um each
      - gm of 0.96 mS at 54 uA a side at tt, gm/Id near 18
    * - ``MT`` (tail)
-     - 162 units
-     - twice the pair, so the pair runs at the density of ``M1`` and ``M5``
+     - 36 units of 1/1 um
+     - the unit of ``M5``, at 9 times the leg current, so the pair runs at the density of ``M1``
    * - ``MS`` (tail switch)
      - 4/0.15 um
      - about 40 mV in series with the tail at 110 uA
@@ -296,6 +306,11 @@ for each corner, schematic, 9.5 to 10.5 s of CPU a run):
      - 0.627
      - -0.004
 
+These figures are from the bias with single units for ``M1`` and ``M5``. With the present bias
+(``K`` = 16, ``M1`` of 18 units) the same runs read ``a_int`` 8.471, 8.326, 7.898 and 8.759,
+``lin_pct`` -0.94, -1.31, -0.57 and -0.60, ``drop_v`` 0.537, 0.478, 0.679 and 0.632 V and
+``hold_pct`` -0.002, -0.003, -0.309 and -0.003.
+
 Code 16 is now 71 units of the 1.45 um BE unit (5.1 fF), so the gain and the drop are higher than
 at the first cut's code 16. With the 1.42 um unit the same runs read 8.291, 8.193, 7.852 and
 8.511. ``lin_pct`` is within 1% only when hot. The pair runs at gm/Id near 18 at 27 C and above
@@ -323,10 +338,12 @@ the FE plates, and the note on the back-end reset gives the figures.
 Mismatch
 --------
 
-``M1`` and ``M5`` are single units, and every device that sets the ratio moves ``a_int`` by 1% to
-2% a millivolt of threshold. The note on the integrator gain spread by the bias's mismatch gives
-each device's share, and the note on stacked composites moving with temperature gives the larger
-devices that we tried and why they were not kept. Thirty fixed-seed samples at code 16
+Every device that sets the ratio moves ``a_int`` by 0.5% to 1.6% a millivolt of threshold.
+The largest shares of the gain sigma are now ``M1`` (1.7%), ``M5`` (1.6%) and ``M3`` (1.0%). The
+note on the integrator gain spread by the bias's mismatch gives the shares of the first cell, with
+single units for ``M1`` and ``M5``. The notes on stacked composites moving with temperature, on
+more reference units and a low-gm/Id output leg, and on a larger density ratio in the bias core
+give the three attempts and each device's share. Thirty fixed-seed samples at code 16
 (``signoff sim signoff/tinshade.toml integ_gain --corner NAME --samples 30 -j 2``, schematic):
 
 .. list-table::
@@ -339,17 +356,19 @@ devices that we tried and why they were not kept. Thirty fixed-seed samples at c
      - Range of drop_v (V)
      - CPU
    * - tt
-     - 8.133
-     - 20.6%
-     - 4.91 to 10.76
-     - 0.25 to 0.78
-     - 212 s
+     - 8.413
+     - 2.87%
+     - 8.01 to 8.78
+     - 0.49 to 0.57
+     - 228 s
    * - ss_cold
-     - 7.900
-     - 24.2%
-     - 4.29 to 10.85
-     - 0.19 to 0.72
-     - 251 s
+     - 8.259
+     - 3.35%
+     - 7.80 to 8.67
+     - 0.43 to 0.51
+     - 216 s
+
+With single units for ``M1`` and ``M5`` the same runs read 20.6% (tt) and 24.2% (ss_cold).
 
 The ``integ_gain_spread`` row holds this figure to 0.007 at both corners.
 
@@ -362,10 +381,13 @@ precharge divided by ``A_int^2``, gives 37 uV rms on ``INP - INN`` at 27 C (43 u
 is 69 uV (81 uV) referred to the input.
 
 The integrator draws ``2 C_L drop_v`` from ``VDD`` once a conversion: 9.0 uW at tt (1.16 pF,
-0.433 V, 1.8 V, 5 MS/s). The bias draws 6.44 uA at tt (``final_ua`` of the start-up bench),
-11.6 uW. An earlier run of the same bench read 5.45 uA (9.8 uW), of which 1.84 uA was the phase
-generator, 1.7 uA the ``M2`` branch, 0.57 uA each the ``M1`` branch and the leg, 0.35 uA ``M7``
-and 0.4 uA ``MU5``. We did not split the present current by branch.
+0.433 V, 1.8 V, 5 MS/s). The bias draws 34.85 uA at tt (``final_ua`` of the start-up bench),
+62.7 uW, and 55.5 uA at ss_hot. From ``V_SRC f C_sc`` and the mirror ratios, about 3.8 uA of it
+is the ``M2`` branch, 12.5 uA each the ``M1`` branch and the leg, 2.2 uA ``MU5`` and the rest the
+phase generator and ``M7``. The unit counts that keep the gain spread low cost this current
+(section Mismatch). The cell with single units for ``M1`` and ``M5`` drew 6.44 uA (11.6 uW). The
+whole converter read 116.7 uW at tt (``signoff sim signoff/tinshade.toml power --corner tt``,
+schematic, with ``M1`` of 27 units and ``M5`` of 2, whose bias drew 34.89 uA).
 
 Start-up
 --------
@@ -378,7 +400,7 @@ core near its operating point with ``.ic``. Its final current is the reference, 
 reads ``time_ns = nan`` unless it ends within 3% of it. The measurement is in
 ``tinshade/startup.py``.
 
-From ``signoff sim signoff/tinshade.toml startup --corner NAME`` (schematic, about 16 s of CPU a
+From ``signoff sim signoff/tinshade.toml startup --corner NAME`` (schematic, about 14 s of CPU a
 run):
 
 .. list-table::
@@ -390,29 +412,30 @@ run):
      - reference_ua
      - nbias_time_ns
    * - tt
-     - 120
-     - 6.440
-     - 6.441
-     - 1000
+     - 130
+     - 34.854
+     - 34.860
+     - 400
    * - ss_cold
-     - 360
-     - 6.475
-     - 6.475
-     - 600
+     - 270
+     - 36.480
+     - 36.485
+     - 200
    * - ss_hot
-     - 180
-     - 9.194
-     - 9.196
-     - 800
+     - 200
+     - 55.517
+     - 55.526
+     - 200
    * - ff_hot
-     - 90
-     - 6.727
-     - 6.728
-     - 1000
+     - 60
+     - 34.798
+     - 34.805
+     - 400
 
-The bench's BE load is still the 1.365 um unit. An earlier run of the bench read 5.451, 5.494,
-7.778 and 5.808 uA, and the figures in the text below (``NBIAS`` overshoot, runs without the
-start-up devices, settling from a plain operating point) are from that earlier run.
+The bench's BE load is still the 1.365 um unit. The cell with single units for ``M1`` and ``M5``
+read 120, 360, 180 and 90 ns and 6.44 to 9.19 uA. An earlier run of the bench read 5.451,
+5.494, 7.778 and 5.808 uA, and the figures in the text below (``NBIAS`` overshoot, runs without
+the start-up devices, settling from a plain operating point) are from that earlier run.
 
 ``nbias_time_ns`` is the time after the ramp until ``NBIAS``, averaged over each conversion, stays
 within 1.5 mV of its final value. ``NBIAS`` overshoots while the start-up pulls ``DRN`` down (at
@@ -425,7 +448,7 @@ With the supply up at t = 0 and a plain operating point (a copy of the deck with
 ``NBIAS`` settles within 1.5 mV in 1000, 1800, 1000 and 1400 ns at tt, ss_cold, ss_hot and
 ff_hot.
 
-One start-up run takes 19 s of CPU and one ``integ_gain`` run 14 s.
+One start-up run takes about 14 s of CPU and one ``integ_gain`` run 8 to 10 s.
 
 What misses
 -----------
@@ -433,20 +456,28 @@ What misses
 - Linearity misses 1% except when hot: -1.23% at tt and 27 C, -1.84% at -40 C, -1.97% at
   1.98 V and -40 C, -1.79% at ss_cold. No change that keeps the drop below 0.6 V at ss_hot was
   found in this pass.
-- The switched-capacitor branch alone needs ``V_SRC f C_sc``, 1.7 uA with the larger BE-unit
-  ``C_sc``, and the phase generator 1.84 uA, so the bias cannot reach its 6 uW budget as drawn.
+- The switched-capacitor branch alone needs ``V_SRC f C_sc``, 3.8 uA with ``K`` = 16 and the
+  larger BE-unit ``C_sc``, and the phase generator 1.84 uA, so the bias cannot reach its 6 uW
+  budget as drawn.
 - The ratio does not follow the cap corner exactly. It reads -7.2% at ss and +8.5% at ff at
   code 16, because the tail's gate charge lifts ``NBIAS`` by about 6 mV during the window. The
   tail then carries 18% more than its unit ratio at tt and less at higher current, so ``A_int``
   grows only as about the 0.7th power of ``C_sc``. The trim still covers it, but its range is
-  -19% to +16% rather than +-25%.
+  -19% to +16% rather than +-25%. These figures are from the 162-unit tail of 0.5/0.5 um units.
+  With the 1/1 um tail the lift reads 4.5 mV at tt, and the ratio was not run again.
 - The precharge step adds about 5% of the previous residue to the next one through the pair's
   gate-drain capacitance.
-- ``NBIAS`` needs up to 1.8 us (ss_cold) after a plain operating point, and up to 1.2 us after the
-  supply ramp, to come within 1.5 mV.
+- ``NBIAS`` needed up to 1.8 us (ss_cold) after a plain operating point with single units for
+  ``M1`` and ``M5``. After the supply ramp it now comes within 1.5 mV in 400 ns at most, and the
+  plain operating point was not run again.
 - Noise is a hand estimate, not a ``.noise`` result.
 - Supply and temperature were swept at tt only. ss and ff were run at their sign-off corners and
   at 1.8 V and 27 C.
-- The gain spreads by 20.6% (tt) and 24.2% (ss_cold) sigma/mean under mismatch, against 0.7%
-  (section Mismatch).
-- The bias draws 11.6 uW against about 6 uW.
+- The gain spreads by 2.87% (tt) and 3.35% (ss_cold) sigma/mean under mismatch, against 0.7%
+  (section Mismatch). Three attempts are recorded, and the note on a larger density ratio in the
+  bias core gives why the row is out of reach at this power.
+- The bias draws 62.7 uW against about 6 uW, most of it to keep the gain spread low. The whole
+  converter stays within its 150 uW (116.7 uW at tt).
+- With ``K`` = 16 the nominal gain at ss_hot fell by 1.0% against tt, and at ff_hot rose by 0.6%,
+  beyond the corner drift of the cell with single units for ``M1`` and ``M5`` (note on a larger
+  density ratio in the bias core).

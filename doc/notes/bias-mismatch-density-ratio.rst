@@ -57,9 +57,10 @@ before either attempt (tt 8.483, ss_cold 8.370, ss_hot 7.989, ff_hot 8.722):
 At tt with ``K`` = 16 the gain reads 8.395 at 1.62 V and 8.598 at 1.98 V (-1.35% and +1.04%
 against -1.28% and +1.02% before), from ``signoff sim signoff/tinshade.toml integ_gain --corner
 tt --at vdd=1.62,1.98 --samples 0``. Every ratio stays within 2% of the cells before, but the
-spread from ss_hot to ff_hot grows from 8.6% to 10.4% with ``K`` = 16 (9.7% with ``K`` = 9). With
-``K`` = 16 ``M2`` sits deeper in weak inversion than ``M1``, and we put the change down to the
-loop's product of gm and resistance, which then follows temperature a little differently.
+spread from ss_hot to ff_hot grows from 8.6% to 10.4% with ``K`` = 16 (9.7% with ``K`` = 9, and
+10.2% after the balance below). With ``K`` = 16 ``M2`` sits deeper in weak inversion than ``M1``,
+and we put the change down to the loop's product of gm and resistance, which then follows
+temperature a little differently.
 
 Thirty fixed-seed samples (``signoff sim signoff/tinshade.toml integ_gain --corner NAME
 --samples 30 -j 2``):
@@ -96,15 +97,78 @@ Thirty fixed-seed samples (``signoff sim signoff/tinshade.toml integ_gain --corn
      - 0.43 to 0.51
      - 219 s
 
-The start-up bench reads 130, 270, 200 and 60 ns at tt, ss_cold, ss_hot and ff_hot, with
-``nbias_time_ns`` 400, 600, 600 and 400, and the kick on ``NBIAS`` is 5.4, 4.6, 5.9 and 6.7 mV.
-The larger ``M3`` current charges ``DRN`` faster than in the second attempt. The bias draws
-34.9 uA at tt (``final_ua``), 62.8 uW, and 55.6 uA at ss_hot.
+With ``K`` = 16 the start-up bench reads 130, 270, 200 and 60 ns at tt, ss_cold, ss_hot and
+ff_hot, against 490 to 540 ns with ``K`` = 4, because the larger ``M3`` current charges ``DRN``
+faster. The bias draws 34.9 uA at tt (``final_ua``).
 
-We kept ``K`` = 16. A 2 mV gate step planted on one device at a time (tt, code 16, no mismatch,
-nominal 8.510) gives the shares that remain. The threshold sigma is that of all units of the
-device, with the kit's width and length factor (1.99 for a 0.5/0.5 um NMOS unit, 1.35 for
-1/1 um, none for PMOS).
+Balance of the reference and the leg
+------------------------------------
+
+``M5`` then held the largest share (2.27% against 1.40% for ``M1``, from planted gate steps as
+below). We moved current from ``M1`` to the leg at the same total:
+``M1`` 18 units (``M4`` 36, ``MC1`` 36), ``M5`` 4 units (``M6`` 36, ``MC5`` 36). The tail's 36
+units now carry 9 times the leg current, and the pair keeps the density of ``M1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ``a_int``
+     - 8.471
+     - 8.326
+     - 7.898
+     - 8.759
+   * - ``a_int`` over tt, change against the cells before
+     -
+     - -0.39%
+     - -1.00%
+     - +0.57%
+   * - sigma/mean of ``a_int``
+     - 2.87%
+     - 3.35%
+     -
+     -
+   * - mean and range of ``a_int``
+     - 8.413, 8.01 to 8.78
+     - 8.259, 7.80 to 8.67
+     -
+     -
+   * - range of ``drop_v`` (V)
+     - 0.49 to 0.57
+     - 0.43 to 0.51
+     -
+     -
+   * - start-up ``time_ns``
+     - 130
+     - 270
+     - 200
+     - 60
+   * - start-up ``nbias_time_ns``
+     - 400
+     - 200
+     - 200
+     - 400
+   * - ``NBIAS`` kick in the window (mV)
+     - 4.5
+     - 3.7
+     - 4.9
+     - 5.7
+
+At tt the gain reads 8.358 at 1.62 V and 8.559 at 1.98 V (-1.34% and +1.03%, against -1.28% and
++1.02% before). The mismatch runs took 228 s (tt) and 216 s (ss_cold) of CPU, and the four
+start-up runs 56 s. The bias draws 34.85 uA at tt (62.7 uW), against 6.44 uA before, and 55.5 uA
+at ss_hot. The whole converter read 116.7 uW at tt (``signoff sim signoff/tinshade.toml power
+--corner tt``, schematic, 144 s of CPU) with ``M1`` of 27 units and ``M5`` of 2, which drew
+34.89 uA in the bias. The kick is smaller than before (5.7, 4.7, 5.9 and 7.5 mV), because the
+four ``M5`` units hold ``NBIAS`` harder.
+
+A 2 mV gate step planted on one device at a time (tt, code 16, no mismatch, nominal 8.471)
+gives the shares that remain. The threshold sigma is that of all units of the device, with the
+kit's width and length factor (1.99 for a 0.5/0.5 um NMOS unit, 1.35 for 1/1 um, none for PMOS).
 
 .. list-table::
    :header-rows: 1
@@ -114,16 +178,16 @@ device, with the kit's width and length factor (1.99 for a 0.5/0.5 um NMOS unit,
      - Change per mV
      - Threshold sigma
      - Share of the gain sigma
-   * - ``M5``
-     - 2 of 1/1 um
-     - -0.71%
-     - 3.20 mV
-     - 2.27%
    * - ``M1``
-     - 27
+     - 18
      - -0.54%
-     - 2.58 mV
-     - 1.40%
+     - 3.15 mV
+     - 1.71%
+   * - ``M5``
+     - 4 of 1/1 um
+     - -0.71%
+     - 2.26 mV
+     - 1.61%
    * - ``M3``
      - 11 of 4/2 um
      - +1.59%
@@ -131,36 +195,39 @@ device, with the kit's width and length factor (1.99 for a 0.5/0.5 um NMOS unit,
      - 0.99%
    * - ``M2``
      - 88
-     - +0.54%
+     - +0.53%
      - 1.43 mV
      - 0.76%
-   * - ``M6``
-     - 18 of 4/2 um
-     - -1.12%
-     - 0.49 mV
-     - 0.55%
    * - tail ``MT``
      - 36 of 1/1 um
      - +0.72%
      - 0.75 mV
      - 0.54%
+   * - ``M6``
+     - 36 of 4/2 um
+     - -1.12%
+     - 0.35 mV
+     - 0.39%
    * - ``M4``
-     - 54 of 4/2 um
-     - -0.52%
-     - 0.28 mV
-     - 0.15%
+     - 36 of 4/2 um
+     - -0.53%
+     - 0.35 mV
+     - 0.18%
    * - ``MC5``, ``MU5``
      -
      - below 0.03%
      -
      - negligible
 
-The shares add to 3.05% in quadrature, close to the 2.95% of the samples.
+The shares add to 2.75% in quadrature, close to the 2.87% of the samples.
+
+Out of reach
+------------
 
 The row's 0.7% is out of reach in this topology and power. Every share would have to fall to
-about 0.3%. ``M5`` and ``M1`` follow one over the square root of their current at a fixed
-density, so they would need about 60 and 20 times the present leg current and ``M1`` current (about 6 uA
-and 19 uA at tt, from ``V_SRC f C_sc`` and the mirror ratios), against the whole converter's
-budget of 150 uW. The tail cannot grow in area instead, because of its gate charge kick (the note on
-the tail gate charge kicking the bias line). Raising ``K`` further gains little,
-because ``V_SRC`` grows only with its logarithm, while the drift at ss_hot grows with it.
+about 0.3%. ``M1`` and ``M5`` follow one over the square root of their current at a fixed
+density, so they would need about 30 times the present ``M1`` current and the leg current (about
+13 uA each at tt, from ``V_SRC f C_sc`` and the mirror ratios), against the whole converter's
+budget of 150 uW. The tail cannot grow in area instead, because of its gate charge kick (the note
+on the tail gate charge kicking the bias line). Raising ``K`` further gains little, because
+``V_SRC`` grows only with its logarithm, while the drift at ss_hot grows with it.
