@@ -108,8 +108,10 @@ XM4 NCORE DRN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 * cascodes
 * M1 and M2 sit at the same drain voltage, set from VSS. Without them M2 followed VDD through
 * the diode M3, and the tail current rose 7% from 1.62 to 1.98 V.
-XMC1 NCORE VCG D1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=36 mult=36
-XMC2 DRN VCG D2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=11 mult=11
+* Four times the copies of the first cut lift D1 and D2 by about 45 mV, because with K = 16 the
+* source of M2 sits 0.09 to 0.14 V above VSS. The gain at ss_hot then rose by 0.6% against tt.
+XMC1 NCORE VCG D1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=144 mult=144
+XMC2 DRN VCG D2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=44 mult=44
 XM7 VCG DRN VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMD VCG VCG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds D1, D2 near 0.25 V at ss_cold
 
@@ -120,7 +122,7 @@ XMD VCG VCG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1
 * millivolt of threshold moves the tail current less. Only the tail's current has to give the
 * pair the density of M1. The tail's 36 units carry 9 times the leg current.
 XM6 NBIAS DRN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=36 mult=36
-XMC5 NBIAS VCG D5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=36 mult=36
+XMC5 NBIAS VCG D5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=144 mult=144
 XM5 D5 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.145 as=0.145 pd=1.29 ps=1.29 m=4 mult=4
 XCNB NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
