@@ -108,8 +108,9 @@ XM4 NCORE DRN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 * cascodes
 * M1 and M2 sit at the same drain voltage, set from VSS. Without them M2 followed VDD through
 * the diode M3, and the tail current rose 7% from 1.62 to 1.98 V.
-* Four times the copies of the first cut lift D1 and D2 by about 45 mV, because with K = 16 the
-* source of M2 sits 0.09 to 0.14 V above VSS. The gain at ss_hot then rose by 0.6% against tt.
+* The cascodes carry about 0.09 uA a copy at tt. A quarter as many copies left D1 and D2 45 mV
+* lower, with the source of M2 0.09 to 0.14 V above VSS at K = 16, and the gain at ss_hot 0.6%
+* lower against tt.
 XMC1 NCORE VCG D1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=144 mult=144
 XMC2 DRN VCG D2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=44 mult=44
 XM7 VCG DRN VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
