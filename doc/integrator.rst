@@ -75,11 +75,13 @@ in the bias core).
      - ``M2`` carries 11/36 of the current of ``M1``, so the density ratio ``K`` is 16 while
        ``M1`` runs at the pair's density
    * - Cascodes
-     - ``MC1``, ``MC2`` (2/0.5 um, 36 and 11 copies), ``M7`` (PMOS 10/4 um), ``MD`` (0.42/16 um)
-     - ``M1`` and ``M2`` sit at equal drain voltages set from ``VSS`` (0.25 V at ss_cold, 0.46 V
-       at ss_hot). ``VCG`` is the diode voltage of ``MD`` fed by ``M7``
+     - ``MC1``, ``MC2`` (2/0.5 um, 144 and 44 copies), ``M7`` (PMOS 10/4 um), ``MD`` (0.42/16 um)
+     - ``M1`` and ``M2`` sit at equal drain voltages set from ``VSS`` (0.26 V at ss_cold, 0.52 V
+       at ss_hot). ``VCG`` is the diode voltage of ``MD`` fed by ``M7``. The copies run at about
+       0.09 uA, which leaves ``M2`` 0.17 V from drain to source at ss_cold, with its source
+       0.09 V up
    * - Output leg
-     - ``M6`` (36 PMOS units), ``MC5`` (36 copies), ``M5`` (4 units of 1/1 um), ``CNB`` (3 pF)
+     - ``M6`` (36 PMOS units), ``MC5`` (144 copies), ``M5`` (4 units of 1/1 um), ``CNB`` (3 pF)
      - copies the ``M1`` current. The tail's 36 units carry 9 times the leg current, so the pair
        runs at the density of ``M1``. ``M5`` sits near the tail's drain voltage, and the line is
        kept off the core because the tail's gate charge kicks it at every window
@@ -307,9 +309,9 @@ for each corner, schematic, 9.5 to 10.5 s of CPU a run):
      - -0.004
 
 These figures are from the bias with single units for ``M1`` and ``M5``. With the present bias
-(``K`` = 16, ``M1`` of 18 units) the same runs read ``a_int`` 8.471, 8.326, 7.898 and 8.759,
-``lin_pct`` -0.94, -1.31, -0.57 and -0.60, ``drop_v`` 0.537, 0.478, 0.679 and 0.632 V and
-``hold_pct`` -0.002, -0.003, -0.309 and -0.003.
+(``K`` = 16, ``M1`` of 18 units) the same runs read ``a_int`` 8.366, 8.221, 7.847 and 8.649,
+``lin_pct`` -0.95, -1.32, -0.57 and -0.59, ``drop_v`` 0.528, 0.469, 0.672 and 0.621 V and
+``hold_pct`` -0.002, -0.003, -0.257 and -0.004 (32 s of CPU for the four).
 
 Code 16 is now 71 units of the 1.45 um BE unit (5.1 fF), so the gain and the drop are higher than
 at the first cut's code 16. With the 1.42 um unit the same runs read 8.291, 8.193, 7.852 and
@@ -356,17 +358,17 @@ give the three attempts and each device's share. Thirty fixed-seed samples at co
      - Range of drop_v (V)
      - CPU
    * - tt
-     - 8.413
-     - 2.87%
-     - 8.01 to 8.78
-     - 0.49 to 0.57
-     - 228 s
+     - 8.308
+     - 2.92%
+     - 7.90 to 8.68
+     - 0.49 to 0.56
+     - 241 s
    * - ss_cold
-     - 8.259
-     - 3.35%
-     - 7.80 to 8.67
-     - 0.43 to 0.51
-     - 216 s
+     - 8.154
+     - 3.42%
+     - 7.70 to 8.57
+     - 0.43 to 0.50
+     - 243 s
 
 With single units for ``M1`` and ``M5`` the same runs read 20.6% (tt) and 24.2% (ss_cold).
 
@@ -381,8 +383,8 @@ precharge divided by ``A_int^2``, gives 37 uV rms on ``INP - INN`` at 27 C (43 u
 is 69 uV (81 uV) referred to the input.
 
 The integrator draws ``2 C_L drop_v`` from ``VDD`` once a conversion: 9.0 uW at tt (1.16 pF,
-0.433 V, 1.8 V, 5 MS/s). The bias draws 34.85 uA at tt (``final_ua`` of the start-up bench),
-62.7 uW, and 55.5 uA at ss_hot. From ``V_SRC f C_sc`` and the mirror ratios, about 3.8 uA of it
+0.433 V, 1.8 V, 5 MS/s). The bias draws 34.83 uA at tt (``final_ua`` of the start-up bench),
+62.7 uW, and 55.4 uA at ss_hot. From ``V_SRC f C_sc`` and the mirror ratios, about 3.8 uA of it
 is the ``M2`` branch, 12.5 uA each the ``M1`` branch and the leg, 2.2 uA ``MU5`` and the rest the
 phase generator and ``M7``. The unit counts that keep the gain spread low cost this current
 (section Mismatch). The cell with single units for ``M1`` and ``M5`` drew 6.44 uA (11.6 uW). The
@@ -412,25 +414,25 @@ run):
      - reference_ua
      - nbias_time_ns
    * - tt
-     - 130
-     - 34.854
-     - 34.860
-     - 400
+     - 170
+     - 34.833
+     - 34.844
+     - 600
    * - ss_cold
-     - 270
-     - 36.480
-     - 36.485
-     - 200
+     - 350
+     - 36.457
+     - 36.467
+     - 600
    * - ss_hot
-     - 200
-     - 55.517
-     - 55.526
-     - 200
-   * - ff_hot
-     - 60
-     - 34.798
-     - 34.805
+     - 270
+     - 55.430
+     - 55.446
      - 400
+   * - ff_hot
+     - 110
+     - 34.795
+     - 34.809
+     - 600
 
 The bench's BE load is still the 1.365 um unit. The cell with single units for ``M1`` and ``M5``
 read 120, 360, 180 and 90 ns and 6.44 to 9.19 uA. An earlier run of the bench read 5.451,
@@ -468,16 +470,16 @@ What misses
 - The precharge step adds about 5% of the previous residue to the next one through the pair's
   gate-drain capacitance.
 - ``NBIAS`` needed up to 1.8 us (ss_cold) after a plain operating point with single units for
-  ``M1`` and ``M5``. After the supply ramp it now comes within 1.5 mV in 400 ns at most, and the
+  ``M1`` and ``M5``. After the supply ramp it now comes within 1.5 mV in 600 ns at most, and the
   plain operating point was not run again.
 - Noise is a hand estimate, not a ``.noise`` result.
 - Supply and temperature were swept at tt only. ss and ff were run at their sign-off corners and
   at 1.8 V and 27 C.
-- The gain spreads by 2.87% (tt) and 3.35% (ss_cold) sigma/mean under mismatch, against 0.7%
+- The gain spreads by 2.92% (tt) and 3.42% (ss_cold) sigma/mean under mismatch, against 0.7%
   (section Mismatch). Three attempts are recorded, and the note on a larger density ratio in the
   bias core gives why the row is out of reach at this power.
 - The bias draws 62.7 uW against about 6 uW, most of it to keep the gain spread low. The whole
   converter stays within its 150 uW (116.7 uW at tt).
-- With ``K`` = 16 the nominal gain at ss_hot fell by 1.0% against tt, and at ff_hot rose by 0.6%,
-  beyond the corner drift of the cell with single units for ``M1`` and ``M5`` (note on a larger
-  density ratio in the bias core).
+- The nominal gain at ss_hot fell by 0.4% against tt, and at ff_hot rose by 0.55%, beyond the
+  corner drift of the cell with single units for ``M1`` and ``M5`` (note on a larger density
+  ratio in the bias core).

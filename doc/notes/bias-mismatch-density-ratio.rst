@@ -57,10 +57,10 @@ before either attempt (tt 8.483, ss_cold 8.370, ss_hot 7.989, ff_hot 8.722):
 At tt with ``K`` = 16 the gain reads 8.395 at 1.62 V and 8.598 at 1.98 V (-1.35% and +1.04%
 against -1.28% and +1.02% before), from ``signoff sim signoff/tinshade.toml integ_gain --corner
 tt --at vdd=1.62,1.98 --samples 0``. Every ratio stays within 2% of the cells before, but the
-spread from ss_hot to ff_hot grows from 8.6% to 10.4% with ``K`` = 16 (9.7% with ``K`` = 9, and
-10.2% after the balance below). With ``K`` = 16 ``M2`` sits deeper in weak inversion than ``M1``,
-and we put the change down to the loop's product of gm and resistance, which then follows
-temperature a little differently.
+spread from ss_hot to ff_hot grows from 8.6% to 10.4% with ``K`` = 16 (9.7% with ``K`` = 9,
+10.2% after the balance below and 9.6% after the cascode change). With ``K`` = 16 ``M2`` sits
+deeper in weak inversion than ``M1`` and closer to the drain voltage that its cascode sets, and
+the section on the cascodes shows part of the change coming from the latter.
 
 Thirty fixed-seed samples (``signoff sim signoff/tinshade.toml integ_gain --corner NAME
 --samples 30 -j 2``):
@@ -164,9 +164,74 @@ start-up runs 56 s. The bias draws 34.85 uA at tt (62.7 uW), against 6.44 uA bef
 at ss_hot. The whole converter read 116.7 uW at tt (``signoff sim signoff/tinshade.toml power
 --corner tt``, schematic, 144 s of CPU) with ``M1`` of 27 units and ``M5`` of 2, which drew
 34.89 uA in the bias. The kick is smaller than before (5.7, 4.7, 5.9 and 7.5 mV), because the
-four ``M5`` units hold ``NBIAS`` harder.
+four ``M5`` units pull ``NBIAS`` back faster during the window.
 
-A 2 mV gate step planted on one device at a time (tt, code 16, no mismatch, nominal 8.471)
+Cascodes at a lower density
+---------------------------
+
+With ``K`` = 16 the source of ``M2`` sits 0.09 to 0.14 V above ``VSS``, and ``D1`` and ``D2`` read
+0.25 V at tt and 0.22 V at ss_cold. ``MC1``, ``MC2`` and ``MC5`` now have four times their copies
+(144, 44 and 144, about 0.09 uA a copy at tt), which lifts ``D1``, ``D2`` and ``D5`` by about
+45 mV (0.30 V at tt, 0.26 V at ss_cold, 0.52 V at ss_hot, 0.36 V at ff_hot). Twice the copies
+moved the gain at ss_hot against tt by +0.3%, four times by +0.6%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ``a_int``
+     - 8.366
+     - 8.221
+     - 7.847
+     - 8.649
+   * - ``a_int`` over tt, change against the cells before
+     -
+     - -0.41%
+     - -0.41%
+     - +0.55%
+   * - sigma/mean of ``a_int``
+     - 2.92%
+     - 3.42%
+     -
+     -
+   * - mean and range of ``a_int``
+     - 8.308, 7.90 to 8.68
+     - 8.154, 7.70 to 8.57
+     -
+     -
+   * - range of ``drop_v`` (V)
+     - 0.49 to 0.56
+     - 0.43 to 0.50
+     -
+     -
+   * - start-up ``time_ns``
+     - 170
+     - 350
+     - 270
+     - 110
+   * - start-up ``nbias_time_ns``
+     - 600
+     - 600
+     - 400
+     - 600
+   * - ``NBIAS`` kick in the window (mV)
+     - 4.5
+     - 3.8
+     - 4.8
+     - 5.7
+
+At tt the gain reads 8.255 at 1.62 V and 8.450 at 1.98 V (-1.33% and +1.01%). The spread from
+ss_hot to ff_hot is 9.6%, against 8.6% before either attempt. The common shift at tt is -1.4%,
+about one and a half trim codes. The mismatch runs took 241 s (tt) and 243 s (ss_cold) of CPU,
+and the four start-up runs 57 s. The bias draws 34.83 uA at tt. The spread is the same as with the
+denser cascodes within the scatter of 30 samples, because the cascodes move the gain by less than
+0.02% a millivolt.
+
+A 2 mV gate step planted on one device at a time (tt, code 16, no mismatch, nominal 8.366)
 gives the shares that remain. The threshold sigma is that of all units of the device, with the
 kit's width and length factor (1.99 for a 0.5/0.5 um NMOS unit, 1.35 for 1/1 um, none for PMOS).
 
@@ -180,46 +245,46 @@ kit's width and length factor (1.99 for a 0.5/0.5 um NMOS unit, 1.35 for 1/1 um,
      - Share of the gain sigma
    * - ``M1``
      - 18
-     - -0.54%
+     - -0.55%
      - 3.15 mV
-     - 1.71%
+     - 1.74%
    * - ``M5``
      - 4 of 1/1 um
-     - -0.71%
+     - -0.73%
      - 2.26 mV
-     - 1.61%
+     - 1.64%
    * - ``M3``
      - 11 of 4/2 um
-     - +1.59%
+     - +1.60%
      - 0.62 mV
-     - 0.99%
+     - 1.00%
    * - ``M2``
      - 88
-     - +0.53%
+     - +0.54%
      - 1.43 mV
-     - 0.76%
+     - 0.77%
    * - tail ``MT``
      - 36 of 1/1 um
      - +0.72%
      - 0.75 mV
-     - 0.54%
+     - 0.55%
    * - ``M6``
      - 36 of 4/2 um
-     - -1.12%
+     - -1.11%
      - 0.35 mV
-     - 0.39%
+     - 0.38%
    * - ``M4``
      - 36 of 4/2 um
      - -0.53%
      - 0.35 mV
      - 0.18%
-   * - ``MC5``, ``MU5``
-     -
-     - below 0.03%
+   * - ``MC1``, ``MC2``, ``MC5``
+     - 144, 44, 144
+     - below 0.02%
      -
      - negligible
 
-The shares add to 2.75% in quadrature, close to the 2.87% of the samples.
+The shares add to 2.79% in quadrature, against 2.92% from the samples.
 
 Out of reach
 ------------

@@ -86,6 +86,6 @@ The ``integ_gain_spread`` row holds ``sigma/mean`` of ``a_int`` to 0.007 over 30
 and ss_cold, and reads 0.206 and 0.242 with the cells as they are.
 
 Two later attempts kept the unit of ``M1`` and raised the unit counts, moved ``M5`` and the tail
-to a 1/1 um unit and raised ``K`` to 16. They brought the spread to 2.87% at tt and 3.35% at
+to a 1/1 um unit and raised ``K`` to 16. They brought the spread to 2.92% at tt and 3.42% at
 ss_cold (notes on more reference units and a low-gm/Id output leg, and on a larger density ratio
 in the bias core).
