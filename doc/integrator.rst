@@ -388,8 +388,8 @@ The integrator draws ``2 C_L drop_v`` from ``VDD`` once a conversion: 9.0 uW at 
 is the ``M2`` branch, 12.5 uA each the ``M1`` branch and the leg, 2.2 uA ``MU5`` and the rest the
 phase generator and ``M7``. The unit counts that keep the gain spread low cost this current
 (section Mismatch). The cell with single units for ``M1`` and ``M5`` drew 6.44 uA (11.6 uW). The
-whole converter read 116.7 uW at tt (``signoff sim signoff/tinshade.toml power --corner tt``,
-schematic, with ``M1`` of 27 units and ``M5`` of 2, whose bias drew 34.89 uA).
+whole converter reads 116.3 uW at tt (``signoff sim signoff/tinshade.toml power --corner tt``,
+schematic, 176 s of CPU).
 
 Start-up
 --------
@@ -479,7 +479,7 @@ What misses
   (section Mismatch). Three attempts are recorded, and the note on a larger density ratio in the
   bias core gives why the row is out of reach at this power.
 - The bias draws 62.7 uW against about 6 uW, most of it to keep the gain spread low. The whole
-  converter stays within its 150 uW (116.7 uW at tt).
+  converter stays within its 150 uW (116.3 uW at tt).
 - The nominal gain at ss_hot fell by 0.4% against tt, and at ff_hot rose by 0.55%, beyond the
   corner drift of the cell with single units for ``M1`` and ``M5`` (note on a larger density
   ratio in the bias core).

@@ -227,7 +227,8 @@ moved the gain at ss_hot against tt by +0.3%, four times by +0.6%.
 At tt the gain reads 8.255 at 1.62 V and 8.450 at 1.98 V (-1.33% and +1.01%). The spread from
 ss_hot to ff_hot is 9.6%, against 8.6% before either attempt. The common shift at tt is -1.4%,
 about one and a half trim codes. The mismatch runs took 241 s (tt) and 243 s (ss_cold) of CPU,
-and the four start-up runs 57 s. The bias draws 34.83 uA at tt. The spread is the same as with the
+and the four start-up runs 57 s. The bias draws 34.83 uA at tt, and the whole converter reads
+116.3 uW (``signoff sim signoff/tinshade.toml power --corner tt``, schematic, 176 s of CPU). The spread is the same as with the
 denser cascodes within the scatter of 30 samples, because the cascodes move the gain by less than
 0.02% a millivolt.
 
