@@ -228,7 +228,11 @@ At tt the gain reads 8.255 at 1.62 V and 8.450 at 1.98 V (-1.33% and +1.01%). Th
 ss_hot to ff_hot is 9.6%, against 8.6% before either attempt. The common shift at tt is -1.4%,
 about one and a half trim codes. The mismatch runs took 241 s (tt) and 243 s (ss_cold) of CPU,
 and the four start-up runs 57 s. The bias draws 34.83 uA at tt, and the whole converter reads
-116.3 uW (``signoff sim signoff/tinshade.toml power --corner tt``, schematic, 176 s of CPU). The spread is the same as with the
+116.3 uW (``signoff sim signoff/tinshade.toml power --corner tt``, schematic, 176 s of CPU).
+The short converter bench reads an interstage ratio of 0.9936 at tt and code 18, against 1.0048
+with the cells before either attempt (``signoff sim signoff/tinshade.toml ratio --corner tt --at
+trim=18``, schematic, 252 s and 243 s of CPU). The common shift of -1.1% moves the trim by about
+one code, and the trim searches were not run again. The spread is the same as with the
 denser cascodes within the scatter of 30 samples, because the cascodes move the gain by less than
 0.02% a millivolt.
 
