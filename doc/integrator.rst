@@ -483,3 +483,6 @@ What misses
 - The nominal gain at ss_hot fell by 0.4% against tt, and at ff_hot rose by 0.55%, beyond the
   corner drift of the cell with single units for ``M1`` and ``M5`` (note on a larger density
   ratio in the bias core).
+- The trim searches and the after-trim table were not run again with the present bias. The short
+  converter bench reads 0.9936 at tt and code 18 where it read 1.0048 before, so tt moves by
+  about one code.
