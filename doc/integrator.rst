@@ -196,7 +196,8 @@ two replays of a recorded run (``ratio`` bench, and the trim search of the ``cou
 The BE step there is taken from the inverted B1, as the note on the interstage ratio explains.
 
 At 1.8 V and 27 C, from the trim searches of ``signoff sim signoff/tinshade.toml interstage
---corner NAME`` (short converter bench, schematic, 59 fixed units):
+--corner NAME`` (short converter bench, ``fe_core`` extracted and the other cells schematic, 59
+fixed units):
 
 .. list-table::
    :header-rows: 1
@@ -206,9 +207,9 @@ At 1.8 V and 27 C, from the trim searches of ``signoff sim signoff/tinshade.toml
      - Code chosen
      - Step near the chosen code
    * - ff (low)
-     - FF_TRIED
-     - FF_CODE
-     - FF_STEP
+     - 8: 1.0052, 10: 1.0272, 16: 1.0951
+     - 8
+     - 1.10%
    * - tt (nominal)
      - 13: 0.9938, 15: 1.0135, 16: 1.0224
      - 13
@@ -218,13 +219,15 @@ At 1.8 V and 27 C, from the trim searches of ``signoff sim signoff/tinshade.toml
      - 22
      - 0.89%
 
-Every process reaches 1 within half a step, with FF_SPARE codes to spare below ff and 9 above ss.
+Every process reaches 1 within half a step, with 8 codes to spare below ff and 9 above ss.
 The first cut had 55 fixed units and picked codes 11 to 12 (ff), 17 to 19 (tt) and 25 to 28 (ss),
 so the ss process was left three to six codes from the top.
 
-After trim, at the sign-off corners (``interstage --corner NAME`` for tt, ss_cold and ff_hot, which
-also runs the trim search, and ``signoff sim signoff/tinshade.toml ratio --corner ss_hot --at
-trim=22``, short converter bench, schematic):
+The ratio after trim at the sign-off corners comes from ``interstage --corner NAME`` for tt,
+ss_cold and ff_hot, which also runs the trim search, and from ``signoff sim signoff/tinshade.toml
+ratio --corner ss_hot --at trim=22`` (short converter bench, ``fe_core`` extracted and the other
+cells schematic). The ``interstage`` runs took 17.5 to 20.5 minutes of CPU a corner and the
+``ratio`` run 3.6 minutes. The ratio at code 16 is the untrimmed figure of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -254,11 +257,11 @@ trim=22``, short converter bench, schematic):
      - 9.45
      - 7.64
    * - ff_hot
-     - FF_CODE
-     - FF_RATIO
-     - FF_R16
-     - FF_LSB
-     - FF_AINT
+     - 8
+     - 0.9849
+     - 1.0715
+     - 8.00
+     - 7.05
 
 tt and ff_hot are within 2%. ss_cold and ss_hot are not (+14.0% and -4.4%), but the integrator is
 no longer the main part of either. At ss_cold the pairs now stay in the BE load (next section),
@@ -409,6 +412,11 @@ the pairs' BE gates conduct, and the inner plates follow within 35 mV. ``A_int``
 9.30 over the 31 codes, as ``C_sc`` does from 59 to 90 units, where it used to jump to 12.3 at
 the top.
 
+The whole converter at ss_cold with ``vin = -1.05`` and code 16 reads ``err_pct`` 0.073% and its
+lowest BE top plate at 1.31 V (``signoff sim signoff/tinshade.toml dc --corner ss_cold --at
+vin=-1.05 --samples 0``, ``fe_core`` extracted, other cells schematic, 208 s of CPU). The CI run
+of commit 05f4a5f read 0.513% at the same point before the return.
+
 We did not reach 1% and give instead what the curvature costs. The chord gain falls as
 ``c r^2`` with the input-referred residue ``r``, so the integrator adds ``-c r^3`` to the residue
 that the BE converts. That error is not shaped, because the merged code carries it directly and
@@ -480,8 +488,13 @@ The return sources add ``4 k T gamma gm_p`` each over the window, which raises t
 0.8 pF capacitor, of which 41% reaches its plate, about 5 uV on ``INP - INN``. With the return the
 estimate is 42 uV rms on ``INP - INN`` at 27 C (49 uV at 125 C), or 78 uV (92 uV) at the input.
 
-The integrator draws ``2 C_L drop_v`` from ``VDD`` once a conversion: 9.0 uW at tt (1.16 pF,
-0.433 V, 1.8 V, 5 MS/s). The bias draws 6.44 uA at tt (``final_ua`` of the start-up bench),
+Before the return the integrator drew ``2 C_L drop_v`` from ``VDD`` once a conversion: 9.0 uW at
+tt (1.16 pF, 0.433 V, 1.8 V, 5 MS/s). With the return the tail's charge is drawn partly through
+the sources and partly through the precharge, the return capacitors take about the returned
+charge again at the next precharge, and the replica draws 4.7 uA (8.5 uW). The whole converter
+reads 86.4 uW of analog power at tt, 1.8 V and 27 C, against 65.4 uW in the CI run of commit
+05f4a5f (``signoff sim signoff/tinshade.toml power --corner tt``, ``fe_core`` extracted, other
+cells schematic, 240 s of CPU). The row allows 150 uW. The bias draws 6.44 uA at tt (``final_ua`` of the start-up bench),
 11.6 uW. An earlier run of the same bench read 5.45 uA (9.8 uW), of which 1.84 uA was the phase
 generator, 1.7 uA the ``M2`` branch, 0.57 uA each the ``M1`` branch and the leg, 0.35 uA ``M7``
 and 0.4 uA ``MU5``. We did not split the present current by branch.
