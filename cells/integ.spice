@@ -67,10 +67,10 @@ XRSN RAMPN PREN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XRAN RAMPN JOIND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * return capacitors and joins
-* 0.8 pF, so RAMP ends below 1 V with the largest tail current (ss_hot) and the source keeps 0.6 V
-* at 1.62 V. The joins take the capacitors off the BE top plates during the search, so the back end
-* and the pairs see only a switch drain. 0.3 um long for the off current at ff_hot, where 0.15 um
-* moved the held difference by 0.1%.
+* 0.8 pF, so RAMP ends at 1.1 V with the largest tail current (ss_hot, code 31) and the source
+* keeps about 0.5 V at 1.62 V. The joins take the capacitors off the BE top plates during the
+* search, so the back end and the pairs see only a switch drain. 0.3 um long for the off current
+* at ff_hot, where 0.15 um moved the held difference by 0.1%.
 XCRP JOINP RAMPP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCRN JOINN RAMPN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XJP OUTP JOIN JOINP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58

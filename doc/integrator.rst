@@ -141,8 +141,8 @@ Integrator
      - on the source side, so the drains stay on ``RAMP`` between windows
    * - ``CRP``, ``CRN`` (return capacitors)
      - MIM 20 x 20 um (0.8 pF)
-     - ``RAMP`` rises by the returned charge over 0.8 pF and stays below 1 V with the largest tail
-       current, which leaves the source 0.6 V at 1.62 V
+     - ``RAMP`` rises by the returned charge over 0.8 pF and ends at 1.10 V with the largest tail
+       current (ss_hot, code 31), which leaves the source about 0.5 V at 1.62 V
    * - ``JP``, ``JN`` (joins)
      - PMOS 4/0.3 um, gate ``JOIN``
      - join the capacitors to the plates during the precharge and the window, and take them off

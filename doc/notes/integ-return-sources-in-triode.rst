@@ -39,7 +39,7 @@ Fix
 ---
 
 Each source now charges a 0.8 pF MIM capacitor whose far node starts from ``VSS``, and the
-capacitor is joined to the plate during the window. The source keeps 0.6 V or more across it,
+capacitor is joined to the plate during the window. The source keeps about 0.5 V or more across it,
 and the node follows the plate, so the plates see only the source's saturated output conductance.
 At tt and code 16 the same bench then read ``a_int`` 8.440, ``lin_pct`` -1.16 and ``drop_v``
 0.217 V.

@@ -15,4 +15,5 @@ conducts.
 
 Fix: the switches stay on the source side, and the sources are 12 units of 2/1 um, which divides
 their gate area by six. ``PBIAS`` carries 1.8 pF of MIM. The lift is now about 25 mV at tt, the
-sources return about 60% of the tail's common-mode current, and ``RAMP`` stays above -0.02 V.
+sources return about 60% of the tail's common-mode current, and ``RAMP`` dips to -0.07 V (ss_cold, code 0) and -0.11 V (ss_hot, code 31) as the window
+opens, well short of the junction's conduction.
