@@ -42,7 +42,7 @@ XPIP PRE PREN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * gm T / C_L and only the source's output conductance loads it.
 XMRN PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 m=7 mult=7  $ tail units, so PBIAS follows the tail
 XMRP PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCPB VDD PBIAS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCPB VDD PBIAS sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, holds the lift of PBIAS to about 25 mV
 
 * sources
 * 12 units against the diode, so 84 tail units against the 81 of a pair device. The source
@@ -54,7 +54,7 @@ XMQN RAMPN PBIAS SRCN VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 * source switches
 * On the source side, so the drains stay on RAMP. Drain switches left the drains at VDD between
 * windows, and their charge lifted the plates 70 mV above VDD as the window opened.
-XENP SRCP INTGB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XENP SRCP INTGB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 27 mV at 38 uA (tt)
 XENN SRCN INTGB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ramp reset
