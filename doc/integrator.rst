@@ -268,7 +268,10 @@ no longer the main part of either. At ss_cold the pairs now stay in the BE load 
 and ``A_int`` reads 8.00 against 7.93 for the ss process at 1.8 V and 27 C (+0.8%), with a BE LSB
 step 0.6% larger. The excess comes from the FE side: inverting D7 moves the FE top-plate difference
 by 21.8 mV at ss_cold and by 19.2 mV at 1.8 V and 27 C, which is the pending item on the FE
-residue settling at ss_cold, where the pairs' FE gates are nearly off. At ss_hot ``A_int`` itself
+residue settling at ss_cold, where the pairs' FE gates are nearly off. It needs both the low
+supply and the cold: at code 22 the ratio reads 0.9859 at 1.62 V and 27 C and 1.0396 at 1.8 V and
+-40 C (``ratio --corner ss_cold --at trim=22`` with ``--at vdd=1.62 --at temp=27`` and with
+``--at vdd=1.8 --at temp=-40``). At ss_hot ``A_int`` itself
 falls by 3.6% against 27 C. On the integrator bench at code 22 the ss process reads ``a_int``
 9.061 at 1.8 V and 27 C, -1.7% at 1.62 V, -1.6% at 125 C and -3.4% at both (``integ_gain --corner
 ss_hot --at trim=22 --at vdd=1.62,1.8 --at temp=27,125``, 47 s of CPU for the four runs). Without

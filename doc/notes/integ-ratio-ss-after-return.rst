@@ -33,7 +33,10 @@ steps. At ss_cold its parts were:
      - 1.1398
 
 The integrator moves by 0.8% and the back end by 0.6%. The FE top-plate step moves by 13%, and at
-code 16 the ratio reads 1.1466, so it hardly follows the code. This is the FE residue settling at
+code 16 the ratio reads 1.1466, so it hardly follows the code. Each condition alone does little:
+at code 22 the ratio reads 0.9859 (``A_int`` 7.79) at 1.62 V and 27 C, and 1.0396 (``A_int``
+8.16) at 1.8 V and -40 C (``ratio --corner ss_cold --at trim=22`` with ``--at vdd=1.62 --at
+temp=27`` and with ``--at vdd=1.8 --at temp=-40``, 141 and 166 s of CPU). This is the FE residue settling at
 ss_cold, where the pairs' FE gates are nearly off for plates between 0.85 and 1.0 V (the joins
 bench reads strobe margins down to -7 mV and a window creep of 2 to 5 mV there).
 
