@@ -320,9 +320,9 @@ before each change.
 Linearity, drop and hold
 ------------------------
 
-At code 16 on the sign-off corners (``signoff sim signoff/tinshade.toml integ_gain --corner
-tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2``, schematic, 41 s of CPU for the four runs). Code 16 is
-now 75 units of ``C_sc``. The last two columns are the design before the common-mode return at
+The table gives code 16 on the sign-off corners (``signoff sim signoff/tinshade.toml integ_gain
+--corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2``, schematic, 41 s of CPU for the four runs).
+Code 16 is now 75 units of ``C_sc``. The last two columns are the design before the common-mode return at
 its own code 16 (71 units), for which ``drop_v`` is the full drop of the tail.
 
 .. list-table::
@@ -374,7 +374,7 @@ above 20 when cold, and its transconductance is already compressed by 1% to 2% a
 In the converter the BE top plates and the pairs' inner plates at ss_cold now read, from
 ``signoff sim signoff/tinshade.toml joins --corner ss_cold -j 1 --at delay=1.5 --at skew=0`` with
 ``--at trim=0,31`` and with ``--at trim=22 --at vin=-1.05,0.77`` (short converter bench,
-schematic, 25 to 40 s of CPU a run):
+``fe_core`` extracted and the other cells schematic, 25 to 40 s of CPU a run):
 
 .. list-table::
    :header-rows: 1
