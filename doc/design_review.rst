@@ -159,9 +159,11 @@ capacitor ratios, and that at ss_cold the pairs fell partly or wholly out of the
        10 to 12 instead of about 7.4, and with trim code 31 the BE top plates fell to 0.83 V, where
        the pairs left the load. A -6 dBFS sine read 48.5 to 50.4 dB in band.
      - The inner BE switches of ``K2`` are a 24 um PMOS and a 12 um NMOS, those of ``K1`` half of
-       that (note Pairs out of the BE load at ss_cold). At code 0 the lag is now 14 mV. At the
-       ss code and above the BE top plates still fall to 0.70 to 0.89 V, where both halves of a
-       gate are weak, so the fault is open until the integrator's common-mode drop is bounded.
+       that (note Pairs out of the BE load at ss_cold). The integrator returns about 60% of the
+       tail's common-mode current to the BE top plates through switched 0.8 pF MIM capacitors fed
+       by PMOS sources (notes on the return sources in triode, the return switch kick and the held
+       plates). At ss_cold the BE top plates then stay at 1.135 V or above and the inner plates
+       within 34 mV at codes 0, 22 and 31 (``joins``, before the bias change of T10).
      - The ``joins`` bench reads the inner-plate lag and the lowest BE top plate at trim codes 0
        and 31. ``make sine`` converts a sine on the transistors at ss_cold and ff_hot. The open
        part stands on the pending list.
@@ -188,10 +190,13 @@ capacitor ratios, and that at ss_cold the pairs fell partly or wholly out of the
      - serious
      - The untrimmed interstage ratio read 0.879 (ss) to 1.039 (ff), and at ss the trim reached
        only 0.966 at code 31. The ``integ_gain`` bench read 0.900 where the converter read 0.879.
-     - The BE and ``C_sc`` unit is 1.45 um and ``C_sc`` has 55 fixed units. The trim search runs
-       on a short bench of the real cells behind the logic (note on the ratio's reference step).
-       The ss process still needs code 28 of 31, and the ratio after trim is 1.116 at ss_cold and
-       0.940 at ss_hot, so this stays open.
+     - The BE and ``C_sc`` unit is 1.45 um and ``C_sc`` has 59 fixed units, so the codes of the
+       ff, tt and ss processes (8, 13 and 22 before the bias change of T10) leave 8 and 9 codes
+       spare. The trim search runs on a short bench of the real cells behind the logic (note on
+       the ratio's reference step). The ratio after trim read 1.140 at ss_cold, from the FE
+       residue step at 1.62 V and -40 C, and 0.956 at ss_hot, from ``A_int`` over supply and
+       temperature (note Interstage ratio at the ss corners after the common-mode return), so
+       this stays open.
      - The ``coupling`` bench prints the ratio of every code it tries and the chosen code. The
        ``ratio`` and ``ratio_whole`` benches compare the short bench with the whole converter
        (1.0% apart at tt, against 0.5%). Both misses stand on the pending list.
@@ -242,10 +247,13 @@ capacitor ratios, and that at ss_cold the pairs fell partly or wholly out of the
        tt, code 17 (8.56 nominal), and 5.23 and 8.35 in two samples of the ``path`` bench (7.48
        nominal), so the per-process trim cannot hold the interstage ratio or the coupling gains on
        a die.
-     - None yet. Single-unit ``M1`` and ``M5`` carry 13.4 mV of threshold sigma and every ratio
-       device moves the gain by 1 to 2% a mV (note Integrator gain spread by the bias's
-       mismatch). Larger composites moved the gain with temperature (note Stacked composites
-       moving with temperature). A gain held to 0.7% needs a change of the bias or a trim for
-       each die, which is an architecture change for its own review.
+     - ``M1`` of 18 units and ``M2`` of 88 with ``K`` = 16, ``M5`` and the tail of 1/1 um units
+       at a lower gm/Id, the PMOS mirror of 4/2 um units. The spread falls from 20.6% to 2.92%
+       (tt) and from 24.2% to 3.42% (ss_cold), and the bias draws 62.7 uW against the plan's
+       6 uW (notes More reference units and a low-gm/Id output leg, Larger density ratio in the
+       bias core). Single units had 13.4 mV of threshold sigma (note Integrator gain spread by the
+       bias's mismatch), and larger composites moved the gain with temperature (note Stacked
+       composites moving with temperature). 0.7% would need about 30 times the ``M1`` and leg
+       currents, so it stays open.
      - Row ``integ_gain_spread`` (30 samples at tt and ss_cold). The ``path`` bench reads every
        mismatch sample of the model bench with its own draw.
