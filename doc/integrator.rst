@@ -437,6 +437,39 @@ In the converter the BE top plates and the pairs' inner plates at ss_cold now re
      - 7.62
      - 0.70 V at code 26
 
+With the present bias (``K`` = 16, the 1/1 um tail, and the return's replica and sources in
+that tail's unit) ``integ_gain`` at code 16 reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``a_int``
+     - ``lin_pct``
+     - ``drop_v`` (V)
+   * - tt
+     - 8.681
+     - -0.99
+     - 0.199
+   * - ss_cold
+     - 8.544
+     - -1.50
+     - 0.218
+   * - ss_hot
+     - 8.170
+     - -0.79
+     - 0.284
+   * - ff_hot
+     - 8.932
+     - -0.65
+     - 0.196
+
+(``signoff sim signoff/tinshade.toml integ_gain startup --corner tt,ss_cold,ss_hot,ff_hot
+--samples 0``, schematic, 102 s of CPU with the start-up runs, which read 160, 340, 260 and
+100 ns). The ``joins`` bench at ss_cold and code 31 reads the lowest BE top plate at 1.316 V and
+1.124 V, the inner lag at 8.3 and 38 mV and ``A_int`` at 8.57 and 7.05 for ``vin`` 0.213 and
+0.77 V (``--at delay=1.5 --at skew=0 --at trim=31 --at vin=0.213,0.77``, 59 s of CPU).
+
 At every code of the trim the plates now stay above 1.1 V at 1.62 V and -40 C, where both halves of
 the pairs' BE gates conduct, and the inner plates follow within 35 mV. ``A_int`` grows from 6.43 to
 9.30 over the 31 codes, as ``C_sc`` does from 59 to 90 units, where it used to jump to 12.3 at
