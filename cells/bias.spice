@@ -19,8 +19,8 @@ XMS1 SRC PH1 TOP VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 p
 XMS2 TOP PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * C_sc units
-* Same 1.45 x 1.45 um unit as the BE array, so the interstage ratio follows the cap corner. 59 fixed
-* units put the ff process near code 7 and the ss process near code 23 at 1.8 V and 27 C.
+* Same 1.45 x 1.45 um unit as the BE array, so the interstage ratio follows the cap corner. 55 fixed
+* units leave codes to spare on both sides of the ss and ff processes at 1.8 V and 27 C.
 XCB0 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
 XCB1 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
 XCB2 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
@@ -76,10 +76,6 @@ XCB51 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
 XCB52 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
 XCB53 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
 XCB54 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-XCB55 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-XCB56 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-XCB57 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-XCB58 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
 
 * trim groups
 * Grouped with m because the code is chosen from a measurement, and one unit's mismatch (0.3%)

@@ -138,7 +138,7 @@ loaded machine). The dashed lines are the limit of 0.5% of full scale. The error
 Trimming
 --------
 
-``TRIM[4:0]`` sets the switched capacitor of the integrator's bias to ``59 + code`` units of the
+``TRIM[4:0]`` sets the switched capacitor of the integrator's bias to ``55 + code`` units of the
 back-end unit, so that the interstage ratio is 1 (the integrator gain that the back-end weights
 expect). The code is chosen once for each process corner at 1.8 V and 27 C, as the code whose
 measured ratio is nearest 1, and is then held over supply and temperature. One code moves the

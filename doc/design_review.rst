@@ -159,11 +159,9 @@ capacitor ratios, and that at ss_cold the pairs fell partly or wholly out of the
        10 to 12 instead of about 7.4, and with trim code 31 the BE top plates fell to 0.83 V, where
        the pairs left the load. A -6 dBFS sine read 48.5 to 50.4 dB in band.
      - The inner BE switches of ``K2`` are a 24 um PMOS and a 12 um NMOS, those of ``K1`` half of
-       that (note Pairs out of the BE load at ss_cold). The integrator returns about 60% of the
-       tail's common-mode current to the BE top plates through switched 0.8 pF MIM capacitors fed
-       by PMOS sources (notes on the return sources in triode, the return switch kick and the held
-       plates). At ss_cold the BE top plates then stay at 1.135 V or above and the inner plates
-       within 34 mV at codes 0, 22 and 31 (``joins``, before the bias change of T10).
+       that (note Pairs out of the BE load at ss_cold). At code 0 the lag is now 14 mV. At the
+       ss code and above the BE top plates still fall to 0.70 to 0.89 V, where both halves of a
+       gate are weak, so the fault is open until the integrator's common-mode drop is bounded.
      - The ``joins`` bench reads the inner-plate lag and the lowest BE top plate at trim codes 0
        and 31. ``make sine`` converts a sine on the transistors at ss_cold and ff_hot. The open
        part stands on the pending list.
@@ -190,13 +188,10 @@ capacitor ratios, and that at ss_cold the pairs fell partly or wholly out of the
      - serious
      - The untrimmed interstage ratio read 0.879 (ss) to 1.039 (ff), and at ss the trim reached
        only 0.966 at code 31. The ``integ_gain`` bench read 0.900 where the converter read 0.879.
-     - The BE and ``C_sc`` unit is 1.45 um and ``C_sc`` has 59 fixed units, so the codes of the
-       ff, tt and ss processes (8, 13 and 22 before the bias change of T10) leave 8 and 9 codes
-       spare. The trim search runs on a short bench of the real cells behind the logic (note on
-       the ratio's reference step). The ratio after trim read 1.140 at ss_cold, from the FE
-       residue step at 1.62 V and -40 C, and 0.956 at ss_hot, from ``A_int`` over supply and
-       temperature (note Interstage ratio at the ss corners after the common-mode return), so
-       this stays open.
+     - The BE and ``C_sc`` unit is 1.45 um and ``C_sc`` has 55 fixed units. The trim search runs
+       on a short bench of the real cells behind the logic (note on the ratio's reference step).
+       The ss process still needs code 28 of 31, and the ratio after trim is 1.116 at ss_cold and
+       0.940 at ss_hot, so this stays open.
      - The ``coupling`` bench prints the ratio of every code it tries and the chosen code. The
        ``ratio`` and ``ratio_whole`` benches compare the short bench with the whole converter
        (1.0% apart at tt, against 0.5%). Both misses stand on the pending list.

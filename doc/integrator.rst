@@ -9,18 +9,11 @@ drains are crossed, so the device on ``INP`` discharges ``OUTN`` and
 ``OUTP - OUTN = +A_int (INP - INN)``. With a window of one period ``T = 1/f``, the gain is
 ``A_int = gm T / C_L``.
 
-During the window a PMOS source on each side returns about 60% of that side's share of the tail
-current to its plate. The source charges a 0.8 pF MIM capacitor whose far node ``RAMP`` starts
-from ``VSS``, and the capacitor is joined to the plate through a PMOS switch during the precharge
-and the window only. The source therefore stays saturated while the plate is still at ``VDD``,
-and ``RAMP`` follows the plate's own swing, so the differential gain stays ``gm T / C_L``. The
-common-mode drop of the plates falls to about 40% of what the tail alone gives.
-
 The bias is a constant-gm (beta-multiplier) loop whose degeneration resistor is a switched MIM
 capacitor, ``R = 1/(f C_sc)``, clocked from ``CLK``. The reference device then has ``gm`` in
 proportion to ``f C_sc``, and the pair runs at the same current density as that device, so
 ``A_int`` follows ``C_sc / C_L``. ``C_sc`` is built of the BE array's own unit (1.45 x 1.45 um,
-5.1 fF), ``(59 + code)`` units for ``TRIM[4:0] = code``. The interstage ratio that the converter
+5.1 fF), ``(55 + code)`` units for ``TRIM[4:0] = code``. The interstage ratio that the converter
 trims is ``A_int`` times the BE top-plate capacitance over the BE LSB capacitor, so ``C_L`` drops
 out and the ratio follows ``C_sc`` over the BE unit. Code 16 is the untrimmed value.
 
@@ -72,9 +65,9 @@ in the bias core).
      - minimum devices. The cross-coupled NORs give ``PH1`` (``CLK`` low) and ``PH2`` (``CLK``
        high) with a gate delay of non-overlap
    * - Resistor
-     - ``MS1``, ``MS2`` (1.26/0.15 um), ``XCB0`` to ``XCB58`` (one unit each), ``XC4`` to ``XC0``
+     - ``MS1``, ``MS2`` (1.26/0.15 um), ``XCB0`` to ``XCB54`` (one unit each), ``XC4`` to ``XC0``
        (16, 8, 4, 2, 1 units), ``MT4`` to ``MT0``, ``CH`` (1.17 pF)
-     - the switches settle 370 fF within a half period at ss and 125 C. The 59 fixed units are
+     - the switches settle 370 fF within a half period at ss and 125 C. The 55 fixed units are
        separate instances. The trim groups use ``m`` because the code is chosen from a
        measurement and a unit's mismatch moves a group by far less than a step
    * - Core
@@ -101,9 +94,8 @@ in the bias core).
      - ``MU5`` copies 0.7 of the current of one ``M5`` unit, so ``MU4`` charges ``NBIAS`` from
        ``VDD`` until ``M5`` carries 0.7 of its final current
 
-The cell has 34 MOSFETs and 66 MIM instances. ``V_SRC`` read 105 mV at tt with 71 units of
-``C_sc`` at code 16, so ``M2`` carries about 3.8 uA (``V_SRC f C_sc``), and ``M1`` and the leg
-about 12.5 uA each.
+The cell has 34 MOSFETs and 62 MIM instances. ``V_SRC`` reads 105 mV at tt, so ``M2`` carries
+about 3.8 uA (``V_SRC f C_sc``), and ``M1`` and the leg about 12.5 uA each.
 
 Integrator
 ----------
@@ -139,38 +131,8 @@ Integrator
      - the precharge ends exactly at the rise of ``INTG``, and ``HOLD`` keeps it off until
        ``CLK`` falls after the window, so ``PREB`` may rise on either side of the fall of ``INTG``.
        The last inverter drives 40 um of precharge gates in about 0.1 ns
-   * - ``MRN`` (replica), ``MRP`` (diode), ``CPB``
-     - 7 tail units on ``NBIAS``, PMOS 2/1 um, 1.8 pF MIM to ``VDD``
-     - makes the sources' gate ``PBIAS`` inside the cell from the tail's own bias line, so the
-       returned current follows the tail over process and temperature. 4.7 uA at tt. ``CPB``
-       holds ``PBIAS`` to a 25 mV lift at each window
-   * - ``MQP``, ``MQN`` (return sources)
-     - PMOS 12 units of 2/1 um each
-     - 84 tail units against the 81 of a pair device, which the lift of ``PBIAS`` brings down to
-       about 60% of the tail's common-mode current. 1 um long because ``RAMP`` carries the plate's
-       differential swing, and the output conductance then costs 0.4% of gain
-   * - ``ENP``, ``ENN`` (source switches)
-     - PMOS 4/0.15 um, gate ``INTGB``
-     - on the source side, so the drains stay on ``RAMP`` between windows
-   * - ``CRP``, ``CRN`` (return capacitors)
-     - MIM 20 x 20 um (0.8 pF)
-     - ``RAMP`` rises by the returned charge over 0.8 pF and ends at 1.10 V with the largest tail
-       current (ss_hot, code 31), which leaves the source about 0.5 V at 1.62 V
-   * - ``JP``, ``JN`` (joins)
-     - PMOS 4/0.3 um, gate ``JOIN``
-     - join the capacitors to the plates during the precharge and the window, and take them off
-       during the search, so the back end and the pairs see only a switch drain. 0.3 um long for
-       the off current at ff_hot
-   * - ``RSP``, ``RAP``, ``RSN``, ``RAN`` (ramp reset)
-     - NMOS 1/0.15 um, gates ``PREN`` and ``JOIND``
-     - hold ``RAMP`` at ``VSS`` during the precharge and once the joins are open
-   * - ``JOIN`` gate
-     - NOR of ``PREN`` and ``INTG``, an inverter for ``INTGB`` and two for ``JOIND``
-     - ``JOIN`` is low through the precharge and the window. ``JOIND`` lags it by two inverters,
-       so a ramp reset never overlaps a closed join
 
-The cell has 43 MOSFETs and 3 MIM instances. The whole bias and integrator came from 35 to 41
-MOSFETs before the common-mode return.
+The cell has 21 MOSFETs. The whole bias and integrator came from 35 to 41 MOSFETs.
 
 Gain and trim
 -------------
@@ -208,9 +170,8 @@ with the logic behind ``d_cosim``, warm-started from a run of the bias and VCM d
 two replays of a recorded run (``ratio`` bench, and the trim search of the ``coupling`` bench).
 The BE step there is taken from the inverted B1, as the note on the interstage ratio explains.
 
-At 1.8 V and 27 C, from the trim searches of ``signoff sim signoff/tinshade.toml interstage
---corner NAME`` (short converter bench, ``fe_core`` extracted and the other cells schematic, 59
-fixed units):
+At 1.8 V and 27 C, from the trim searches of ``signoff sim signoff/tinshade.toml coupling
+--corner NAME`` (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -220,27 +181,23 @@ fixed units):
      - Code chosen
      - Step near the chosen code
    * - ff (low)
-     - 8: 1.0052, 10: 1.0272, 16: 1.0951
-     - 8
-     - 1.10%
+     - 12: 1.0043, 13: 1.0127, 16: 1.0455
+     - 12
+     - 0.84%
    * - tt (nominal)
-     - 13: 0.9938, 15: 1.0135, 16: 1.0224
-     - 13
-     - 0.98%
+     - 16: 0.9789, 17: 0.9888, 18: 0.9987
+     - 18
+     - 0.99%
    * - ss (high)
-     - 16: 0.9506, 19: 0.9769, 22: 1.0037
-     - 22
-     - 0.89%
+     - 16: 0.9105, 22: 0.9620, 26: 0.9943
+     - 26
+     - 0.81%
 
-Every process reaches 1 within half a step, with 8 codes to spare below ff and 9 above ss.
-The first cut had 55 fixed units and picked codes 11 to 12 (ff), 17 to 19 (tt) and 25 to 28 (ss),
-so the ss process was left three to six codes from the top.
+With 55 fixed units every process reaches 1 within half a step, with 12 codes to spare below ff
+and 5 above ss. One code moves the ratio by 0.8% to 1.0% near the chosen codes.
 
-The ratio after trim at the sign-off corners comes from ``interstage --corner NAME`` for tt,
-ss_cold and ff_hot, which also runs the trim search, and from ``signoff sim signoff/tinshade.toml
-ratio --corner ss_hot --at trim=22`` (short converter bench, ``fe_core`` extracted and the other
-cells schematic). The ``interstage`` runs took 17.5 to 20.5 minutes of CPU a corner and the
-``ratio`` run 3.6 minutes. The ratio at code 16 is the untrimmed figure of the same run.
+After trim, at the sign-off corners (``signoff sim signoff/tinshade.toml ratio --corner NAME --at
+trim=CODE``, short converter bench, schematic, 114 to 171 s of CPU a corner):
 
 .. list-table::
    :header-rows: 1
@@ -248,53 +205,39 @@ cells schematic). The ``interstage`` runs took 17.5 to 20.5 minutes of CPU a cor
    * - Corner
      - Code
      - Ratio
-     - Ratio at code 16
      - BE LSB step (mV)
      - A_int
    * - tt
-     - 13
-     - 0.9938
-     - 1.0224
-     - 8.76
-     - 7.37
+     - 18
+     - 0.9987
+     - 9.05
+     - 7.52
    * - ss_cold
-     - 22
-     - 1.1398
-     - 1.1466
-     - 9.54
-     - 8.00
+     - 26
+     - 1.1163
+     - 9.62
+     - 8.80
    * - ss_hot
-     - 22
-     - 0.9563
-     - not run
-     - 9.45
-     - 7.64
+     - 26
+     - 0.9398
+     - 9.61
+     - 7.52
    * - ff_hot
-     - 8
-     - 0.9849
-     - 1.0715
-     - 8.00
-     - 7.05
+     - 12
+     - 0.9893
+     - 8.32
+     - 7.23
 
-tt and ff_hot are within 2%. ss_cold and ss_hot are not (+14.0% and -4.4%), but the integrator is
-no longer the main part of either. At ss_cold the pairs now stay in the BE load (next section),
-and ``A_int`` reads 8.00 against 7.93 for the ss process at 1.8 V and 27 C (+0.8%), with a BE LSB
-step 0.6% larger. The excess comes from the FE side: inverting D7 moves the FE top-plate difference
-by 21.8 mV at ss_cold and by 19.2 mV at 1.8 V and 27 C, which is the pending item on the FE
-residue settling at ss_cold, where the pairs' FE gates are nearly off. It needs both the low
-supply and the cold: at code 22 the ratio reads 0.9859 at 1.62 V and 27 C and 1.0396 at 1.8 V and
--40 C (``ratio --corner ss_cold --at trim=22`` with ``--at vdd=1.62 --at temp=27`` and with
-``--at vdd=1.8 --at temp=-40``). At ss_hot ``A_int`` itself
-falls by 3.6% against 27 C. On the integrator bench at code 22 the ss process reads ``a_int``
-9.061 at 1.8 V and 27 C, -1.7% at 1.62 V, -1.6% at 125 C and -3.4% at both (``integ_gain --corner
-ss_hot --at trim=22 --at vdd=1.62,1.8 --at temp=27,125``, 47 s of CPU for the four runs). Without
-the common-mode return the same runs read -2.0%, -2.3% and -5.3%, and the held difference drooped
-by 4.3% at 1.62 V and 125 C. What remains follows the bias over supply and temperature.
+tt and ff_hot are within 2%, ss_cold and ss_hot are not (+11.6% and -6.0%). At ss_cold the pairs
+drop partly out of the BE load during the window (the note on the pairs out of the BE load), so
+the gain rises, and the two conversions read 1.136 and 1.097. At ss_hot the plates sit 0.67 V
+below ``VDD`` after the window, where the input pair starts to leave saturation. Both follow from
+the common-mode drop and stay open with it.
 
-Before the common-mode return, with 55 fixed units and a BE unit of 1.42 um, the same benches read
-0.9987 (tt, code 18), 1.1163 (ss_cold, code 26), 0.9398 (ss_hot, code 26) and 0.9893 (ff_hot,
-code 12). At ss_cold the pairs then dropped out of the BE load during the window and ``A_int``
-read 8.80.
+These figures, like the trim table above, were taken with a BE unit of 1.42 um. With the final
+1.45 um unit the tt process reads 0.9692 at code 16, 0.9889 at 18 and 0.9980 at 19 and picks 19,
+and the ff process reads 0.9946 at 12, 1.0157 at 14 and 1.0343 at 16 and picks 12 (trim searches
+of the coupling bench).
 
 The spread over supply and temperature below was taken with this bench before the BE unit grew
 from 1.365 um to 1.42 um, ``C_sc`` from 48 to 55 fixed units and the precharge gate was added, and
@@ -333,10 +276,8 @@ before each change.
 Linearity, drop and hold
 ------------------------
 
-The table gives code 16 on the sign-off corners (``signoff sim signoff/tinshade.toml integ_gain
---corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2``, schematic, 41 s of CPU for the four runs).
-Code 16 is now 75 units of ``C_sc``. The last two columns are the design before the common-mode return at
-its own code 16 (71 units), for which ``drop_v`` is the full drop of the tail.
+At code 16 on the sign-off corners (``signoff sim signoff/tinshade.toml integ_gain --corner NAME``
+for each corner, schematic, 9.5 to 10.5 s of CPU a run):
 
 .. list-table::
    :header-rows: 1
@@ -344,36 +285,26 @@ its own code 16 (71 units), for which ``drop_v`` is the full drop of the tail.
    * - Corner
      - A_int
      - lin_pct
-     - drop_v (V)
+     - drop_v
      - hold_pct
-     - drop_v before (V)
-     - hold_pct before
    * - tt
-     - 8.788
-     - -1.12
-     - 0.233
-     - -0.002
+     - 8.483
+     - -1.07
      - 0.537
      - -0.002
    * - ss_cold
-     - 8.688
-     - -1.66
-     - 0.246
-     - -0.002
+     - 8.370
+     - -1.53
      - 0.479
      - -0.002
    * - ss_hot
-     - 8.346
-     - -0.81
-     - 0.328
-     - -0.002
+     - 7.989
+     - -0.62
      - 0.692
      - -0.424
    * - ff_hot
-     - 9.002
-     - -0.80
-     - 0.234
-     - -0.002
+     - 8.722
+     - -0.73
      - 0.627
      - -0.004
 
@@ -389,96 +320,6 @@ at the first cut's code 16. With the 1.42 um unit the same runs read 8.291, 8.19
 would help the linearity but raise the drop. At ss_hot the held difference now droops by 0.42%
 before the store edge (0.25% with the 1.42 um unit), where the first cut read 0.03%, because its
 plates sit 0.69 V below ``VDD`` and the precharge devices leak more when hot.
-
-With the same 71 units of ``C_sc``, and the bias with single units for ``M1`` and ``M5``, the
-return moves ``a_int`` by -0.5% (tt, 8.483 to 8.440) to
-+0.7% (ss_hot, 7.989 to 8.046), and ``lin_pct`` by 0.05 to 0.15 points the wrong way (-1.16,
--1.65, -0.77 and -0.81 at tt, ss_cold, ss_hot and ff_hot). The droop of the held difference at
-ss_hot is gone, because the plates now sit about 0.33 V below ``VDD`` where the precharge devices
-leak little. ``lin_pct`` is within 1% only when hot. The pair runs at gm/Id near 18 at 27 C and
-above 20 when cold, and its transconductance is already compressed by 1% to 2% at 24 mV.
-
-In the converter the BE top plates and the pairs' inner plates at ss_cold now read, from
-``signoff sim signoff/tinshade.toml joins --corner ss_cold -j 1 --at delay=1.5 --at skew=0`` with
-``--at trim=0,31`` and with ``--at trim=22 --at vin=-1.05,0.77`` (short converter bench,
-``fe_core`` extracted and the other cells schematic, 25 to 40 s of CPU a run):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - Input (V)
-     - Lowest BE top plate (V)
-     - Inner lag (mV)
-     - A_int
-     - Before the return
-   * - 0
-     - 0.213
-     - 1.395
-     - 4.8
-     - 6.43
-     - 1.24 V, 14 mV
-   * - 31
-     - 0.213
-     - 1.287
-     - 10.2
-     - 9.30
-     - 0.86 V, 230 mV, A_int 12.3
-   * - 22
-     - -1.05
-     - 1.310
-     - 8.7
-     - 8.32
-     - 0.89 V at code 26
-   * - 22
-     - 0.77
-     - 1.135
-     - 34.3
-     - 7.62
-     - 0.70 V at code 26
-
-With the present bias (``K`` = 16, the 1/1 um tail, and the return's replica and sources in
-that tail's unit) ``integ_gain`` at code 16 reads:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - ``a_int``
-     - ``lin_pct``
-     - ``drop_v`` (V)
-   * - tt
-     - 8.681
-     - -0.99
-     - 0.199
-   * - ss_cold
-     - 8.544
-     - -1.50
-     - 0.218
-   * - ss_hot
-     - 8.170
-     - -0.79
-     - 0.284
-   * - ff_hot
-     - 8.932
-     - -0.65
-     - 0.196
-
-(``signoff sim signoff/tinshade.toml integ_gain startup --corner tt,ss_cold,ss_hot,ff_hot
---samples 0``, schematic, 102 s of CPU with the start-up runs, which read 160, 340, 260 and
-100 ns). The ``joins`` bench at ss_cold and code 31 reads the lowest BE top plate at 1.316 V and
-1.124 V, the inner lag at 8.3 and 38 mV and ``A_int`` at 8.57 and 7.05 for ``vin`` 0.213 and
-0.77 V (``--at delay=1.5 --at skew=0 --at trim=31 --at vin=0.213,0.77``, 59 s of CPU).
-
-At every code of the trim the plates now stay above 1.1 V at 1.62 V and -40 C, where both halves of
-the pairs' BE gates conduct, and the inner plates follow within 35 mV. ``A_int`` grows from 6.43 to
-9.30 over the 31 codes, as ``C_sc`` does from 59 to 90 units, where it used to jump to 12.3 at
-the top.
-
-The whole converter at ss_cold with ``vin = -1.05`` and code 16 reads ``err_pct`` 0.073% and its
-lowest BE top plate at 1.31 V (``signoff sim signoff/tinshade.toml dc --corner ss_cold --at
-vin=-1.05 --samples 0``, ``fe_core`` extracted, other cells schematic, 208 s of CPU). The CI run
-of commit 05f4a5f read 0.513% at the same point before the return.
 
 We did not reach 1% and give instead what the curvature costs. The chord gain falls as
 ``c r^2`` with the input-referred residue ``r``, so the integrator adds ``-c r^3`` to the residue
@@ -531,16 +372,7 @@ give the three attempts and each device's share. Thirty fixed-seed samples at co
 
 With single units for ``M1`` and ``M5`` the same runs read 20.6% (tt) and 24.2% (ss_cold).
 
-The ``integ_gain_spread`` row holds this figure to 0.007 at both corners. These samples were run
-before the common-mode return.
-
-The return sources add an offset and no gain error, because their current does not depend on the
-input. Each source is 12 units of 2/1 um, so its threshold sigma is 1.2 mV, and it has 0.33 mS of
-transconductance in the window (DC sweep of the source at the gate level of the window, tt). The
-difference between the sides is then 0.56 uA sigma, which the window integrates as it does a pair
-current. Referred to ``INP - INN`` this is 0.56 uA over gm, 0.58 mV sigma, or 1.1 mV sigma at the
-input, beside 1.06 mV (2.0 mV) from the pair's own devices. A mismatch of the return capacitors
-does not enter, because the sources set the charge. This is a hand estimate and was not run.
+The ``integ_gain_spread`` row holds this figure to 0.007 at both corners.
 
 Noise and power
 ---------------
@@ -550,11 +382,6 @@ window, ``4 k T gamma / (gm T)`` with gamma = 0.7 and gm = 0.96 mS, plus ``2 k T
 precharge divided by ``A_int^2``, gives 37 uV rms on ``INP - INN`` at 27 C (43 uV at 125 C), that
 is 69 uV (81 uV) referred to the input.
 
-The return sources add ``4 k T gamma gm_p`` each over the window, which raises the pair's term by
-``1 + gm_p / gm`` (0.33 mS against 0.96 mS). The reset of ``RAMP`` leaves ``k T / C`` on each
-0.8 pF capacitor, of which 41% reaches its plate, about 5 uV on ``INP - INN``. With the return the
-estimate is 42 uV rms on ``INP - INN`` at 27 C (49 uV at 125 C), or 78 uV (92 uV) at the input.
-
 The integrator draws ``2 C_L drop_v`` from ``VDD`` once a conversion: 9.0 uW at tt (1.16 pF,
 0.433 V, 1.8 V, 5 MS/s). The bias draws 34.83 uA at tt (``final_ua`` of the start-up bench),
 62.7 uW, and 55.4 uA at ss_hot. From ``V_SRC f C_sc`` and the mirror ratios, about 3.8 uA of it
@@ -563,12 +390,6 @@ phase generator and ``M7``. The unit counts that keep the gain spread low cost t
 (section Mismatch). The cell with single units for ``M1`` and ``M5`` drew 6.44 uA (11.6 uW). The
 whole converter reads 116.3 uW at tt (``signoff sim signoff/tinshade.toml power --corner tt``,
 schematic, 176 s of CPU).
-
-With the earlier bias (single units for ``M1`` and ``M5``) the return raised the whole converter
-from 65.4 uW (CI run of commit 05f4a5f) to 86.4 uW of analog power at tt, 1.8 V and 27 C
-(``signoff sim signoff/tinshade.toml power --corner tt``, 240 s of CPU). Its replica then drew
-4.7 uA (8.5 uW), and the return capacitors take about the returned charge again at each
-precharge.
 
 Start-up
 --------
@@ -634,13 +455,9 @@ One start-up run takes about 14 s of CPU and one ``integ_gain`` run 8 to 10 s.
 What misses
 -----------
 
-- Linearity misses 1% except when hot: -1.12% at tt and -1.66% at ss_cold at code 16 with the
-  common-mode return and the earlier bias, which costs 0.05 to 0.15 points. The return frees the
-  drop from the pair's density, so a denser pair can now be tried, but it moves the pair away
-  from the density of ``M1`` and was not run in the converter.
-- The interstage ratio after trim misses 2% at ss_cold (+14.0%, from the FE residue step) and at
-  ss_hot (-4.4%, from ``A_int`` over supply and temperature), both with the earlier bias.
-- The offset of the return sources (1.1 mV sigma at the input) is a hand estimate.
+- Linearity misses 1% except when hot: -1.23% at tt and 27 C, -1.84% at -40 C, -1.97% at
+  1.98 V and -40 C, -1.79% at ss_cold. No change that keeps the drop below 0.6 V at ss_hot was
+  found in this pass.
 - The switched-capacitor branch alone needs ``V_SRC f C_sc``, 3.8 uA with ``K`` = 16 and the
   larger BE-unit ``C_sc``, and the phase generator 1.84 uA, so the bias cannot reach its 6 uW
   budget as drawn.
@@ -656,12 +473,16 @@ What misses
   ``M1`` and ``M5``. After the supply ramp it now comes within 1.5 mV in 600 ns at most, and the
   plain operating point was not run again.
 - Noise is a hand estimate, not a ``.noise`` result.
-- Supply and temperature were swept at tt only before the return. The ss process was swept at
-  code 22 with it (section Gain and trim).
+- Supply and temperature were swept at tt only. ss and ff were run at their sign-off corners and
+  at 1.8 V and 27 C.
 - The gain spreads by 2.92% (tt) and 3.42% (ss_cold) sigma/mean under mismatch, against 0.7%
-  (section Mismatch), measured before the return. Three attempts are recorded, and the note on a
-  larger density ratio in the bias core gives why the row is out of reach at this power.
-- The bias draws 62.7 uW against about 6 uW, most of it to keep the gain spread low.
+  (section Mismatch). Three attempts are recorded, and the note on a larger density ratio in the
+  bias core gives why the row is out of reach at this power.
+- The bias draws 62.7 uW against about 6 uW, most of it to keep the gain spread low. The whole
+  converter stays within its 150 uW (116.3 uW at tt).
 - The nominal gain at ss_hot fell by 0.4% against tt, and at ff_hot rose by 0.55%, beyond the
   corner drift of the cell with single units for ``M1`` and ``M5`` (note on a larger density
   ratio in the bias core).
+- The trim searches and the after-trim table were not run again with the present bias. The short
+  converter bench reads 0.9936 at tt and code 18 where it read 1.0048 before, so tt moves by
+  about one code.

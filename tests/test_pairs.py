@@ -173,7 +173,7 @@ def test_fit_curvature_reads_square_and_cube_in_the_input():
 
 
 def test_trim_code_follows_the_coupling_search(tmp_path, monkeypatch):
-    # ratio = (100 + code) / 117.4: 16 reads 0.988, the 1/(59 + code) guess is 17, the slope then gives 17
+    # ratio = (100 + code) / 117.4: 16 reads 0.988, the 1/(48 + code) guess is 17, the slope then gives 17
     tried = []
 
     def ratio(folder, conditions, code):

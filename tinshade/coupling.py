@@ -401,7 +401,7 @@ def trim_search(bench):
     """Ratios at the codes tried, and the chosen code, at the corner's process, 1.8 V and 27 C."""
     ratios = {}
     ratios[16], _ = interstage(bench, 16)
-    guess = min(31, max(0, round(75 / ratios[16] - 59)))  # C_sc of 59 + code units
+    guess = min(31, max(0, round(64 / ratios[16] - 48)))
     if guess not in ratios:
         ratios[guess], _ = interstage(bench, guess)
     if guess != 16:

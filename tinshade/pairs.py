@@ -406,10 +406,10 @@ def ratio(folder, conditions, code):
 
 def trim_code(folder):
     """Trim code at the corner's process, 1.8 V and 27 C, searched as the coupling bench does:
-    code 16, the code that 1/(59 + code) predicts, and one step along the measured slope."""
+    code 16, the code that 1/(48 + code) predicts, and one step along the measured slope."""
     folder = pathlib.Path(folder)
     ratios = {16: ratio(folder / "trim16", TRIM_CONDITIONS, 16)}
-    guess = min(31, max(0, round(75 / ratios[16] - 59)))  # C_sc of 59 + code units
+    guess = min(31, max(0, round(64 / ratios[16] - 48)))
     if guess not in ratios:
         ratios[guess] = ratio(folder / f"trim{guess}", TRIM_CONDITIONS, guess)
     if guess != 16:

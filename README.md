@@ -34,7 +34,7 @@ TRIM[4:0] -> bias (interstage gain trim, 10000 untrimmed)
 | VREF | input | 1.2 V reference |
 | VINP, VINN | input | common mode 0.6 V, full scale +-1.2 V differential |
 | CLK, RST_N | input | 100 MHz clock, active-low reset (hold low for two clock periods) |
-| TRIM[4:0] | input | interstage gain trim, C_sc of 59 + code units, about 1% a step, 10000 untrimmed |
+| TRIM[4:0] | input | interstage gain trim, C_sc of 55 + code units, 0.8 to 1.0% a step (CI run of commit f2cc2a1), 10000 untrimmed |
 | DOUT[10:0], DVALID | output | two's-complement code in half-LSB units (bit 0 is the half LSB of 2.4 V/1024), one DVALID pulse a conversion |
 
 ## Results
