@@ -147,7 +147,7 @@ ratio by about 0.8 to 1.0%. Code 16 (``10000``) is the untrimmed value.
 Power and area
 --------------
 
-The analog blocks draw 65.4 uW from ``VDD`` and ``VREF`` at tt, 1.8 V and 5 MS/s (row power,
+The analog blocks draw 116.5 uW from ``VDD`` and ``VREF`` at tt, 1.8 V and 5 MS/s (row power,
 transistors). The conversion control, placed and routed by the stock OpenROAD flow on sky130hd,
 reports 1390 uW at tt_025C_1v80 with the tool's default activity (row logic_power), most of it in
 the clock tree and the clock pins of its 145 flip-flops. Both figures come from the CI run named in
@@ -164,23 +164,19 @@ Known limits
 The pending list of the sign-off configuration names every row that is not met, each with its best
 figure and reason. The main ones, from the run named in the table:
 
-- The integrator gain spreads by 20.6% (tt) to 24.2% (ss_cold) sigma over mismatch samples (row
-  integ_gain_spread, limit 0.7%). One trim code a process cannot hold the interstage ratio on a
-  die, so the model's SNDR over 30 samples reads 39.1 to 82.2 dB (worst ss_cold, medians 59.3 dB
-  at ss_cold, 62.9 dB at tt, 64.1 dB at ss_hot, 62.2 dB at ff_hot) against 72 dB. Without
-  mismatch the model reads 76.6 dB at tt. A trim code chosen for each part at test would not
-  cover it either, because the trim range (-19% to +16% of gain) is narrower than three sigma of
-  the spread.
-- The coupling gains at ff_hot are 23.4% short (limit 15%), and the DC error reaches 0.635% of
-  full scale at ff_hot and 0.513% at ss_cold for -1.05 V (limit 0.5%).
-- The drawn core left the weights of two groups 0.2% off without mismatch, so the worst
-  mismatch sample reads a spread of 0.0072 in that run (limit 0.005). The core has since been
-  redrawn with shielded columns, and the weights deck, with the coupling pairs attached as in a
-  conversion, reads 0.0040 (note on the front-end weights with the pairs grounded). One front-end unit read 19.018 mV at ff_hot in that run (limit 18.656 to
-  18.844 mV) because its bench left the coupling pairs floating. With the pairs joined as in a
-  conversion the same bench reads 18.741 mV there (note on the front-end unit at ff_hot).
-- After a 1.6 V overload, array nodes go 0.379 V beyond the rails at ss_cold (limit 0.3 V). The
+- The integrator gain spreads by 2.92% (tt) to 3.42% (ss_cold) sigma over mismatch samples (row
+  integ_gain_spread, limit 0.7%), and the ss process needs the top trim code. The model's SNDR
+  over 30 samples a corner reads 49.7 to 80.7 dB against 72 dB, with medians of 77.6 dB at tt,
+  75.5 dB at ff_hot, 68.2 dB at ss_hot and 60.0 dB at ss_cold. At 1.62 V and -40 C the coupling
+  pairs' FE gates lose the top plates, and the interstage ratio after trim spreads from 0.89 to
+  1.73 over the ss_cold samples.
+- The coupling gains are 23.3% short at ff_hot and 15.1% to 15.7% at ss (limit 15%), and the DC
+  error reaches 0.659% of full scale at ff_hot for -1.05 V (limit 0.5%).
+- The drawn core left the weights of two groups 0.2% off without mismatch. It has been redrawn
+  with shielded columns, and the weights deck, with the coupling pairs attached as in a
+  conversion, reads a worst spread of 0.0040 (limit 0.005).
+- After a 1.6 V overload, array nodes go 0.562 V beyond the rails at ss_cold (limit 0.3 V). The
   codes recover within two conversions.
 - The model agrees with the transistors within 0.1% of full scale only near mid-scale. At
-  -1.05 V the transistors carry a DC error that the model has no term for (0.635% at ff_hot).
-- The logic power (1390 uW) is about 20 times the analog power.
+  -1.05 V the transistors carry a DC error that the model has no term for (0.659% at ff_hot).
+- The logic power (1390 uW) is about 12 times the analog power.

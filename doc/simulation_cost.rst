@@ -1,8 +1,10 @@
 Simulation cost
 ===============
 
-The CI run of commit 05f4a5f (``bash .ci/run`` on a clean clone, both configurations) took 616
-minutes of CPU and 79 minutes of wall time on 8 cores, against the aim of 30 minutes and the 150
+The CI run of commit b72838c took 462 minutes of CPU (455.8 user, 6.5 system) and 68 minutes of
+wall time on 8 cores. Its bias carries more units and its benches are otherwise those of the table
+below, which comes from the CI run of commit 05f4a5f (``bash .ci/run`` on a clean clone, both
+configurations): 616 minutes of CPU and 79 minutes of wall time on 8 cores, against the aim of 30 minutes and the 150
 minutes of CPU that the work on the model was given. The model rows make most of the rise. Each run
 below is the wall time of one thread in its run folder while seven others ran beside it.
 

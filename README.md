@@ -41,30 +41,30 @@ TRIM[4:0] -> bias (interstage gain trim, 10000 untrimmed)
 
 The datasheet (doc/datasheet.rst) gives every row with its least, typical and greatest value over
 the corners, inputs and mismatch samples, the curves and the known limits. The table below holds
-the main rows. Every figure comes from the CI run of commit 05f4a5f (`bash .ci/run` on a clean
-clone, which runs `signoff run` on both configurations): 79 minutes of wall time and 616 minutes
+the main rows. Every figure comes from the CI run of commit b72838c (`bash .ci/run` on a clean
+clone, which runs `signoff run` on both configurations): 68 minutes of wall time and 462 minutes
 of CPU on 8 cores. `fe_core` is simulated from its extracted layout and every other cell from its
 schematic. `signoff/fe_core.toml` signs off with `SIGNOFF PASS`, and `signoff/tinshade.toml` ends
-`SIGNOFF OPEN`, with every miss on the pending list.
+`SIGNOFF OPEN` once the pending list carries every miss of that run.
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| dc_typ: DC error, typical | at most 0.5% of FS | 0.281% | tt, -1.05 V | transistors | met |
-| dc_all: DC error, every corner | at most 0.5% of FS | 0.635% | ff_hot, -1.05 V (ss_cold 0.513%) | transistors | missed (pending) |
-| settle: stored residue settled before the store edge | at least 10 ns | 19.48 ns | ss_hot | transistors | met |
-| coupling: worse of the weight-2 and weight-1 gains off nominal | at most 15% | 23.4% | ff_hot (tt 12.4%) | transistors | missed (pending) |
+| dc_typ: DC error, typical | at most 0.5% of FS | 0.317% | tt, -1.05 V | transistors | met |
+| dc_all: DC error, every corner | at most 0.5% of FS | 0.659% | ff_hot, -1.05 V (ss_cold 0.293%) | transistors | missed (pending) |
+| settle: stored residue settled before the store edge | at least 10 ns | 19.50 ns | ss_hot | transistors | met |
+| coupling: worse of the weight-2 and weight-1 gains off nominal | at most 15% | 23.3% | ff_hot (ss_cold 15.7%, tt 14.0%) | transistors | missed (pending) |
 | fe_offset: FE comparator offset, sigma of 30 samples | at most 4 mV | 1.89 mV | ss_hot | transistors | met |
-| power: VDD and VREF at 5 MS/s | at most 150 uW | 65.4 uW | tt | transistors | met |
-| startup: bias settled after a 1 us supply ramp | at most 1000 ns | 360 ns | ss_cold | transistors | met |
-| sndr: in-band SNDR, -6 dBFS, 30 samples a corner | at least 72 dB | 39.1 dB (medians 59.3 to 64.1 dB) | ss_cold | model | missed (pending) |
-| sndr_typ: as sndr, typical (stretch) | at least 78 dB | 50.3 dB (median 62.9 dB) | tt | model | missed (pending) |
-| agree: noise-free model against the transistors | at most 0.1% of FS | 0.635% | ff_hot, -1.05 V (tt 0.013 V: 0.012%) | model and transistors | missed (pending) |
+| power: VDD and VREF at 5 MS/s | at most 150 uW | 116.5 uW | tt | transistors | met |
+| startup: bias settled after a 1 us supply ramp | at most 1000 ns | 350 ns | ss_cold | transistors | met |
+| sndr: in-band SNDR, -6 dBFS, 30 samples a corner | at least 72 dB | 49.7 dB (medians 60.0 to 77.6 dB) | ss_cold | model | missed (pending) |
+| sndr_typ: as sndr, typical (stretch) | at least 78 dB | 67.8 dB (median 77.6 dB, 14 of 30 met) | tt | model | missed (pending) |
+| agree: noise-free model against the transistors | at most 0.1% of FS | 0.659% | ff_hot, -1.05 V (tt 0.013 V: 0.024%) | model and transistors | missed (pending) |
 | logic_bench: mismatches of the self-checking bench of ctrl | 0 | 0 | | logic (Icarus) | met |
 | logic_reset: unknown outputs after reset, RTL and gates | 0 | 0 | | logic (Icarus) | met |
 | flow_violations: routing and DRC violations of the stock flow | 0 | 0 | | routed logic | met |
 | flow_slack_slow, flow_slack_fast: worst slack, 5% derate | at least 0 ns | 0.093 ns, 0.288 ns | ss_n40C_1v60, ff_n40C_1v95 | routed logic | met |
 | logic_power: reported by the flow at 100 MHz | reported | 1390 uW | tt_025C_1v80 | routed logic | reported |
-| integ_gain_spread (project): integrator gain sigma/mean over 30 samples | at most 0.7% | 24.2% | ss_cold (tt 20.6%) | transistors | missed (pending) |
+| integ_gain_spread (project): integrator gain sigma/mean over 30 samples | at most 0.7% | 3.42% | ss_cold (tt 2.92%) | transistors | missed (pending) |
 
 The project rows on the front-end unit, the outer-plate levels, the joins, the BE offset, the
 array weights, the overload, the planted offset and the input common mode are in the datasheet's
