@@ -1,6 +1,7 @@
 """Figures taken from waveforms of the whole-circuit and coupling benches."""
 
 import math
+import resource
 
 import numpy as np
 
@@ -143,3 +144,8 @@ def average_power_uw(time, supplies, start, stop):
     for volts, current in supplies:
         total += np.interp(grid, time, volts) * np.interp(grid, time, current)
     return float(np.trapezoid(total, grid) / (stop - start) * 1e6)
+
+
+def cpu_seconds():
+    """User time of this process and of the simulations it has waited for."""
+    return resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

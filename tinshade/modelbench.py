@@ -4,7 +4,6 @@ import math
 import os
 import pathlib
 import re
-import resource
 import sys
 import time
 
@@ -201,24 +200,19 @@ def describe(parameters):
 
 # BENCHES
 
-def cpu_seconds():
-    """User time of this process and of the simulations it has waited for."""
-    return resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-
 def corner_parameters(folder, conditions):
     """Every model parameter at this corner and sample, after the per-process trim."""
     pairs = pairs_module()
-    started = cpu_seconds()
+    started = measure.cpu_seconds()
     found = blocks(folder / "blocks", conditions)
-    steps = {"blocks": cpu_seconds()}
+    steps = {"blocks": measure.cpu_seconds()}
     code = trim(pairs, folder / "trim")
     print(f"trim_code = {code}")
-    steps["trim"] = cpu_seconds()
+    steps["trim"] = measure.cpu_seconds()
     found.update(path_parameters(pairs.path(folder / "path", conditions, code)))
-    steps["path"] = cpu_seconds()
+    steps["path"] = measure.cpu_seconds()
     found.update(noise_parameters(pairs.noise(folder / "noise", conditions)))
-    steps["noise"] = cpu_seconds()
+    steps["noise"] = measure.cpu_seconds()
     for name, finished in steps.items():
         print(f"cpu_{name}_s = {finished - started:.1f}")
         started = finished
@@ -240,7 +234,7 @@ def sndr():
     for name, value in term_noise(parameters, seed).items():
         print(f"term_{name}_uv = {value:.2f}")
     print(f"model_cpu_s = {time.process_time() - started:.2f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {measure.cpu_seconds():.1f}")
 
 
 SWEEP_LEVELS = range(-80, 1, 5)  # dBFS

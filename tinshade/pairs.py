@@ -1,7 +1,6 @@
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
@@ -672,40 +671,35 @@ def noise(folder, conditions):
     return figures
 
 
-def cpu_seconds():
-    """User time of this process and of the simulations it has waited for."""
-    return resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     conditions = coupling.corner_conditions()
-    started = cpu_seconds()
+    started = measure.cpu_seconds()
     if "SIGNOFF_TRIM" in os.environ:
         code = round(float(os.environ["SIGNOFF_TRIM"]))
     else:
         code, ratios = trim_code(folder / "trim")
         for tried, value in sorted(ratios.items()):
             print(f"trim_ratio_code{tried} = {value:.5f}")
-        print(f"cpu_trim_s = {cpu_seconds() - started:.1f}")
+        print(f"cpu_trim_s = {measure.cpu_seconds() - started:.1f}")
     print(f"trim_code = {code}")
     if "SIGNOFF_ONLY" in os.environ:
         return
 
-    started = cpu_seconds()
+    started = measure.cpu_seconds()
     figures = path(folder, conditions, code)
-    print(f"cpu_path_s = {cpu_seconds() - started:.1f}")
+    print(f"cpu_path_s = {measure.cpu_seconds() - started:.1f}")
     for name in ("g2", "g1", "ratio", "a_int", "be_lsb_v", "alpha", "curvature_k2_per_v", "curvature_k3_per_v2",
                  "gain_change_45mv_pct", "curvature_fit_worst_v"):
         print(f"{name} = {figures[name]:.6g}")
     print("residues_mv: " + " ".join(f"{value:.2f}" for value in figures["residues_mv"]))
     print("steps_mv: " + " ".join(f"{1000 * value:.4f}" for value in figures["steps_v"]))
 
-    started = cpu_seconds()
+    started = measure.cpu_seconds()
     for name, value in noise(folder, conditions).items():
         if name != "method":
             print(f"{name} = {value:.6g}")
-    print(f"cpu_noise_s = {cpu_seconds() - started:.1f}")
+    print(f"cpu_noise_s = {measure.cpu_seconds() - started:.1f}")
 
 
 if __name__ == "__main__":
