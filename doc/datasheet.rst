@@ -32,13 +32,15 @@ Pins
        10 nF)
    * - ``VINP``, ``VINN``
      - input
-     - differential input, common mode 0.6 V (0.55 to 0.65 V), full scale +-1.2 V
+     - differential input, common mode 0.6 V (0.55 to 0.65 V), full scale +-1.2 V, driven
+       through 100 ohm a side as in every testbench (see Operating conditions)
    * - ``CLK``
      - input
      - 100 MHz clock, 20 cycles a conversion
    * - ``RST_N``
      - input
-     - active-low reset, held low for at least two clock periods
+     - active-low reset. With the supply up, it must stay low for at least 2.4 us (240 clock
+       periods) after the clock starts or restarts (see Timing)
    * - ``TRIM[4:0]``
      - input
      - interstage gain trim, static levels, see Trimming
@@ -54,12 +56,27 @@ Timing
 ------
 
 A conversion takes 20 clock periods (200 ns). The input is tracked from the rising clock edge of
-cycle 0 and sampled at the rising edge of cycle 2 plus the logic's output delay (at most 1.5 ns).
-The new code is on ``DOUT`` from the rising edge of cycle 19 of the same conversion, with
+cycle 0 and sampled at the rising edge of cycle 2 plus the logic's output delay. The routed logic
+drives its outputs up to about 2.4 ns after the edge at the ``CLK`` pin at ``ss_n40C_1v60`` (flow
+bench, routed ctrl, commit aaf5fea), while every whole-circuit testbench applies 1.5 ns (see Known
+limits). The new code is on ``DOUT`` from the rising edge of cycle 19 of the same conversion, with
 ``DVALID`` high during that cycle, and holds until the next one. The code of conversion n carries
 the error feedback of conversions n-1 and n-2, so the first two conversions after reset have no
 ``DVALID``. The full frame, levels and polarities are in Conversion frame and block interfaces,
 section Frame.
+
+The bias of the integrator is a switched-capacitor loop clocked by ``CLK``, so it carries almost
+no current while the clock is still, and it must settle again before the codes are valid.
+``RST_N`` must therefore stay low for at least 2.4 us (240 clock periods) after the clock starts
+or restarts with the supply already up. That is the time from the first clock edge until the
+integrator's bias voltage stays within 1.5 mV of its final value, in the start-up testbench at
+ss_cold with the clock held still through the 1 us supply ramp and for 3 us after it (schematic, a
+copy of the testbench with its clock and frame sources delayed, commit 4154b1c). The other corners
+were not run in this way. A reset released two clock periods after the clock starts, with the
+supply already up, fails the DC row at ss_cold, because conversions 0 to 10 then read one fixed
+wrong code (whole-converter DC run on the transistors, untrimmed, 0.013 V in). The whole-circuit
+testbenches release ``RST_N`` 22 ns after the start of the run, so their DC figures do not guard
+this wait.
 
 Operating conditions
 --------------------
@@ -91,9 +108,19 @@ Operating conditions
      - 0.55 V
      - 0.6 V
      - 0.65 V
+   * - Input source resistance, each side
+     -
+     - 100 ohm
+     -
 
 The four sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and
 capacitors), ss_hot (ss, 1.62 V, 125 C, high) and ff_hot (ff, 1.98 V, 125 C, low).
+
+Every figure holds for an input driven through 100 ohm a side, as in every testbench. The
+bottom-plate array must charge through the source in the two tracking cycles. At tt, untrimmed,
+with -1.05 V in, a source of 1 kohm a side still meets the DC row, but 3 kohm a side fails it and
+10 kohm a side fails it by far more (whole-converter DC runs on the transistors). A telemetry
+input taken from a resistive divider of that impedance must be buffered.
 
 Performance
 -----------
@@ -170,8 +197,17 @@ figure and reason. The main ones, from the run named in the table:
   75.5 dB at ff_hot, 68.2 dB at ss_hot and 60.0 dB at ss_cold. At 1.62 V and -40 C the coupling
   pairs' FE gates lose the top plates, and the interstage ratio after trim spreads from 0.89 to
   1.73 over the ss_cold samples.
-- The coupling gains are 23.3% short at ff_hot and 15.1% to 15.7% at ss (limit 15%), and the DC
-  error reaches 0.659% of full scale at ff_hot for -1.05 V (limit 0.5%).
+- The coupling gains are 23.3% short at ff_hot and 15.1% to 15.7% at ss (limit 15%).
+- The DC error reaches 0.659% of full scale at ff_hot for -1.05 V (limit 0.5%). On ff devices at
+  125 C the DC row also fails at -1.05 V with the supply at 1.62 V (low passives, untrimmed),
+  also with the time step halved, and holds at +1.05 V there (whole-converter DC runs on the
+  transistors).
+- With the routed logic's output delay, every output 2.4 ns after the ``CLK`` pin instead of the
+  testbenches' 1.5 ns, the DC row also fails at ss_cold for -1.05 V and +1.05 V, where the codes
+  alternate between two values a few LSB apart, also with the time step halved. It holds at
+  0.013 V, and at -1.05 V with 2.0 ns. The later outputs leave the front-end steps 0.9 ns less to
+  settle before the strobes on the falling edge (whole-converter DC runs on the transistors,
+  untrimmed, ``RST_N`` held until the bias had settled).
 - The drawn core left the weights of two groups 0.2% off without mismatch. It has been redrawn
   with shielded columns, and the weights deck, with the coupling pairs attached as in a
   conversion, reads a worst spread of 0.0040 (limit 0.005).

@@ -436,8 +436,8 @@ run):
 
 The bench's BE load is still the 1.365 um unit. The cell with single units for ``M1`` and ``M5``
 read 120, 360, 180 and 90 ns and 6.44 to 9.19 uA. An earlier run of the bench read 5.451,
-5.494, 7.778 and 5.808 uA, and the figures in the text below (``NBIAS`` overshoot, runs without
-the start-up devices, settling from a plain operating point) are from that earlier run.
+5.494, 7.778 and 5.808 uA, and the figures of the next paragraph (``NBIAS`` overshoot, runs
+without the start-up devices) are from that earlier run.
 
 ``nbias_time_ns`` is the time after the ramp until ``NBIAS``, averaged over each conversion, stays
 within 1.5 mV of its final value. ``NBIAS`` overshoots while the start-up pulls ``DRN`` down (at
@@ -446,9 +446,16 @@ start-up and output precharge devices (``MU1`` to ``MU6``) removed from a copy o
 ramp run stays at 1.84 uA (tt) and 1.64 uA (ss_cold), the phase generator alone, against
 references of 5.06 and 5.08 uA, and the bench prints ``time_ns = nan``.
 
-With the supply up at t = 0 and a plain operating point (a copy of the deck without ``.ic``),
-``NBIAS`` settles within 1.5 mV in 1000, 1800, 1000 and 1400 ns at tt, ss_cold, ss_hot and
-ff_hot.
+The loop carries almost no current while ``CLK`` is still, so it starts again each time the clock
+starts or restarts with the supply already up. We ran the bench once at ss_cold with the clock and
+frame sources held low through the ramp and for 3 us after it, and the run lengthened to 10 us (a
+copy of the deck, ``signoff sim signoff/tinshade.toml startup --corner ss_cold`` on commit
+4154b1c, schematic, 97 s of CPU). A plain operating point need not find this stopped state, so
+the figure comes from that transient. While the clock is still, the bias current falls to 0.30 uA.
+After the first clock edge the current comes within 2% of its final 36.467 uA in 1990 ns, and
+``NBIAS`` within 1.5 mV of its final 0.8237 V in 2400 ns, against the startup row's 1000 ns.
+``RST_N`` must therefore stay low for at least 2.4 us after the clock starts or restarts (the
+datasheet, section Timing). The other corners were not run with the clock held still.
 
 One start-up run takes about 14 s of CPU and one ``integ_gain`` run 8 to 10 s.
 
@@ -469,9 +476,8 @@ What misses
   With the 1/1 um tail the lift reads 4.5 mV at tt, and the ratio was not run again.
 - The precharge step adds about 5% of the previous residue to the next one through the pair's
   gate-drain capacitance.
-- ``NBIAS`` needed up to 1.8 us (ss_cold) after a plain operating point with single units for
-  ``M1`` and ``M5``. After the supply ramp it now comes within 1.5 mV in 600 ns at most, and the
-  plain operating point was not run again.
+- After the clock starts with the supply already up, ``NBIAS`` settles more slowly than the
+  startup row allows after a supply ramp (section Start-up), so the reset must cover it.
 - Noise is a hand estimate, not a ``.noise`` result.
 - Supply and temperature were swept at tt only. ss and ff were run at their sign-off corners and
   at 1.8 V and 27 C.

@@ -32,8 +32,8 @@ TRIM[4:0] -> bias (interstage gain trim, 10000 untrimmed)
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VREF | input | 1.2 V reference |
-| VINP, VINN | input | common mode 0.6 V, full scale +-1.2 V differential |
-| CLK, RST_N | input | 100 MHz clock, active-low reset (hold low for two clock periods) |
+| VINP, VINN | input | common mode 0.6 V, full scale +-1.2 V differential, driven through 100 ohm a side as in every testbench; a source of 3 kohm a side fails the DC row at tt |
+| CLK, RST_N | input | 100 MHz clock, active-low reset, held low for at least 2.4 us after the clock starts or restarts with the supply up (start-up bench at ss_cold with the clock held still, schematic, commit 4154b1c); a reset released two clock periods after the clock starts fails the DC row at ss_cold |
 | TRIM[4:0] | input | interstage gain trim, C_sc of 55 + code units, 0.8 to 1.0% a step (CI run of commit f2cc2a1), 10000 untrimmed |
 | DOUT[10:0], DVALID | output | two's-complement code in half-LSB units (bit 0 is the half LSB of 2.4 V/1024), one DVALID pulse a conversion |
 
@@ -50,7 +50,7 @@ schematic. `signoff/fe_core.toml` signs off with `SIGNOFF PASS`, and `signoff/ti
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | dc_typ: DC error, typical | at most 0.5% of FS | 0.317% | tt, -1.05 V | transistors | met |
-| dc_all: DC error, every corner | at most 0.5% of FS | 0.659% | ff_hot, -1.05 V (ss_cold 0.293%) | transistors | missed (pending) |
+| dc_all: DC error, every corner | at most 0.5% of FS | 0.659% | ff_hot, -1.05 V (ss_cold 0.293%; ff at 1.62 V and 125 C also fails at -1.05 V, and with the routed logic's 2.4 ns output delay ss_cold fails at -1.05 and +1.05 V) | transistors | missed (pending) |
 | settle: stored residue settled before the store edge | at least 10 ns | 19.50 ns | ss_hot | transistors | met |
 | coupling: worse of the weight-2 and weight-1 gains off nominal | at most 15% | 23.3% | ff_hot (ss_cold 15.7%, tt 14.0%) | transistors | missed (pending) |
 | fe_offset: FE comparator offset, sigma of 30 samples | at most 4 mV | 1.89 mV | ss_hot | transistors | met |
