@@ -116,11 +116,12 @@ Operating conditions
 The four sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and
 capacitors), ss_hot (ss, 1.62 V, 125 C, high) and ff_hot (ff, 1.98 V, 125 C, low).
 
-Every figure holds for an input driven through 100 ohm a side, as in every testbench. The
-bottom-plate array must charge through the source in the two tracking cycles. At tt, untrimmed,
-with -1.05 V in, a source of 1 kohm a side still meets the DC row, but 3 kohm a side fails it and
-10 kohm a side fails it by far more (whole-converter DC runs on the transistors). A telemetry
-input taken from a resistive divider of that impedance must be buffered.
+Every transistor-level figure holds for an input driven through 100 ohm a side, as in every
+testbench. The bottom-plate array must charge through the source in the two tracking cycles. At
+tt, untrimmed, with -1.05 V in, a source of 1 kohm a side still meets the DC row, but 3 kohm a
+side fails it and 10 kohm a side fails it by far more (whole-converter DC runs on the
+transistors). A telemetry input taken from a resistive divider of that impedance must be
+buffered.
 
 Performance
 -----------
@@ -203,8 +204,8 @@ figure and reason. The main ones, from the run named in the table:
   also with the time step halved, and holds at +1.05 V there (whole-converter DC runs on the
   transistors).
 - With the routed logic's output delay, every output 2.4 ns after the ``CLK`` pin instead of the
-  testbenches' 1.5 ns, the DC row also fails at ss_cold for -1.05 V and +1.05 V, where the codes
-  alternate between two values a few LSB apart, also with the time step halved. It holds at
+  testbenches' 1.5 ns, the DC row also fails at ss_cold for -1.05 V and +1.05 V, also with the
+  time step halved, and the codes alternate between two values a few LSB apart. It holds at
   0.013 V, and at -1.05 V with 2.0 ns. The later outputs leave the front-end steps 0.9 ns less to
   settle before the strobes on the falling edge (whole-converter DC runs on the transistors,
   untrimmed, ``RST_N`` held until the bias had settled).
