@@ -165,13 +165,16 @@ in every run.
 
 The trim code is not chosen on this bench. Its pairs are ideal capacitors to ``VREF`` without
 switches, so it does not load the integrator as the converter does (at ss it read a ratio of 0.900
-where the converter read 0.879). The code is chosen on the short converter bench, the real cells
+where the converter read 0.879). The code was chosen on the short converter bench, the real cells
 with the logic behind ``d_cosim``, warm-started from a run of the bias and VCM divider alone, and
-two replays of a recorded run (``ratio`` bench, and the trim search of the ``coupling`` bench).
-The BE step there is taken from the inverted B1, as the note on the interstage ratio explains.
+two replays of a recorded run (``ratio`` bench, and the trim search that the ``coupling`` bench
+had then). The BE step there is taken from the inverted B1, as the note on the interstage ratio
+explains. The product's trim search is now ``tinshade.pairs.trim_code`` (Path measurements, section The
+bench), which every row that trims uses; in the CI run of commit b72838c both searches
+chose the same code at each process (tt 22, ss 31, ff 16).
 
 At 1.8 V and 27 C, from the trim searches of ``signoff sim signoff/tinshade.toml coupling
---corner NAME`` (schematic):
+--corner NAME`` with the coupling bench's search of that time (schematic):
 
 .. list-table::
    :header-rows: 1

@@ -95,8 +95,9 @@ dominates at a corner.
 
 ``agree`` (``python3 -m tinshade.modelbench agree``) takes the parameters at trim code 16, the code
 of the ``dc`` bench, converts 24 conversions of ``{vin}`` from reset with every noise term off, and
-compares the mean of the last 16 codes with that of its own whole-converter run. That run is the
-deck of ``benches/dc.sp`` written into the run folder. ``err_pct`` is the difference in % of 1.2 V.
+compares the mean of the last 16 codes with that of the whole-converter run of the ``dc`` bench at
+the same corner and input (``tinshade.coupling.run_dc``), the same deck, which one sign-off run
+simulates once for both rows (``tinshade.memo``). ``err_pct`` is the difference in % of 1.2 V.
 
 ``sweep`` (``make sweep``, not in CI) measures the parameters once at tt and writes the SNDR at
 every 5 dB from -80 to 0 dBFS and the spectrum at -6 dBFS into its run folder.

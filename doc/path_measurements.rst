@@ -49,16 +49,27 @@ run B the same plan with chosen decisions inverted. Both runs are two transient 
 ngspice session, the second set up by altering the values of the PWL sources whose levels differ,
 so they share the mismatch draw of the sample.
 
-The bias and the VCM divider start from warmed-up levels. With mismatch the warm-up is the same
-converter deck held in reset for 2 us, with the integrator's precharge and window pulsed every
-200 ns, because a deck of the bias alone draws other mismatch and a bias warmed with another draw
-was still settling in conversion 2 (the integrator gain read 3% to 6% apart in two samples). Without mismatch the
-coupling bench's warm-up of the bias, integrator and VCM divider alone serves and costs a sixth.
+The bias and the VCM divider start from warmed-up levels: 2 us of the bias, the integrator and the
+VCM divider alone, with the integrator's precharge and window pulsed every 200 ns, with the
+sample's mismatch or without any. A sample's devices draw their mismatch in the order in which
+the deck lists them, and ``tinshade_analog`` lists these three cells first, in the warm-up's order,
+so the warm-up gives their devices the values that they have in the converter runs
+(``tinshade.pairs.warm_up`` fails if the netlist lists other cells first). A bias warmed with
+another draw was still settling in conversion 2 (the integrator gain read 3% to 6% apart in two
+samples). Against the warm-up on the whole converter held in reset, which the bench used before,
+two tt samples at code 22 read the same ``g2``, ``g1``, ``be_lsb_v`` and ``alpha`` to six digits,
+``ratio`` and ``a_int`` within 1e-6, and ``k2`` and ``k3`` within 0.2% and 0.04%, and the path
+took 188 s of CPU against 302 s (``signoff sim signoff/tinshade.toml path --corner tt --samples 2
+--at trim=22``, both on the netlist with the three cells first, all cells schematic).
 
 The trim code belongs to the process, not to the die, so ``trim_code`` runs without mismatch
-(``MC_MM_SWITCH`` set to 0 in its copy of the header) and gives every sample of a process the
-same code, as the coupling bench's trim search does. ``path`` and ``noise`` run with the sample's
-mismatch.
+(``MC_MM_SWITCH`` set to 0 in its copy of the header, which then names no sample, seed or bench
+input) and gives every sample of a process the same code. It is the product's one trim search:
+the coupling bench and the sine record take their code from it too. Its decks are the same in
+every sample, at both corners of a process and in the coupling bench, so one sign-off run
+simulates each of them once and the other runs copy its files (``tinshade.memo``). The nominal
+path of the agree row is shared the same way between the three inputs of a corner. ``path`` and
+``noise`` run with the sample's mismatch.
 
 Plans
 -----
@@ -344,8 +355,10 @@ tt``, load 2.8) took 79.6 s: 24.5 s of trim, 52.7 s of path and 0.6 s of noise.
      - one warm-up of the bias alone and a pair of 1025 ns runs
      - 47 to 53 at tt (deck 43.0, warm-up 3.7), up to 109 under heavier load
    * - ``path``, a mismatch sample
-     - one warm-up of the converter in reset and a pair of 1025 ns runs
-     - 66 at tt (warm-up 23.3), 100 with two samples side by side
+     - one warm-up of the bias alone and a pair of 1025 ns runs
+     - 188 at tt with two samples side by side, on a machine that ran the older warm-up of the
+       converter in reset in 302 s (the figures above it in this table came from a faster
+       machine)
    * - ``noise``
      - one deck
      - 0.6 to 1.0
@@ -353,16 +366,10 @@ tt``, load 2.8) took 79.6 s: 24.5 s of trim, 52.7 s of path and 0.6 s of noise.
      -
      - about 80 without mismatch and 100 with it at typical load
 
-The coupling command takes about 12 minutes of CPU a corner, and its gain runs alone at one code
-took 297 s. Each 100 ns of the five-conversion deck costs about 2 s of CPU, and the expansion of
-the netlist about 3 s a session. What is left on the table:
-
-- Runs A and B are identical up to D7 of conversion 2, 53% of the path deck. Restarting run B
-  from a saved state of run A would cut ``path`` by about a quarter.
-- The trim search repeats the same two or three codes in every sample of a process. Its warm-ups
-  alone are 11 s of the 44 s.
-- The warm-up of a sample costs 23 s because it runs the whole converter. A bias that started
-  from the nominal levels would need about 2 us of converter run to reach its own.
+The coupling command took about 12 minutes of CPU a corner with a trim search of its own, and its
+gain runs alone at one code took 297 s; it now takes its code from ``trim_code``. Each 100 ns of the five-conversion deck costs about 2 s of CPU, and the expansion of
+the netlist about 3 s a session. What is left on the table: runs A and B are identical up to D7 of conversion 2, 53% of the path
+deck, so restarting run B from a saved state of run A would cut ``path`` by about a quarter.
 
 Mismatch
 --------

@@ -3,7 +3,8 @@ Sine record
 
 ``make sine`` converts a -6 dBFS sine of 39.06 kHz (one period in 128 conversions, coherent) on
 the transistors, with the logic behind ``d_cosim``, at ss_cold and ff_hot and then at tt. Each run
-first chooses the trim code at its process, 1.8 V and 27 C, on the short converter bench, starts
+first chooses the trim code at its process, 1.8 V and 27 C, with the product's trim search
+(``tinshade.pairs.trim_code``, the one of the sndr and coupling rows), starts
 the bias and VCM at the levels of a warm-up run, skips four conversions and keeps the next 128
 codes. It prints the in-band SNDR (OSR 16, the sine in bin 1 and the noise in bins 2 to 4, DC left
 out) and the error of the codes against a least-squares sine of the known frequency. The record

@@ -87,5 +87,5 @@ def test_sweep_with_other_columns_or_a_bad_number_fails():
 def test_a_deck_with_a_missing_include_fails():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.mentions_drawn(CASES / "datasheet_deck_missing_include.sp")
-    assert datasheet.mentions_drawn(datasheet.ROOT / "benches" / "dc.sp")
+    assert datasheet.mentions_drawn(datasheet.ROOT / "benches" / "dc_common_mode.sp")
     assert not datasheet.mentions_drawn(datasheet.ROOT / "benches" / "fecomp.sp")

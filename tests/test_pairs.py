@@ -249,16 +249,21 @@ HEADER = """* tt
 """
 
 
-def test_trim_header_drops_the_mismatch_and_keeps_the_seed(tmp_path, monkeypatch):
+def test_trim_header_drops_the_mismatch_and_the_sample(tmp_path, monkeypatch):
     path = tmp_path / "header.spice"
     path.write_text(HEADER)
     monkeypatch.setenv("SIGNOFF_HEADER", str(path))
     assert pairs.has_mismatch()
     nominal = pairs.header({"vdd": 1.8, "temp": 27}, False)
     assert ".param MC_MM_SWITCH=0" in nominal and "MC_MM_SWITCH=1" not in nominal
-    assert ".option seed=3" in nominal
+    assert ".option seed=1" in nominal and "seed=3" not in nominal
+    # another sample, another corner of the process and a bench input give the same nominal header
+    path.write_text(HEADER.replace("* tt", "* ss_hot sample 7").replace("seed=3", "seed=7") + ".param vin=0.77\n")
+    assert pairs.header({"vdd": 1.8, "temp": 27}, False) == nominal
+    path.write_text(HEADER)
     sample = pairs.header({"vdd": 1.62, "temp": -40}, True)
     assert ".param MC_MM_SWITCH=1" in sample and ".param vdd=1.62" in sample and ".temp -40" in sample
+    assert ".option seed=3" in sample
     path.write_text(HEADER.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0"))
     assert not pairs.has_mismatch()
 
@@ -285,3 +290,15 @@ def test_frame_follows_the_conversion_table(tmp_path):
     assert high["ksh_k2"] == list(range(3, 11))
     # D7 of run A is -1, so g1 is at DN from k10 on
     assert rows[11][names.index("fdn_g1")] == "1" and rows[10][names.index("fdn_g1")] == "0"
+
+
+def test_the_analog_netlist_begins_with_the_warm_up_cells():
+    assert pairs.first_cells() == pairs.FIRST_CELLS
+
+
+def test_a_sample_warm_up_fails_where_the_netlist_lists_other_cells_first(tmp_path, monkeypatch):
+    reordered = "\n".join(["xsample a b fe_sample", "xbias a b bias", "xinteg a b integ", "xvcm a b vcm_ref"])
+    monkeypatch.setattr(pairs, "analog_netlist", lambda: reordered)
+    monkeypatch.setattr(pairs.coupling, "warm_up", lambda *arguments, **options: pytest.fail("warm-up ran"))
+    with pytest.raises(pairs.PathError):
+        pairs.warm_up(tmp_path / "warm", {"vdd": 1.8, "temp": 27}, 16, True)

@@ -14,7 +14,7 @@ import re
 import subprocess
 import sys
 
-from . import measure
+from . import measure, memo
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIRST_EDGE = 25e-9  # conversion 0 starts here, after two periods of reset
@@ -171,8 +171,10 @@ def logic_netlist(delay, skew, compiled="replay.vvp"):
     return logic
 
 
-def warm_up(folder, conditions, code):
-    """Bias and VCM levels after 2 us of the bias, integrator and VCM divider alone."""
+def warm_up(folder, conditions, code, shared=False):
+    """Bias and VCM levels after 2 us of the bias, integrator and VCM divider alone. The three
+    cells come first and in the order in which tinshade_analog lists them first, so that a
+    mismatch sample draws the same values for their devices here as in the converter."""
     folder.mkdir(parents=True, exist_ok=True)
     names = list(WARM_UP_NODES.values())
     (folder / "run.sp").write_text(f"""* warm-up of the bias and VCM
@@ -192,9 +194,9 @@ vtn TN 0 {{vref}}
 {trim_sources(code)}
 xbias VDD 0 CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS bias
 xinteg VDD 0 TP TN BP BN PREB INTG CLK NBIAS integ
+xvcm VDD 0 VREF CLK VCM vcm_ref
 xloadp BP 0 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xloadn BN 0 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xvcm VDD 0 VREF CLK VCM vcm_ref
 .save {" ".join(f"v({name})" for name in names)}
 .control
 set num_threads=1
@@ -203,13 +205,24 @@ wrdata levels.txt {" ".join(f"v({name})" for name in names)}
 .endc
 .end
 """)
-    run_ngspice(folder)
+    run_ngspice(folder, shared=shared)
     time, waves = measure.read_wrdata(folder / "levels.txt", len(names))
     return {node: measure.value_at(time, wave, WARM_UP_SAMPLE) for node, wave in zip(WARM_UP_NODES, waves)}
 
 
-def run_ngspice(folder, deck_name="run.sp"):
-    """Runs one deck of the folder in batch mode, its log beside it, and fails on any trouble."""
+def run_ngspice(folder, deck_name="run.sp", shared=False):
+    """Runs one deck of the folder in batch mode, its log beside it, and fails on any trouble. A
+    shared deck, one without mismatch, is simulated once in a sign-off run (tinshade.memo)."""
+    if shared:
+        try:
+            memo.shared_run(folder, simulate, deck_name)
+        except memo.MemoError as error:
+            raise BenchError(str(error)) from None
+    else:
+        simulate(folder, deck_name)
+
+
+def simulate(folder, deck_name):
     log_path = folder / pathlib.Path(deck_name).with_suffix(".log").name
     with open(log_path, "w") as log:
         done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -227,9 +240,13 @@ def link_logic(folder, compiled, delay=OUTPUT_DELAY, skew=0.0):
     link.symlink_to(ROOT / "build" / "rtl" / compiled)
 
 
+DC_MEASURES = ROOT / "benches" / "dc_measures.inc"
+
+
 def dc_deck(folder, vin, title, top=ROOT / "top" / "tinshade.spice"):
     """The dc bench's whole-converter run with a DC input, for a command bench's own folder: the
-    logic linked there and the frame of benches/converter.inc with its includes made absolute."""
+    logic linked there, the frame of benches/converter.inc with its includes made absolute and the
+    levels of benches/dc_measures.inc."""
     link_logic(folder, "ctrl.vvp")
     frame = (ROOT / "benches" / "converter.inc").read_text()
     for old, new in ((".include ../top/tinshade.spice", f".include {top}"),
@@ -244,14 +261,24 @@ def dc_deck(folder, vin, title, top=ROOT / "top" / "tinshade.spice"):
 {frame}
 vinp inp_src 0 {0.6 + vin / 2:.6g}
 vinn inn_src 0 {0.6 - vin / 2:.6g}
+.include {DC_MEASURES}
 .save {codes}
 .control
 set num_threads=1
 tran 0.5n 4825n
 wrdata dc_codes.txt {codes}
+quit
 .endc
 .end
 """
+
+
+def run_dc(folder, vin):
+    """The dc bench's run at vin in the folder, dc.sp and its log dc.log. The dc and agree rows run
+    this same deck at each corner and input, so it is simulated once for both (tinshade.memo)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "dc.sp").write_text(dc_deck(folder, vin, "whole converter with a DC input"))
+    run_ngspice(folder, "dc.sp", shared=True)
 
 
 def bench_sources(inputs):
@@ -397,21 +424,6 @@ def interstage(bench, code):
     return sum(ratios) / len(ratios), conversion
 
 
-def trim_search(bench):
-    """Ratios at the codes tried, and the chosen code, at the corner's process, 1.8 V and 27 C."""
-    ratios = {}
-    ratios[16], _ = interstage(bench, 16)
-    guess = min(31, max(0, round(64 / ratios[16] - 48)))
-    if guess not in ratios:
-        ratios[guess], _ = interstage(bench, guess)
-    if guess != 16:
-        slope = (ratios[guess] - ratios[16]) / (guess - 16)
-        refined = min(31, max(0, round(guess + (1 - ratios[guess]) / slope))) if slope else guess
-        if refined not in ratios:
-            ratios[refined], _ = interstage(bench, refined)
-    return ratios, measure.trim_choice(ratios)
-
-
 def residue_time(conversion):
     return edge(CYCLES * conversion + 11) - 1e-9
 
@@ -465,7 +477,10 @@ def main(task, form):
     if "SIGNOFF_TRIM" in os.environ:
         code = round(float(os.environ["SIGNOFF_TRIM"]))
     else:
-        ratios, code = trim_search(Bench(folder / "trim", {"vdd": 1.8, "temp": 27}, form))
+        # The product's one trim search at the process, which the sndr row's samples also run, so
+        # that every row sees the same code and the search is simulated once (tinshade.memo).
+        from . import pairs
+        code, ratios = pairs.trim_code(folder / "trim")
         for tried, ratio in sorted(ratios.items()):
             print(f"trim_ratio_code{tried} = {ratio:.5f}")
     print(f"trim_code = {code}")

@@ -263,9 +263,8 @@ def sweep():
 
 
 def transistor_mean(folder, vin, vdd):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "dc.sp").write_text(coupling.dc_deck(folder, vin, "whole converter with a DC input, against the model"))
-    coupling.run_ngspice(folder, "dc.sp")
+    """The mean of the dc bench's own run at this corner and input (tinshade.coupling.run_dc)."""
+    coupling.run_dc(folder, vin)
     time_points, (valid, *bits) = measure.read_wrdata(folder / "dc_codes.txt", 12)
     codes = measure.codes_at_valid(time_points, valid, bits, vdd)
     print("codes: " + " ".join(map(str, codes)))

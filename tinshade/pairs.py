@@ -232,10 +232,15 @@ def pwl(points):
 # RUNS
 
 def header(conditions, mismatch):
-    """signoff's header at the conditions, with the sample's mismatch or without any."""
+    """signoff's header at the conditions, with the sample's mismatch or without any. Without
+    mismatch it no longer names the sample, its seed or the bench's input, which these decks set
+    themselves, so that the decks of every sample and input at a process are alike (tinshade.memo)."""
     text = coupling.header(conditions)
     if not mismatch:
         text = re.sub(r"(?m)^\.param MC_MM_SWITCH=\S+\s*$", ".param MC_MM_SWITCH=0", text)
+        text = re.sub(r"\A\*[^\n]*", "* without mismatch", text)
+        text = re.sub(r"(?m)^\.option seed=\S+\s*$", ".option seed=1", text)
+        text = re.sub(r"(?m)^\.param vin=\S+\s*\n", "", text)
     return text
 
 
@@ -270,39 +275,36 @@ set num_threads=1
 """
 
 
-def warm_up(folder, conditions, code, vin):
-    """Bias and VCM levels after 2 us of the converter held in reset, with the integrator's
-    precharge and window pulsed once every 200 ns. The converter runs of a mismatch sample start
-    from them.
+FIRST_CELLS = ("xbias", "xinteg", "xvcm")  # the cells of coupling.warm_up, in its order
 
-    The warm-up of a sample is the converter deck itself, because a deck of the bias alone draws
-    other mismatch, and a bias warmed with another draw is still settling in conversion 2 (the
-    integrator gain read 4% to 6% apart)."""
+
+def first_cells():
+    """The first instances of tinshade_analog, as many as the warm-up holds."""
+    names = re.findall(r"(?m)^(x\w+)\s", analog_netlist())
+    return tuple(names[:len(FIRST_CELLS)])
+
+
+def warm_up(folder, conditions, code, mismatch):
+    """Bias and VCM levels after 2 us of the bias, integrator and VCM divider alone, with the
+    sample's mismatch or without any. The converter runs start from them.
+
+    A sample's devices draw their mismatch in the order in which the deck lists them, and
+    tinshade_analog lists these three cells first, in the warm-up's order, so the warm-up gives
+    them the values that they have in the converter runs. Warmed with another draw, the bias was
+    still settling in conversion 2 (the integrator gain read 4% to 6% apart)."""
     folder = pathlib.Path(folder)
-    names, rows = frame(folder, [], 1)
-    controls, values = control_sources(names, [rows[:1]], conditions["vdd"])
-    vdd = conditions["vdd"]
-    pulsed = {"PREB": f"pulse({vdd} 0 115n 150p 150p 19.85n 200n)", "INTG": f"pulse(0 {vdd} 125n 150p 150p 9.85n 200n)"}
-    sources = "\n".join(f"v_{name.lower()} {name} 0 {pulsed.get(name, values[name][0][1])}" for name in controls)
-    nodes = " ".join(f"v(xanalog.{node})" for node in coupling.WARM_UP_NODES)
-    control = f"save {nodes}\ntran 0.5n {coupling.WARM_UP_STOP * 1e9:.1f}n\nwrdata levels.txt {nodes}"
-    (folder / "run.sp").write_text(converter(folder, conditions, code, vin, sources, controls, "", control, True))
-    coupling.run_ngspice(folder)
-    time_points, waves = measure.read_wrdata(folder / "levels.txt", len(coupling.WARM_UP_NODES))
-    return {node: measure.value_at(time_points, wave, coupling.WARM_UP_SAMPLE)
-            for node, wave in zip(coupling.WARM_UP_NODES, waves)}
-
-
-def nominal_warm_up(folder, conditions, code):
-    """The coupling bench's warm-up of the bias, integrator and VCM divider alone, without mismatch."""
-    folder = pathlib.Path(folder)
+    if mismatch:
+        if first_cells() != FIRST_CELLS:
+            raise PathError(f"tinshade_analog begins with {', '.join(first_cells())}, not {', '.join(FIRST_CELLS)}, "
+                            "so a warm-up of those cells would draw other mismatch")
+        return coupling.warm_up(folder, conditions, code)
     folder.mkdir(parents=True, exist_ok=True)
     nominal = folder / "header.spice"
     nominal.write_text(header({}, False))
     saved = os.environ["SIGNOFF_HEADER"]
     os.environ["SIGNOFF_HEADER"] = str(nominal)
     try:
-        return coupling.warm_up(folder, conditions, code)
+        return coupling.warm_up(folder, conditions, code, shared=True)
     finally:
         os.environ["SIGNOFF_HEADER"] = saved
 
@@ -335,14 +337,11 @@ def pair_of_runs(folder, conditions, code, plan, stop, mismatch):
     folder = pathlib.Path(folder)
     mismatch = mismatch and has_mismatch()
     try:
-        if mismatch:
-            levels = warm_up(folder / "warm", conditions, code, plan["vin"])
-        else:
-            levels = nominal_warm_up(folder / "warm", conditions, code)
+        levels = warm_up(folder / "warm", conditions, code, mismatch)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(deck(folder, conditions, code, [plan["recorded"], plan["replayed"]], stop, levels,
                                                 plan["vin"], mismatch))
-        coupling.run_ngspice(folder)
+        coupling.run_ngspice(folder, shared=not mismatch)
     except coupling.BenchError as error:
         raise PathError(str(error)) from None
     runs = []

@@ -2,9 +2,10 @@
 
 import os
 import pathlib
+import re
 import sys
 
-from . import measure, startup as bias_startup
+from . import coupling, measure, startup as bias_startup
 
 BE_LSB = 9.375e-3  # volts on the BE top plates
 WINDOW = (1625e-9, 4825e-9)  # the last 16 of 24 conversions, conversion 0 starting at 25 ns
@@ -24,15 +25,51 @@ def folder():
     return pathlib.Path(environment("dir"))
 
 
-def dc():
-    vdd, vin = float(environment("vdd")), float(environment("vin"))
-    time, (valid, *bits) = measure.read_wrdata(folder() / "dc_codes.txt", 12)
+def print_dc(path, vdd, vin):
+    """Prints the codes of a dc_codes.txt, their mean over the last 16 and its error; returns the mean."""
+    time, (valid, *bits) = measure.read_wrdata(path, 12)
     codes = measure.codes_at_valid(time, valid, bits, vdd)
     error, mean = measure.dc_error_pct(codes, vin)
     print("codes: " + " ".join(map(str, codes)))
     print(f"mean_v = {mean:.6f}")
     print(f"conversions = {len(codes)}")
     print(f"err_pct = {error:.4f}")
+    return mean
+
+
+def dc():
+    """Figures of a run folder's dc_codes.txt (dc_common_mode and the planted offset)."""
+    print_dc(folder() / "dc_codes.txt", float(environment("vdd")), float(environment("vin")))
+
+
+MEASURED = re.compile(r"(?m)^\.meas tran (\w+)")
+
+
+def measured(log, names):
+    """Each named .meas result of an ngspice log, found exactly once."""
+    text = pathlib.Path(log).read_text(errors="replace")
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
+        if len(values) != 1:
+            raise measure.MeasureError(f"{log}: {name} is printed {len(values)} times, not once")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise measure.MeasureError(f"{log}: {name} reads '{values[0]}', not a number") from None
+    return found
+
+
+def whole_dc():
+    """The dc bench: the whole converter at the bench's input, in the deck that the agree row's
+    transistor run uses too (tinshade.coupling.run_dc), with the levels of benches/dc_measures.inc."""
+    vdd, vin = float(environment("vdd")), float(environment("vin"))
+    run = folder() / "dc"
+    coupling.run_dc(run, vin)
+    names = MEASURED.findall(coupling.DC_MEASURES.read_text())
+    for name, value in measured(run / "dc.log", names).items():
+        print(f"{name} = {value:.6g}")
+    print_dc(run / "dc_codes.txt", vdd, vin)
 
 
 def settle():
@@ -74,12 +111,12 @@ def startup():
     print(f"time_ns = {result['time_ns']:.1f}")
 
 
-BENCHES = {"dc": dc, "settle": settle, "power": power, "startup": startup}
+BENCHES = {"whole_dc": whole_dc, "dc": dc, "settle": settle, "power": power, "startup": startup}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         sys.exit(f"usage: python3 -m tinshade.post {'|'.join(BENCHES)}")
     try:
         BENCHES[sys.argv[1]]()
-    except (measure.MeasureError, OSError) as error:
+    except (measure.MeasureError, coupling.BenchError, OSError) as error:
         sys.exit(f"error: {error}")

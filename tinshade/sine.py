@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import coupling, measure
+from . import coupling, measure, pairs
 
 CONVERSIONS = 128
 SKIPPED = 4  # the pairs hold their reset charge in the first two
@@ -68,7 +68,7 @@ def main():
     if "SIGNOFF_TRIM" in os.environ:
         code = round(float(os.environ["SIGNOFF_TRIM"]))
     else:
-        ratios, code = coupling.trim_search(coupling.Bench(folder / "trim", {"vdd": 1.8, "temp": 27}))
+        code, ratios = pairs.trim_code(folder / "trim")
         for tried, ratio in sorted(ratios.items()):
             print(f"trim_ratio_code{tried} = {ratio:.5f}")
     print(f"trim_code = {code}")

@@ -8,6 +8,13 @@
 + BDNB_B4 BMID_B4 BUP_B2 BDN_B2 BUPB_B2 BDNB_B2 BMID_B2 BUP_B1 BDN_B1 BUPB_B1 BDNB_B1 BMID_B1 BUP_BH BDN_BH
 + BUPB_BH BDNB_BH BMID_BH BEN
 
+* BIAS, INTEGRATOR AND REFERENCE first and in this order: a mismatch sample draws each device's
+* values in the order of the deck, so the warm-up of these three alone (tinshade.coupling.warm_up)
+* draws the same values as the converter
+xbias VDD VSS CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS bias
+xinteg VDD VSS TP TN BP BN PREB INTG CLK NBIAS integ
+xvcm VDD VSS VREF CLK VCM vcm_ref
+
 * FRONT END
 xsample VDD VSS VINP VINN VREF TRK TOPB TP TN PE0 PE1 PE2 PE3 PE4 PE5 PE6 PG4 PG2 PG1 PD NE0 NE1 NE2 NE3 NE4
 + NE5 NE6 NG4 NG2 NG1 ND fe_sample
@@ -22,17 +29,13 @@ xswitch VDD VSS VREF VCM CLK TP TN PE0 PE1 PE2 PE3 PE4 PE5 PE6 PG4 PG2 PG1 PR2 N
 + KSHB_K2 KFE_K1A KSH_K1A KSHB_K1A KFE_K1B KSH_K1B KSHB_K1B fe_switch
 xfecomp VDD VSS TP TN CLK FEN FCMP fe_comp
 
-* INTEGRATOR AND BACK END
-xbias VDD VSS CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS bias
-xinteg VDD VSS TP TN BP BN PREB INTG CLK NBIAS integ
+* BACK END
 xbecdac VDD VSS VREF VCM CLK BP BN K2PI K2PO K2NI K2NO K1API K1APO K1ANI K1ANO K1BPI K1BPO K1BNI K1BNO BUP_B8
 + BDN_B8 BUPB_B8 BDNB_B8 BMID_B8 BUP_B4 BDN_B4 BUPB_B4 BDNB_B4 BMID_B4 BUP_B2 BDN_B2 BUPB_B2 BDNB_B2 BMID_B2
 + BUP_B1 BDN_B1 BUPB_B1 BDNB_B1 BMID_B1 BUP_BH BDN_BH BUPB_BH BDNB_BH BMID_BH KBE_K2 KBE_K1A
 + KBE_K1B be_cdac
 xbecomp VDD VSS BP BN CLK BEN BCMP be_comp
 
-* REFERENCES
-xvcm VDD VSS VREF CLK VCM vcm_ref
 .ends tinshade_analog
 
 .subckt tinshade VDD VSS VREF VINP VINN CLK RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DOUT10 DOUT9 DOUT8 DOUT7 DOUT6

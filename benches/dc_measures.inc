@@ -1,12 +1,7 @@
-Whole converter with a DC input
-* 24 conversions from reset, untrimmed. The post script reads the codes.
+* Levels of the dc bench's whole-converter run over the last 16 of 24 conversions, for the rows
+* k_outer_low and k_outer_headroom and the BE top-plate floor. tinshade.coupling.dc_deck includes
+* this file in the deck that the dc and agree rows share.
 
-.param vin=0.013
-.include converter.inc
-vinp inp_src 0 {0.6 + vin/2}
-vinn inn_src 0 {0.6 - vin/2}
-
-.save v(DVALID) v(DOUT10) v(DOUT9) v(DOUT8) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
 .save v(xdut.xanalog.K2PO) v(xdut.xanalog.K2NO) v(xdut.xanalog.K1APO) v(xdut.xanalog.K1ANO)
 .save v(xdut.xanalog.K1BPO) v(xdut.xanalog.K1BNO) v(xdut.xanalog.BP) v(xdut.xanalog.BN)
 
@@ -30,10 +25,3 @@ vinn inn_src 0 {0.6 - vin/2}
 .meas tran k1bn_high max v(xdut.xanalog.K1BNO) from=1625n to=4825n
 .meas tran kout_low_v param='min(min(min(k2p_low,k2n_low),min(k1ap_low,k1an_low)),min(k1bp_low,k1bn_low))'
 .meas tran kout_headroom_v param='vdd-max(max(max(k2p_high,k2n_high),max(k1ap_high,k1an_high)),max(k1bp_high,k1bn_high))'
-
-.control
-tran 0.5n 4825n
-wrdata dc_codes.txt v(DVALID) v(DOUT10) v(DOUT9) v(DOUT8) v(DOUT7) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
-quit
-.endc
-.end
