@@ -37,7 +37,7 @@ rtl/ctrl_cosim.spice rtl/ctrl_cosim.sv benches/replay_cosim.sv: scripts/gen_cosi
 # MAIN JOB
 run: setup all
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt --at vin=$(VIN)
-	@grep -h "^codes\|^mean_v\|^err_pct" build/signoff/tinshade.sim.dc/spec/dc/*/post.log
+	@grep -h "^codes\|^mean_v\|^err_pct" build/signoff/tinshade.sim.dc/spec/dc/*/command.log
 
 test: setup all
 	$(PYTHON) -m pytest -q tests

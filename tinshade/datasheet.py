@@ -63,20 +63,21 @@ def read_values(path):
 
 
 def dc_sweep(folder):
-    """(vin, mean_v, err_pct) of every run of a dc sweep (run folders CORNER_vin_X with a post.log)."""
+    """(vin, mean_v, err_pct) of every run of a dc sweep: run folders CORNER_vin_X, each with the
+    command.log of the dc bench."""
     points = []
     for run in sorted(pathlib.Path(folder).glob("*_vin_*")):
         vin = float(run.name.rsplit("_vin_", 1)[1])
         figures = {}
-        for line in (run / "post.log").read_text().splitlines():
+        for line in (run / "command.log").read_text().splitlines():
             name, equals, value = line.partition(" = ")
             if equals and name in ("mean_v", "err_pct"):
                 try:
                     figures[name] = float(value)
                 except ValueError:
-                    raise DatasheetError(f"{run}/post.log: {line!r} is not a figure") from None
+                    raise DatasheetError(f"{run}/command.log: {line!r} is not a figure") from None
         if set(figures) != {"mean_v", "err_pct"}:
-            raise DatasheetError(f"{run}/post.log: mean_v or err_pct is missing")
+            raise DatasheetError(f"{run}/command.log: mean_v or err_pct is missing")
         points.append((vin, figures["mean_v"], figures["err_pct"]))
     if not points:
         raise DatasheetError(f"{folder}: no dc runs")
