@@ -194,10 +194,10 @@ figure and reason. The main ones, from the run named in the table:
 
 - The integrator gain spreads by 2.92% (tt) to 3.42% (ss_cold) sigma over mismatch samples (row
   integ_gain_spread, limit 0.7%), and the ss process needs the top trim code. The model's SNDR
-  over 30 samples a corner reads 49.7 to 80.7 dB against 72 dB, with medians of 77.6 dB at tt,
-  75.5 dB at ff_hot, 68.2 dB at ss_hot and 60.0 dB at ss_cold. At 1.62 V and -40 C the coupling
-  pairs' FE gates lose the top plates, and the interstage ratio after trim spreads from 0.89 to
-  1.73 over the ss_cold samples.
+  over 30 samples a corner reads 48.1 to 82.8 dB against 72 dB, with medians of 76.6 dB at tt,
+  74.9 dB at ff_hot, 68.2 dB at ss_hot and 59.0 dB at ss_cold. At 1.62 V and -40 C the coupling
+  pairs' FE gates lose the top plates, and the interstage ratio after trim spreads from 0.80 to
+  1.82 over the ss_cold samples.
 - The coupling gains are 23.3% short at ff_hot and 15.1% to 15.7% at ss (limit 15%).
 - The DC error reaches 0.659% of full scale at ff_hot for -1.05 V (limit 0.5%). On ff devices at
   125 C the DC row also fails at -1.05 V with the supply at 1.62 V (low passives, untrimmed),

@@ -279,7 +279,10 @@ are not committed.
 Cost
 ----
 
-At tt one model bench run took 85 to 166 s of CPU, of which the trim search, the path and the
-noise runs take nearly all, the three mismatch decks about 3 s, and the model 0.8 to 1.5 s for
-the record and its eight term runs. The 30 samples at tt took 54.5 minutes of CPU. The ``agree``
-run at tt took 175 s of CPU with its whole-converter run, and the sweep 78 s.
+In the CI run of commit b0dff92 a model bench run took 210 s of CPU on average (``cpu_s``, eight
+runs side by side on this machine): 197 s of path, about 6 s for the three mismatch decks, 2 s of
+noise and about 1 s for the trim, whose decks one run of the process simulated and the others
+copied (``tinshade.memo``). The 120 runs took 443 thread-minutes. On a faster machine one run at
+tt had taken 85 to 166 s with its own trim search, and the model 0.8 to 1.5 s for the record and
+its eight term runs. The ``agree`` runs took 155 s each on average, their whole-converter runs
+shared with the ``dc`` bench.

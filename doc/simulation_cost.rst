@@ -1,12 +1,110 @@
 Simulation cost
 ===============
 
+The CI run of commit b0dff92 (``bash .ci/run`` on a clean clone with an empty HOME, both
+configurations) took 96 minutes of wall time and 705 minutes of CPU (698.6 user, 6.7 system) on
+this machine's 8 cores, against the aim of 30 minutes and 150 minutes of CPU. The same benches
+before the changes of the note Sign-off runs that simulated the same decks many times took 151
+minutes and 1168 minutes of CPU on this machine (CI run of commit ac2fefd), and 68 and 462 minutes
+at commit b72838c on a machine that ran a whole-converter deck about twice as fast. The table
+gives each bench's runs and their wall time, read from the run folders (from the netlist's copy to
+the last file written), each run on one thread while seven others ran beside it. A run that copies
+a shared deck's files from the sign-off run's store counts its wait. The total is 748
+thread-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Kind
+     - Runs
+     - Time a run (s)
+     - Total (min)
+   * - ``model``
+     - block simulations (mismatch, path, noise decks) and the model, 30 samples a corner
+     - 120
+     - 222
+     - 443.1
+   * - ``dc``
+     - whole converter, 24 conversions, shared with agree
+     - 12
+     - 527
+     - 105.3
+   * - ``coupling``
+     - gains on the short converter bench; trim code from the product's search
+     - 4
+     - 519
+     - 34.6
+   * - ``agree``
+     - blocks, nominal path (shared by a corner's three inputs), the dc run (shared)
+     - 12
+     - 155
+     - 30.9
+   * - ``dcplanted``
+     - whole converter with a planted comparator offset
+     - 4
+     - 452
+     - 30.1
+   * - ``integ_gain``
+     - bias and integrator, 30 samples at two corners
+     - 60
+     - 17
+     - 17.3
+   * - ``settle``
+     - whole converter
+     - 2
+     - 475
+     - 15.8
+   * - ``overload``
+     - whole converter
+     - 2
+     - 446
+     - 14.9
+   * - ``dccm``
+     - whole converter
+     - 2
+     - 444
+     - 14.8
+   * - ``joins``
+     - short converter bench, three conversions
+     - 9
+     - 77
+     - 11.6
+   * - ``power``
+     - whole converter
+     - 1
+     - 491
+     - 8.2
+   * - ``flow``
+     - stock OpenROAD flow of the conversion control, two threads
+     - 1
+     - 375
+     - 6.3
+   * - ``beoffset``, ``fecomp``, ``feweights``
+     - comparator bisections and the array's AC run, 30 samples a corner
+     - 360
+     - 2
+     - 11.1
+   * - ``startup``, ``festep``, ``rtl``, ``reset``
+     - bias start-up, front-end step, logic benches
+     - 10
+     - 25
+     - 4.1
+
+The 120 path runs of the ``sndr`` row, 197 s of CPU each on average (``cpu_path_s``), are 393 of
+the 748 thread-minutes. Their trim search, the nominal paths of ``agree`` and the ``dc`` runs that
+``agree`` repeats are simulated once a sign-off run (``tinshade.memo``), and a sample's warm-up
+runs the bias, integrator and VCM divider alone (Path measurements for the model, section The
+bench). At the same CPU time 2 cores would need close to 6 hours, far beyond CI's 120 minutes.
+
+Earlier sign-off runs
+---------------------
+
 The CI run of commit b72838c took 462 minutes of CPU (455.8 user, 6.5 system) and 68 minutes of
 wall time on 8 cores. Its bias carries more units and its benches are otherwise those of the table
 below, which comes from the CI run of commit 05f4a5f (``bash .ci/run`` on a clean clone, both
-configurations): 616 minutes of CPU and 79 minutes of wall time on 8 cores, against the aim of 30 minutes and the 150
-minutes of CPU that the work on the model was given. The model rows make most of the rise. Each run
-below is the wall time of one thread in its run folder while seven others ran beside it.
+configurations): 616 minutes of CPU and 79 minutes of wall time on 8 cores. Each run below is the
+wall time of one thread in its run folder while seven others ran beside it.
 
 .. list-table::
    :header-rows: 1
@@ -47,14 +145,15 @@ below is the wall time of one thread in its run folder while seven others ran be
      - 185
      - 3.1
 
-Nearly all of a ``model`` run is the trim search (the same code for every sample of a process)
-and the path measurement of ``tinshade.pairs``. The model itself takes 0.8 to 1.5 s.
+Nearly all of a ``model`` run was then the trim search (the same code for every sample of a
+process) and the path measurement of ``tinshade.pairs``. The model itself takes 0.8 to 1.5 s.
 
 Path measurement
 ----------------
 
-The path of one sample is two ngspice sessions. We reran the decks of tt sample 1 (code 17) alone
-with ``rusage`` added. The load of the machine moved the CPU time of the same deck by up to 80%
+The path of one sample is two ngspice sessions. The figures of this section come from the
+warm-up on the whole converter, which the bias, integrator and VCM divider alone have since
+replaced. The decks of tt sample 1 (code 17) were rerun alone with ``rusage`` added. The load of the machine moved the CPU time of the same deck by up to 80%
 between runs, so the time points are the figure to compare.
 
 .. list-table::

@@ -35,3 +35,8 @@ Fix:
 
 The order of the devices changes every sample's draw, so the mismatch samples of the model rows
 are new draws of the same statistics.
+
+The CI run of commit b0dff92 then took 96 minutes of wall time and 705 minutes of CPU on the same
+machine. Every row outside the model read as before except the DC figures at -1.05 V, where the
+shared run of the dc and agree rows read 0.305% at tt against the dc bench's old 0.317%, within
+the spread of about 0.02% that the two old decks of the same circuit showed between them.

@@ -41,23 +41,24 @@ TRIM[4:0] -> bias (interstage gain trim, 10000 untrimmed)
 
 The datasheet (doc/datasheet.rst) gives every row with its least, typical and greatest value over
 the corners, inputs and mismatch samples, the curves and the known limits. The table below holds
-the main rows. Every figure comes from the CI run of commit b72838c (`bash .ci/run` on a clean
-clone, which runs `signoff run` on both configurations): 68 minutes of wall time and 462 minutes
-of CPU on 8 cores. `fe_core` is simulated from its extracted layout and every other cell from its
-schematic. `signoff/fe_core.toml` signs off with `SIGNOFF PASS`, and `signoff/tinshade.toml` ends
-`SIGNOFF OPEN` once the pending list carries every miss of that run.
+the main rows. Every figure comes from the CI run of commit b0dff92 (`bash .ci/run` on a clean
+clone with an empty HOME, which runs `signoff run` on both configurations): 96 minutes of wall
+time and 705 minutes of CPU on this machine's 8 cores. `fe_core` is simulated from its extracted
+layout and every other cell from its schematic. `signoff/fe_core.toml` signs off with
+`SIGNOFF PASS`, and `signoff/tinshade.toml` ends `SIGNOFF OPEN` once the pending list carries
+every miss of that run.
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| dc_typ: DC error, typical | at most 0.5% of FS | 0.317% | tt, -1.05 V | transistors | met |
+| dc_typ: DC error, typical | at most 0.5% of FS | 0.305% | tt, -1.05 V | transistors | met |
 | dc_all: DC error, every corner | at most 0.5% of FS | 0.659% | ff_hot, -1.05 V (ss_cold 0.293%; ff at 1.62 V and 125 C also fails at -1.05 V, and with the routed logic's 2.4 ns output delay ss_cold fails at -1.05 and +1.05 V) | transistors | missed (pending) |
 | settle: stored residue settled before the store edge | at least 10 ns | 19.50 ns | ss_hot | transistors | met |
 | coupling: worse of the weight-2 and weight-1 gains off nominal | at most 15% | 23.3% | ff_hot (ss_cold 15.7%, tt 14.0%) | transistors | missed (pending) |
 | fe_offset: FE comparator offset, sigma of 30 samples | at most 4 mV | 1.89 mV | ss_hot | transistors | met |
 | power: VDD and VREF at 5 MS/s | at most 150 uW | 116.5 uW | tt | transistors | met |
 | startup: bias settled after a 1 us supply ramp | at most 1000 ns | 350 ns | ss_cold | transistors | met |
-| sndr: in-band SNDR, -6 dBFS, 30 samples a corner | at least 72 dB | 49.7 dB (medians 60.0 to 77.6 dB) | ss_cold | model | missed (pending) |
-| sndr_typ: as sndr, typical (stretch) | at least 78 dB | 67.8 dB (median 77.6 dB, 14 of 30 met) | tt | model | missed (pending) |
+| sndr: in-band SNDR, -6 dBFS, 30 samples a corner | at least 72 dB | 48.1 dB (medians 59.0 to 76.6 dB) | ss_cold | model | missed (pending) |
+| sndr_typ: as sndr, typical (stretch) | at least 78 dB | 70.1 dB (median 76.6 dB, 9 of 30 met) | tt | model | missed (pending) |
 | agree: noise-free model against the transistors | at most 0.1% of FS | 0.659% | ff_hot, -1.05 V (tt 0.013 V: 0.024%) | model and transistors | missed (pending) |
 | logic_bench: mismatches of the self-checking bench of ctrl | 0 | 0 | | logic (Icarus) | met |
 | logic_reset: unknown outputs after reset, RTL and gates | 0 | 0 | | logic (Icarus) | met |
