@@ -37,6 +37,8 @@ The order of the devices changes every sample's draw, so the mismatch samples of
 are new draws of the same statistics.
 
 The CI run of commit b0dff92 then took 96 minutes of wall time and 705 minutes of CPU on the same
-machine. Every row outside the model read as before except the DC figures at -1.05 V, where the
-shared run of the dc and agree rows read 0.305% at tt against the dc bench's old 0.317%, within
-the spread of about 0.02% that the two old decks of the same circuit showed between them.
+machine. The rows outside the model read as before, but for whole-converter figures that moved
+within a few codes: the shared run of the dc and agree rows read 0.305% at tt and -1.05 V against
+the dc bench's old 0.317%, within the spread of about 0.02% that the two old decks of the same
+circuit showed between them, the planted offset of +12 mV at 0.013 V read 0.021% against 0.046%,
+and the pair plates' headroom at tt moved by 0.6 mV.
