@@ -1,16 +1,16 @@
 """Decks without mismatch that several runs of one sign-off run simulate alike, simulated once.
 
-The trim search of a process (the same decks in each of its 30 samples and at both of its
-corners) and the nominal path of the agree row (the same decks at each of a corner's three inputs)
-are such decks. The first run of a deck simulates it and keeps its log and its wrdata files in the
+The trim search of a process (the same decks in each of its 30 samples, at both of its corners
+and in the coupling bench), the nominal path of the agree row (the same decks at each of a
+corner's three inputs) and the dc bench's run, which the agree row repeats, are such decks. The
+first run of a deck simulates it and keeps its log and its wrdata files in the
 sign-off run's own store, build/signoff/NAME/memo; a later run of the same deck waits for that run
 and copies them into its own folder. The store is emptied with the rest of build/signoff/NAME when
 sign-off starts, so nothing is carried from one sign-off run to the next.
 
 A deck is the same when its text and the text of every file that it includes, less their
 whole-line comments, and ngspice's start-up file are the same, so the key names no commit and no
-run. The trim search of a process, the nominal path at a corner and the dc bench's run, which the
-agree row repeats, are shared this way."""
+run."""
 
 import fcntl
 import hashlib

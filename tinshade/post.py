@@ -26,7 +26,7 @@ def folder():
 
 
 def print_dc(path, vdd, vin):
-    """Prints the codes of a dc_codes.txt, their mean over the last 16 and its error; returns the mean."""
+    """Prints the codes of a dc_codes.txt, their mean over the last 16 and its error."""
     time, (valid, *bits) = measure.read_wrdata(path, 12)
     codes = measure.codes_at_valid(time, valid, bits, vdd)
     error, mean = measure.dc_error_pct(codes, vin)
@@ -34,7 +34,6 @@ def print_dc(path, vdd, vin):
     print(f"mean_v = {mean:.6f}")
     print(f"conversions = {len(codes)}")
     print(f"err_pct = {error:.4f}")
-    return mean
 
 
 def dc():
