@@ -71,17 +71,21 @@ layout-image: build/gds/fe_core.gds
 	klayout -zz -r layout/plot_fe_core.py -rd gds=build/gds/fe_core.gds -rd png=doc/fe_core_layout.png
 
 # CROSSED CORNERS
-# Not run in CI. Each block's shortest bench once at the crossed corners of benches/crossed.toml,
-# the integrator also at the trim references of the crossed dies, and the whole converter for be_cdac.
+# Not run in CI. Each block's shortest bench once at the crossed corners of benches/crossed.toml:
+# the blocks' own benches, the pairs on the short converter bench, the interstage path trimmed as a
+# die is trimmed (at its process and passives, 1.8 V and 27 C), the whole converter for the DC row
+# and the settling margin, and the routed conversion control at the kit's crossed cell corners.
 CROSSED := benches/crossed.toml
-CROSSED_CORNERS := ss_n40_1v98_rclow,ff_125_1v62_rchigh,tt_27_1v8_rchigh,tt_27_1v8_rclow
+CROSSED_CORNERS := ss_n40_1v62_rclow,ss_n40_1v98_rclow,ff_125_1v62_rclow,ff_125_1v62_rchigh,tt_27_1v8_rchigh,tt_27_1v8_rclow
+CROSSED_JOBS ?= 6
 
 .PHONY: crossed
 crossed: setup all
-	-$(SIGNOFF) sim $(CROSSED) festep fecomp becomp integ_gain startup --corner $(CROSSED_CORNERS) -j 2 --out build/crossed/blocks
-	-$(SIGNOFF) sim $(CROSSED) integ_gain --corner ss_27_1v8_rclow,ff_27_1v8_rchigh -j 2 --out build/crossed/trim
-	-$(SIGNOFF) sim $(CROSSED) dc --corner $(CROSSED_CORNERS) --at vin=-1.05 -j 2 --out build/crossed/converter
-	-$(SIGNOFF) sim $(CROSSED) settle --corner $(CROSSED_CORNERS) -j 2 --out build/crossed/settle
+	-$(SIGNOFF) sim $(CROSSED) festep fecomp becomp integ_gain startup joins --corner $(CROSSED_CORNERS) -j $(CROSSED_JOBS) --out build/crossed/blocks
+	-$(SIGNOFF) sim $(CROSSED) coupling interstage --corner $(CROSSED_CORNERS) -j $(CROSSED_JOBS) --out build/crossed/path
+	-$(SIGNOFF) sim $(CROSSED) dc --corner $(CROSSED_CORNERS) --at vin=-1.05 -j $(CROSSED_JOBS) --out build/crossed/converter
+	-$(SIGNOFF) sim $(CROSSED) settle --corner $(CROSSED_CORNERS) -j $(CROSSED_JOBS) --out build/crossed/settle
+	-$(PYTHON) -m tinshade.flow crossed
 
 # DATASHEET
 # Not run in CI. dc-sweep converts nine DC inputs at tt on the transistors (about 15 minutes of

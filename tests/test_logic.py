@@ -178,3 +178,10 @@ def test_read_violations():
     assert flow.read_drc_count(database.replace("<item>", "<other>")) == 0
     with pytest.raises(flow.FlowError, match="report database"):
         flow.read_drc_count("DRC not supported on this platform\n")
+
+
+def test_flow_refuses_an_unknown_task():
+    result = subprocess.run([sys.executable, "-m", "tinshade.flow", "slow"], capture_output=True, text=True,
+                            cwd=Path(__file__).resolve().parent.parent)
+    assert result.returncode == 1
+    assert "usage" in result.stderr

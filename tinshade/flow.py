@@ -17,6 +17,14 @@ CORNERS = {
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
     "typical": "sky130_fd_sc_hd__tt_025C_1v80.lib",
 }
+# Crossed corners of the cell library, outside CI: the kit's nearest libraries to the
+# specification's crossings (it has 100 C, not 125 C, and 1.65 or 1.76 V, not 1.62 or 1.98 V).
+CROSSED = {
+    "ss_100C_1v60": "sky130_fd_sc_hd__ss_100C_1v60.lib",  # slow and hot at the low supply
+    "ss_n40C_1v76": "sky130_fd_sc_hd__ss_n40C_1v76.lib",  # slow and cold at a high supply
+    "ff_100C_1v65": "sky130_fd_sc_hd__ff_100C_1v65.lib",  # fast and hot at the low supply
+    "ff_n40C_1v65": "sky130_fd_sc_hd__ff_n40C_1v65.lib",  # fast and cold at the low supply
+}
 ROUTE_METRICS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
 
 
@@ -116,9 +124,9 @@ def liberty(name):
     return path
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow"))
-    work = folder / "orfs"
+def route(work, drc):
+    """The stock flow of the conversion control in work, to the routed design and, if drc, the
+    KLayout DRC; returns the results and reports folders."""
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     home = flow_home()
@@ -133,26 +141,37 @@ def main():
         raise FlowError(f"{deck} no longer sets threads(4)")
     local_deck.write_text(text.replace("threads(4)", f"threads({THREADS})"))
 
-    started = time.time()
-    before = os.times()
     variables = [f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", f"TINSHADE_ROOT={ROOT}",
                  f"NUM_CORES={THREADS}", f"KLAYOUT_DRC_FILE={local_deck}"]
     run(["make", "-C", home, *variables, "finish"], work / "finish.log")
-    run(["make", "-C", home, *variables, "drc"], work / "drc.log")
+    if drc:
+        run(["make", "-C", home, *variables, "drc"], work / "drc.log")
+    return (work / "results" / "sky130hd" / DESIGN / "base",
+            work / "reports" / "sky130hd" / DESIGN / "base")
 
-    results = work / "results" / "sky130hd" / DESIGN / "base"
-    reports = work / "reports" / "sky130hd" / DESIGN / "base"
+
+def report(work, results, corner, name):
+    """Static timing of the routed design with one cell library; the report's text."""
+    environment = dict(os.environ, TINSHADE_RESULTS=str(results), TINSHADE_LIBERTY=str(liberty(name)),
+                       TINSHADE_SDC=str(FLOW / "constraint.sdc"))
+    log = work / f"report_{corner}.log"
+    run([tool("openroad"), "-exit", "-no_init", "-threads", "1", FLOW / "report.tcl"], log, environment)
+    return log.read_text()
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow"))
+    work = folder / "orfs"
+    started = time.time()
+    before = os.times()
+    results, reports = route(work, drc=True)
     metrics = json.loads((work / "logs" / "sky130hd" / DESIGN / "base" / "5_2_route.json").read_text())
-    route = read_route_violations(metrics)
+    route_violations = read_route_violations(metrics)
     drc = read_drc_count((reports / "6_drc.lyrdb").read_text())
 
     figures = {}
     for corner, name in CORNERS.items():
-        environment = dict(os.environ, TINSHADE_RESULTS=str(results), TINSHADE_LIBERTY=str(liberty(name)),
-                           TINSHADE_SDC=str(FLOW / "constraint.sdc"))
-        log = work / f"report_{corner}.log"
-        run([tool("openroad"), "-exit", "-no_init", "-threads", "1", FLOW / "report.tcl"], log, environment)
-        text = log.read_text()
+        text = report(work, results, corner, name)
         figures[corner] = read_timing(text)
         if corner == "typical":
             figures[corner]["power_uw"] = read_power_uw(text)
@@ -162,11 +181,11 @@ def main():
         timing = figures[corner]
         for check, (slack, start, end) in (("setup", timing["setup"]), ("hold", timing["hold"])):
             print(f"{corner} {check}: {slack:.3f} ns from {start} to {end}")
-    print(f"routing violations {route}, KLayout DRC items {drc}")
+    print(f"routing violations {route_violations}, KLayout DRC items {drc}")
     print(f"slew, capacitance and fanout violations: slow {figures['slow']['electrical']}, "
           f"fast {figures['fast']['electrical']}")
     print(f"wall {time.time() - started:.0f} s, CPU {spent.children_user - before.children_user:.0f} s")
-    print(f"violations = {route + drc}")
+    print(f"violations = {route_violations + drc}")
     print(f"slack_slow_ns = {figures['slow']['slack_ns']:.3f}")
     print(f"slack_fast_ns = {figures['fast']['slack_ns']:.3f}")
     print(f"window_slow_ns = {figures['slow']['window_ns']:.3f}")
@@ -175,8 +194,27 @@ def main():
     return 0
 
 
+def crossed():
+    """The routed conversion control's setup and hold slack and integration window at the
+    crossed cell corners, outside CI."""
+    work = ROOT / "build" / "crossed" / "flow"
+    results, _ = route(work, drc=False)
+    for corner, name in CROSSED.items():
+        timing = read_timing(report(work, results, corner, name))
+        for check in ("setup", "hold"):
+            slack, start, end = timing[check]
+            print(f"{corner} {check}: {slack:.3f} ns from {start} to {end}")
+        print(f"{corner} window: {timing['window_ns']:.3f} ns, slew, capacitance and fanout "
+              f"violations {timing['electrical']}")
+    return 0
+
+
 if __name__ == "__main__":
     try:
+        if sys.argv[1:] == ["crossed"]:
+            sys.exit(crossed())
+        if sys.argv[1:]:
+            raise FlowError("usage: python3 -m tinshade.flow [crossed]")
         sys.exit(main())
     except (FlowError, OSError, ValueError) as error:
         print(f"flow: {error}", file=sys.stderr)
