@@ -116,3 +116,15 @@ def test_gain_record_reaches_the_last_injection_read():
         assert coupling.gain_record_stop(last) > coupling.residue_time(last + 1)
         # and the whole of k4 + 1.5 ns is not needed: the read sits before the first DAC step lands
         assert coupling.injection_time(last + 2) < coupling.edge(coupling.CYCLES * (last + 2) + 4) + 1.5e-9
+
+
+def test_a_row_can_cross_the_corner_with_another_supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.delenv("SIGNOFF_SUPPLY", raising=False)
+    assert coupling.corner_conditions() == {"vdd": 1.62, "temp": -40.0}
+    monkeypatch.setenv("SIGNOFF_SUPPLY", "1.98")
+    assert coupling.corner_conditions() == {"vdd": 1.98, "temp": -40.0}
+    monkeypatch.setenv("SIGNOFF_SUPPLY", "high")
+    with pytest.raises(ValueError):
+        coupling.corner_conditions()

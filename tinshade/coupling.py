@@ -459,7 +459,10 @@ def gains(bench, code):
 
 
 def corner_conditions():
-    return {"vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
+    """Supply and temperature of the run: the corner's, or a supply that a row sets with ``at``
+    (a crossing of the corner's process and temperature with another supply)."""
+    supply = os.environ.get("SIGNOFF_SUPPLY", os.environ["SIGNOFF_VDD"])
+    return {"vdd": float(supply), "temp": float(os.environ["SIGNOFF_TEMP"])}
 
 
 def main(task, form):

@@ -109,8 +109,9 @@ def main():
     skew = float(os.environ.get("SIGNOFF_SKEW", "0")) * 1e-9
     code = round(float(os.environ.get("SIGNOFF_TRIM", "16")))
     vin = float(os.environ.get("SIGNOFF_VIN", str(coupling.VIN)))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    bench = coupling.Bench(folder, coupling.corner_conditions())
+    conditions = coupling.corner_conditions()
+    vdd = conditions["vdd"]
+    bench = coupling.Bench(folder, conditions)
     stop = coupling.edge(coupling.CYCLES * CONVERSIONS) + 2e-9
     time, fe, be = bench.simulate("run", code, stop, "record\n", delay=delay, skew=skew, probes=GATES + PLATES, vin=vin)
     probe_time, probed = measure.read_wrdata(folder / "run" / "probes.txt", len(GATES + PLATES))
@@ -135,6 +136,7 @@ def main():
     margins, creep, drift = settling(time, fe, delay + max(-skew, 0), delay + max(skew, 0))
     for step, margin in enumerate(margins, 1):
         print(f"strobe_margin_mv_d{step} = {1000 * margin:.2f}")
+    print(f"strobe_margin_mv = {1000 * min(margins):.2f}")
     print(f"window_creep_mv = {1000 * creep:.3f}")
     print(f"window_drift_mv = {1000 * drift:.3f}")
     if len(probe_time) != len(plates_time):
