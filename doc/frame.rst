@@ -32,7 +32,7 @@ rails at every corner.
      - ``VREF`` common mode
      - no common-mode charge reaches them (see the coupling pairs below)
    * - BE top plates ``BP``, ``BN``
-     - precharged to ``VDD``, then 0.3 to 0.6 V lower after integration
+     - precharged to ``VDD``, then 0.4 to 0.7 V lower after integration
      - ``integ``
    * - Coupling pair outer plates
      - ``VREF`` while on the BE, floating while tracking, shorted p to n during the FE search
@@ -43,7 +43,7 @@ rails at every corner.
 
 A pair stores ``BP - VREF`` and ``BN - VREF``. When it joins the FE top plates during tracking, its
 inner plates go to ``VREF`` and its outer plates float at ``2.4 V - BP`` and ``2.4 V - BN``, which
-is 0.65 to 1.45 V for BE top plates between ``VDD - 0.6`` and ``VDD - 0.3``. No junction of an off
+is 0.8 to 1.5 V for BE top plates between ``VDD - 0.7`` and ``VDD - 0.4``. No junction of an off
 switch is forward biased. At ``k3`` the two outer plates of the pair are shorted to each other
 instead of being driven to a reference. They settle at their own mean, so the pair injects its
 differential charge and no common-mode charge. The FE top plates therefore stay at ``VREF`` in

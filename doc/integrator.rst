@@ -120,7 +120,9 @@ Integrator
      - ties the common source to ``VDD`` from the window's end to the next precharge, so no
        pair current flows while the BE searches. During the precharge it lets the node fall to
        about one PMOS threshold (0.67 V at ff_hot, 0.92 V at ss_cold), and each window starts
-       from there whatever ``VDD``
+       from there whatever ``VDD``. On ff devices at 125 C and 1.62 V a large residue takes an
+       output below the pair's gates by more than a threshold, and the pair conducts after the
+       window all the same (item integ_hold_low_supply)
    * - ``MPP``, ``MPN`` (precharge)
      - PMOS 20/0.3 um
      - the on-resistance of the first cut's 10/0.15 um at a fraction of its off current, which
