@@ -175,7 +175,7 @@ ratio by about 0.8 to 1.0%. Code 16 (``10000``) is the untrimmed value.
 Power and area
 --------------
 
-The analog blocks draw 116.5 uW from ``VDD`` and ``VREF`` at tt, 1.8 V and 5 MS/s (row power,
+The analog blocks draw 116.6 uW from ``VDD`` and ``VREF`` at tt, 1.8 V and 5 MS/s (row power,
 transistors). The conversion control, placed and routed by the stock OpenROAD flow on sky130hd,
 reports 1390 uW at tt_025C_1v80 with the tool's default activity (row logic_power), most of it in
 the clock tree and the clock pins of its 145 flip-flops. Both figures come from the CI run named in
@@ -194,12 +194,12 @@ figure and reason. The main ones, from the run named in the table:
 
 - The integrator gain spreads by 2.92% (tt) to 3.42% (ss_cold) sigma over mismatch samples (row
   integ_gain_spread, limit 0.7%), and the ss process needs the top trim code. The model's SNDR
-  over 30 samples a corner reads 48.1 to 82.8 dB against 72 dB, with medians of 76.6 dB at tt,
-  74.9 dB at ff_hot, 68.2 dB at ss_hot and 59.0 dB at ss_cold. At 1.62 V and -40 C the coupling
+  over 30 samples a corner reads 48.8 to 82.4 dB against 72 dB, with medians of 76.4 dB at tt,
+  75.0 dB at ff_hot, 68.6 dB at ss_hot and 59.3 dB at ss_cold. At 1.62 V and -40 C the coupling
   pairs' FE gates lose the top plates, and the interstage ratio after trim spreads from 0.80 to
-  1.82 over the ss_cold samples.
-- The coupling gains are 23.3% short at ff_hot and 15.1% to 15.7% at ss (limit 15%).
-- The DC error reaches 0.659% of full scale at ff_hot for -1.05 V (limit 0.5%). On ff devices at
+  1.76 over the ss_cold samples.
+- The coupling gains are 23.3% short at ff_hot and 20.2% at ss_cold (limit 15%).
+- The DC error reaches 0.684% of full scale at ff_hot for -1.05 V (limit 0.5%). On ff devices at
   125 C the DC row also fails at -1.05 V with the supply at 1.62 V (low passives, untrimmed),
   also with the time step halved, and holds at +1.05 V there (whole-converter DC runs on the
   transistors).
@@ -215,5 +215,11 @@ figure and reason. The main ones, from the run named in the table:
 - After a 1.6 V overload, array nodes go 0.562 V beyond the rails at ss_cold (limit 0.3 V). The
   codes recover within two conversions.
 - The model agrees with the transistors within 0.1% of full scale only near mid-scale. At
-  -1.05 V the transistors carry a DC error that the model has no term for (0.659% at ff_hot).
+  -1.05 V the transistors carry a DC error that the model has no term for (0.684% at ff_hot).
 - The logic power (1390 uW) is about 12 times the analog power.
+- At the crossings of the locked corners (``make crossed`` at commit 10c3a22, fe_core extracted,
+  other cells schematic, doc Crossed corners), every die with low passives misses the coupling
+  row (22.8% to 26.6%). On ff devices at 125 C and 1.62 V the integrator's held difference falls
+  by up to 4% before the store edge, and the trimmed interstage ratio falls 2.6% to 4.8% below
+  its trim point. On ss devices at -40 C and 1.98 V the front end's D2 step misses its strobe
+  margin by 9.6 mV (row fe_settle_high_supply).

@@ -165,7 +165,8 @@ which is its own share.
 Results
 -------
 
-DRC, LVS and the row come from ``signoff run signoff/fe_core.toml`` on the extracted layout.
+DRC, LVS and the row come from ``signoff run signoff/fe_core.toml`` on the extracted layout, the
+row's figures below from the CI run of commit 6655e71.
 
 .. list-table::
    :header-rows: 1
@@ -194,25 +195,25 @@ DRC, LVS and the row come from ``signoff run signoff/fe_core.toml`` on the extra
      - ``K1b`` ratio
      - ``core.coupling_err_pct`` (limit 15%)
    * - tt
-     - 0.925
-     - 0.895
-     - 0.898
-     - 10.49
+     - 0.915
+     - 0.889
+     - 0.891
+     - 11.14
    * - ss_cold
-     - 0.932
-     - 0.901
-     - 0.909
-     - 9.88
+     - 0.924
+     - 0.895
+     - 0.903
+     - 10.47
    * - ss_hot
-     - 0.938
-     - 0.911
-     - 0.914
-     - 8.89
+     - 0.930
+     - 0.905
+     - 0.908
+     - 9.46
    * - ff_hot
-     - 0.916
-     - 0.883
-     - 0.885
-     - 11.70
+     - 0.905
+     - 0.876
+     - 0.877
+     - 12.45
 
 The ``K1`` pairs read lower than ``K2`` because their outer wiring is a larger share of 16 units.
 

@@ -1,16 +1,108 @@
 Simulation cost
 ===============
 
-The CI run of commit b0dff92 (``bash .ci/run`` on a clean clone with an empty HOME, both
-configurations) took 96 minutes of wall time and 705 minutes of CPU (698.6 user, 6.7 system) on
-this machine's 8 cores, against the aim of 30 minutes and 150 minutes of CPU. The same benches
-before the changes of the note Sign-off runs that simulated the same decks many times took 151
-minutes and 1168 minutes of CPU on this machine (CI run of commit ac2fefd), and 68 and 462 minutes
-at commit b72838c on a machine that ran a whole-converter deck about twice as fast. The table
-gives each bench's runs and their wall time, read from the run folders (from the netlist's copy to
-the last file written), each run on one thread while seven others ran beside it. A run that copies
-a shared deck's files from the sign-off run's store counts its wait. The total is 748
-thread-minutes.
+The CI run of commit 6655e71 (``bash .ci/run`` on a clean clone with an empty HOME, both
+configurations) took 26.5 minutes of wall time and 196 minutes of CPU (192.5 user, 3.4 system) on
+this machine's 8 cores, against the aim of 30 minutes and 150 minutes of CPU. The machine ran a
+whole-converter deck about 4.8 times as fast as on the day of the CI run of commit b0dff92 (110 s
+against 527 s for a ``dc`` run), so the two runs are compared by their benches and not by their
+totals. The table gives each bench's runs and their wall time, read from the run folders (from the
+first file written to the last, links to shared files left out), each run on one thread while
+seven others ran beside it. A run that copies a shared deck's files from the sign-off run's store
+counts its wait. The total is 200 thread-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Kind
+     - Runs
+     - Time a run (s)
+     - Total (min)
+   * - ``model``
+     - block simulations (mismatch, path, noise decks) and the model, 30 samples a corner
+     - 120
+     - 59.2
+     - 118.4
+   * - ``dc``
+     - whole converter, 24 conversions, shared with agree
+     - 12
+     - 109.9
+     - 22.0
+   * - ``agree``
+     - blocks, nominal path (shared by a corner's three inputs), the dc run (shared)
+     - 12
+     - 47.8
+     - 9.6
+   * - ``dcplanted``
+     - whole converter with a planted comparator offset
+     - 4
+     - 115.4
+     - 7.7
+   * - ``coupling``
+     - gains on the short converter bench; trim code from the product's search
+     - 4
+     - 113.9
+     - 7.6
+   * - ``integ_gain``
+     - bias and integrator, 30 samples at two corners
+     - 60
+     - 7.6
+     - 7.6
+   * - ``joins``
+     - short converter bench, three conversions
+     - 14
+     - 23.1
+     - 5.4
+   * - ``overload``
+     - whole converter
+     - 2
+     - 119.1
+     - 4.0
+   * - ``dccm``
+     - whole converter
+     - 2
+     - 119.5
+     - 4.0
+   * - ``settle``
+     - whole converter
+     - 2
+     - 103
+     - 3.4
+   * - ``flow``
+     - stock OpenROAD flow of the conversion control, two threads
+     - 1
+     - 148.6
+     - 2.5
+   * - ``power``
+     - whole converter
+     - 1
+     - 104.4
+     - 1.7
+   * - ``beoffset``, ``fecomp``, ``feweights``
+     - comparator bisections and the array's AC run, 30 samples a corner
+     - 360
+     - 0.8
+     - 4.5
+   * - ``startup``, ``festep``, ``rtl``, ``reset``
+     - bias start-up, front-end step, logic benches
+     - 10
+     - 9.1
+     - 1.5
+
+The 120 runs of the ``sndr`` row, 59 s each, are 118 of the 200 thread-minutes. Their trim search,
+the nominal paths of ``agree`` and the ``dc`` runs that ``agree`` repeats are simulated once a
+sign-off run (``tinshade.memo``), and a sample's warm-up runs the bias, integrator and VCM divider
+alone (Path measurements for the model, section The bench). At the same CPU time 2 cores would
+need about 100 minutes on this machine, and about 4.8 times as long on the slower day.
+
+Earlier sign-off runs
+---------------------
+
+The CI run of commit b0dff92 took 96 minutes of wall time and 705 minutes of CPU on the slower
+day, against 151 minutes and 1168 minutes for the CI run of commit ac2fefd before the changes of
+the note Sign-off runs that simulated the same decks many times. Its benches, read in the same way
+(748 thread-minutes):
 
 .. list-table::
    :header-rows: 1
@@ -90,15 +182,6 @@ thread-minutes.
      - 10
      - 25
      - 4.1
-
-The 120 path runs of the ``sndr`` row, 197 s of CPU each on average (``cpu_path_s``), are 393 of
-the 748 thread-minutes. Their trim search, the nominal paths of ``agree`` and the ``dc`` runs that
-``agree`` repeats are simulated once a sign-off run (``tinshade.memo``), and a sample's warm-up
-runs the bias, integrator and VCM divider alone (Path measurements for the model, section The
-bench). At the same CPU time 2 cores would need close to 6 hours, far beyond CI's 120 minutes.
-
-Earlier sign-off runs
----------------------
 
 The CI run of commit b72838c took 462 minutes of CPU (455.8 user, 6.5 system) and 68 minutes of
 wall time on 8 cores. Its bias carries more units and its benches are otherwise those of the table

@@ -41,41 +41,47 @@ TRIM[4:0] -> bias (interstage gain trim, 10000 untrimmed)
 
 The datasheet (doc/datasheet.rst) gives every row with its least, typical and greatest value over
 the corners, inputs and mismatch samples, the curves and the known limits. The table below holds
-the main rows. Every figure comes from the CI run of commit b0dff92 (`bash .ci/run` on a clean
-clone with an empty HOME, which runs `signoff run` on both configurations): 96 minutes of wall
-time and 705 minutes of CPU on this machine's 8 cores. `fe_core` is simulated from its extracted
+the main rows. Every figure comes from the CI run of commit 6655e71 (`bash .ci/run` on a clean
+clone with an empty HOME, which runs `signoff run` on both configurations): 26.5 minutes of wall
+time and 196 minutes of CPU on this machine's 8 cores. `fe_core` is simulated from its extracted
 layout and every other cell from its schematic. `signoff/fe_core.toml` signs off with
 `SIGNOFF PASS`, and `signoff/tinshade.toml` ends `SIGNOFF OPEN` once the pending list carries
 every miss of that run.
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| dc_typ: DC error, typical | at most 0.5% of FS | 0.305% | tt, -1.05 V | transistors | met |
-| dc_all: DC error, every corner | at most 0.5% of FS | 0.659% | ff_hot, -1.05 V (ss_cold 0.293%; ff at 1.62 V and 125 C also fails at -1.05 V, and with the routed logic's 2.4 ns output delay ss_cold fails at -1.05 and +1.05 V) | transistors | missed (pending) |
+| dc_typ: DC error, typical | at most 0.5% of FS | 0.269% | tt, -1.05 V | transistors | met |
+| dc_all: DC error, every corner | at most 0.5% of FS | 0.684% | ff_hot, -1.05 V (ss_cold 0.293%; ff at 1.62 V and 125 C also fails at -1.05 V, and with the routed logic's 2.4 ns output delay ss_cold fails at -1.05 and +1.05 V) | transistors | missed (pending) |
 | settle: stored residue settled before the store edge | at least 10 ns | 19.50 ns | ss_hot | transistors | met |
-| coupling: worse of the weight-2 and weight-1 gains off nominal | at most 15% | 23.3% | ff_hot (ss_cold 15.7%, tt 14.0%) | transistors | missed (pending) |
+| coupling: worse of the weight-2 and weight-1 gains off nominal | at most 15% | 23.3% | ff_hot (ss_cold 20.2%, tt 14.0%; every die with low passives at the crossed corners) | transistors | missed (pending) |
 | fe_offset: FE comparator offset, sigma of 30 samples | at most 4 mV | 1.89 mV | ss_hot | transistors | met |
-| power: VDD and VREF at 5 MS/s | at most 150 uW | 116.5 uW | tt | transistors | met |
+| power: VDD and VREF at 5 MS/s | at most 150 uW | 116.6 uW | tt | transistors | met |
 | startup: bias settled after a 1 us supply ramp | at most 1000 ns | 350 ns | ss_cold | transistors | met |
-| sndr: in-band SNDR, -6 dBFS, 30 samples a corner | at least 72 dB | 48.1 dB (medians 59.0 to 76.6 dB) | ss_cold | model | missed (pending) |
-| sndr_typ: as sndr, typical (stretch) | at least 78 dB | 70.1 dB (median 76.6 dB, 9 of 30 met) | tt | model | missed (pending) |
-| agree: noise-free model against the transistors | at most 0.1% of FS | 0.659% | ff_hot, -1.05 V (tt 0.013 V: 0.024%) | model and transistors | missed (pending) |
+| sndr: in-band SNDR, -6 dBFS, 30 samples a corner | at least 72 dB | 48.8 dB (medians 59.3 to 76.4 dB) | ss_cold | model | missed (pending) |
+| sndr_typ: as sndr, typical (stretch) | at least 78 dB | 70.1 dB (median 76.4 dB, 9 of 30 met) | tt | model | missed (pending) |
+| agree: noise-free model against the transistors | at most 0.1% of FS | 0.684% | ff_hot, -1.05 V (tt 0.013 V: 0.024%) | model and transistors | missed (pending) |
 | logic_bench: mismatches of the self-checking bench of ctrl | 0 | 0 | | logic (Icarus) | met |
 | logic_reset: unknown outputs after reset, RTL and gates | 0 | 0 | | logic (Icarus) | met |
 | flow_violations: routing and DRC violations of the stock flow | 0 | 0 | | routed logic | met |
 | flow_slack_slow, flow_slack_fast: worst slack, 5% derate | at least 0 ns | 0.093 ns, 0.288 ns | ss_n40C_1v60, ff_n40C_1v95 | routed logic | met |
 | logic_power: reported by the flow at 100 MHz | reported | 1390 uW | tt_025C_1v80 | routed logic | reported |
 | integ_gain_spread (project): integrator gain sigma/mean over 30 samples | at most 0.7% | 3.42% | ss_cold (tt 2.92%) | transistors | missed (pending) |
+| fe_strobe_margin (project): FE strobe margin against the redundancy | at least 0 mV | 5.06 mV | ss_cold | transistors | met |
+| fe_settle_high_supply (project): as fe_strobe_margin, ss_cold at 1.98 V | at least 0 mV | -9.61 mV | ss_cold, 1.98 V | transistors | missed (pending) |
 
 The project rows on the front-end unit, the outer-plate levels, the joins, the BE offset, the
 array weights, the overload, the planted offset and the input common mode are in the datasheet's
-table. The drawn core alone (`signoff/fe_core.toml`, extracted layout): core_coupling 11.70% at
+table. Each block's shortest bench was also run once, outside CI, at six crossings of the
+specification's supply, temperature and passive ranges (`make crossed`, document Crossed corners).
+The drawn core alone (`signoff/fe_core.toml`, extracted layout): core_coupling 12.45% at
 ff_hot against 15%, DRC clean, LVS 260 devices and 39 ports, area 13,626 um2 (186.4 x 73.1 um).
 
 The planted fault `startup_gate_tied` (the start-up pull-down's gate tied to VSS) makes the startup
 row fail at every corner, the logic fault `rotation_modulo_eight` (the element rotation wraps
 modulo 8) makes `logic_bench` fail, and the layout fault `strip_row` (the top-plate strips start
-one row too high, so the bottom unit of each array column floats) makes LVS fail, as they must.
+one row too high, so the bottom unit of each array column floats) makes LVS fail, and the circuit
+fault `fe_reference_well_vdd` (the front end's VREF switches with their well at VDD) makes
+`fe_strobe_margin` fail at ss_cold, as they must.
 The circuit fault for the model, `k2_landed_crossed`, is on the pending list, because the clean
 `sndr` row misses already.
 
