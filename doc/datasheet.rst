@@ -202,7 +202,8 @@ figure and reason. The main ones, from the run named in the table:
 - The DC error reaches 0.684% of full scale at ff_hot for -1.05 V (limit 0.5%). On ff devices at
   125 C the DC row also fails at -1.05 V with the supply at 1.62 V (low passives, untrimmed),
   also with the time step halved, and holds at +1.05 V there (whole-converter DC runs on the
-  transistors).
+  transistors). On ss devices at -40 C and 1.98 V it also fails for inputs near +0.54 V and
+  -0.54 V, and holds at -1.05 V.
 - With the routed logic's output delay, every output 2.4 ns after the ``CLK`` pin instead of the
   testbenches' 1.5 ns, the DC row also fails at ss_cold for -1.05 V and +1.05 V, also with the
   time step halved, and the codes alternate between two values a few LSB apart. It holds at

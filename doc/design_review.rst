@@ -252,3 +252,9 @@ capacitor ratios, and that at ss_cold the pairs fell partly or wholly out of the
        currents, so it stays open.
      - Row ``integ_gain_spread`` (30 samples at tt and ss_cold). The ``path`` bench reads every
        mismatch sample of the model bench with its own draw.
+   * - T11
+     - serious
+     - On ss devices at -40 C and 1.98 V the DC row fails near +-0.54 V; the crossed record ran
+       -1.05 V alone.
+     - Not mended.
+     - Rows ``dc_all`` and ``fe_settle_high_supply``, both pending.

@@ -51,7 +51,7 @@ every miss of that run.
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | dc_typ: DC error, typical | at most 0.5% of FS | 0.269% | tt, -1.05 V | transistors | met |
-| dc_all: DC error, every corner | at most 0.5% of FS | 0.684% | ff_hot, -1.05 V (ss_cold 0.293%; ff at 1.62 V and 125 C also fails at -1.05 V, and with the routed logic's 2.4 ns output delay ss_cold fails at -1.05 and +1.05 V) | transistors | missed (pending) |
+| dc_all: DC error, every corner | at most 0.5% of FS | 0.684% | ff_hot, -1.05 V (ss_cold 0.293%; ff at 1.62 V and 125 C also fails at -1.05 V, with the routed logic's 2.4 ns output delay ss_cold fails at -1.05 and +1.05 V, and ss at -40 C and 1.98 V fails near +-0.54 V) | transistors | missed (pending) |
 | settle: stored residue settled before the store edge | at least 10 ns | 19.50 ns | ss_hot | transistors | met |
 | coupling: worse of the weight-2 and weight-1 gains off nominal | at most 15% | 23.3% | ff_hot (ss_cold 20.2%, tt 14.0%; every die with low passives at the crossed corners) | transistors | missed (pending) |
 | fe_offset: FE comparator offset, sigma of 30 samples | at most 4 mV | 1.89 mV | ss_hot | transistors | met |
