@@ -211,8 +211,9 @@ capacitor ratios, and that at ss_cold the pairs fell partly or wholly out of the
      - After the first FE step the pairs' FE gates left the residue moving (70 mV lag for 20 ns at
        ss_cold, vin -1.05 V).
      - The FE gates of ``K2`` are 24 um PMOS and 12 um NMOS. At ss_cold a plate between 0.85 and
-       1.0 V still leaves both halves weak, so D1 and D2 miss their redundancy by 18 and 32 mV at
-       vin -1.05 V (note Residue creep from the pairs' FE gates at ss_cold).
+       1.0 V still leaves both halves weak, so D1 and D2 missed their redundancy by 18 and 32 mV at
+       vin -1.05 V before the FE reference switches' well moved to VREF (note Residue creep from
+       the pairs' FE gates at ss_cold).
      - The ``joins`` bench reads the margin of every FE strobe and the creep before the window.
        The remaining miss stands on the pending list.
    * - T7
